@@ -1,0 +1,33 @@
+* muldiv_core: four squarers, the splitter's matched copies and the subtractor
+.subckt muldiv_core vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp vcn vbn
+
+* squarers, f sums x + y, z is the zero-input replica
+Xf vdd vss af bf cf sf nf vcp vbn muldiv_squarer
+Xg vdd vss ag bg cg sg n vcp vbn muldiv_squarer
+Xh vdd vss ah bh ch sh n vcp vbn muldiv_squarer
+Xz vdd vss az bz cz sz nf vcp vbn muldiv_squarer
+
+* splitter copies x_f, x_g, y_f, y_h, cascoded so that a_f and a_g may differ
+XPXF qxf hx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCXF af vcp qxf vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPXG qxg hx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCXG ag vcp qxg vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPYF qyf hy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCYF af vcp qyf vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPYH qyh hy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCYH ah vcp qyh vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* subtractor
+Xsub vdd vss nf n vcp vcn vbn muldiv_subtractor
+
+* estimated route loads
+Cwaf af vss 40f
+Cwag ag vss 40f
+Cwah ah vss 40f
+Cwaz az vss 40f
+Cwnf nf vss 80f
+Cwqxf qxf vdd 10f
+Cwqxg qxg vdd 10f
+Cwqyf qyf vdd 10f
+Cwqyh qyh vdd 10f
+.ends muldiv_core

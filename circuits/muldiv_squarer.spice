@@ -1,0 +1,47 @@
+* muldiv_squarer: NMOS quadratic-translinear squarer with active sense mirror
+.subckt muldiv_squarer vdd vss a f c s out vcp vbn
+
+* translinear loop, unit W=10 L=16
+* MA = MC = MD = 1 unit and MB = 3 units with IB = Iw, ID = 2 Iw gives I0 = 0.99 Iw
+* and a signal overdrive near 0.6 V at tt, so MC keeps 0.15 V at u = 3 I0
+XMA a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMD c c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMC x c s s sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* MB at a third of the current density of MA keeps s above the IS sink's saturation voltage
+XMB1 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMB2 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMB3 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* follower shunt
+XMS s f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XCf f vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* sense mirror, unit W=50 L=4, 0.33 V overdrive at IC = 20 uA
+XP0 x g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPA pa g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPCA a vcp pa vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* k = 4, repeated instances so each draws its own mismatch
+XP1 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XP2 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XP3 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XP4 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPCO out vcp po vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6   $ two fingers on a shared drain, which halves the drain junction at the subtractor
+
+* gate-line follower in its own p-well, weak inversion to leave XP0 in saturation
+XMF vdd x g g sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+* 20 uA, so the follower pole stays above the loop crossover at IC = 20 uA
+XMT g vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
+XCx x vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* p-well to deep n-well junctions, estimated
+Cjs s vdd 0.4p
+Cjg g vdd 0.1p
+
+* estimated route loads
+Cwa a vss 30f
+Cwc c vss 20f
+Cwx x vdd 20f
+Cwg g vdd 40f
+Cwpa pa vdd 10f
+Cwpo po vdd 20f
+.ends muldiv_squarer

@@ -1,0 +1,1 @@
+"""Measurement code for the bamvale-muldiv sign-off figures."""

@@ -1,0 +1,463 @@
+"""Least phase margin over the feedback loops of muldiv, by double injection at a break in each loop."""
+
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from muldiv.table import column, read_table, run
+
+# Loop breaks, as the node and the instances whose gates move to the load side
+BREAKS = (
+    ("muldiv_squarer", "g", ("XP0", "XPA", "XP1", "XP2", "XP3", "XP4")),
+    ("muldiv_squarer", "f", ("XMS",)),
+    ("muldiv_squarer", "a", ("XMB1", "XMB2", "XMB3")),
+    ("muldiv_splitter", "gx", ("XNX0", "XNX1")),
+    ("muldiv_splitter", "gy", ("XNY0", "XNY1")),
+    ("muldiv_splitter", "hx", ("XPX0",)),
+    ("muldiv_splitter", "hy", ("XPY0",)),
+    ("muldiv_iwbank", "gw", ("XNW0a", "XNW0b")),
+    ("muldiv_iwbank", "hw", ("XPW0",)),
+    ("muldiv_iwbank", "gr", ("XPR",)),
+)
+NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
+
+# Operating points, Ix = Iy at each level
+IW_LEVELS = (10e-6, 20e-6)
+INPUT_LEVELS = (0.0, 0.05e-6, 0.15e-6, 0.5e-6, 1.5e-6, 5e-6, 15e-6)
+
+POINTS_PER_DECADE = 20
+START_HZ = 1e3
+STOP_HZ = 1e9
+
+VOLTAGE_TABLE = "loop_voltage.txt"
+CURRENT_TABLE = "loop_current.txt"
+MARGIN_TABLE = "loop_margins.txt"
+
+# A case-insensitive match, as ngspice itself reads the log
+FAILURE_WORDS = ("error", "abort", "fatal", "singular")
+
+# Every run loads the PDK and does 532 operating points, about 2.5 minutes
+# at tt, so the limit only catches a simulator that hangs.
+SIMULATION_TIMEOUT = 1800
+
+BENCH = """\
+* inputs through the upstream source impedance
+Iix 0 ix dc 0
+Rix ix 0 100meg
+Cix ix 0 1p
+Iiy 0 iy dc 0
+Riy iy 0 100meg
+Ciy iy 0 1p
+Iiw 0 iw dc {iw}
+Riw iw 0 100meg
+Ciw iw 0 1p
+Iib 0 ibias dc 10u
+Rib ibias 0 100meg
+Cib ibias 0 1p
+
+* output load
+Viout iout sense 0
+Rload sense load 1k
+Vload load 0 0.5
+Cload iout 0 5p
+
+Vdd vdd 0 {vdd}
+Xdut vdd 0 ix iy iw ibias iout muldiv
+"""
+
+
+@dataclass(frozen=True)
+class Probe:
+    path: str
+    node: str
+    driver: str
+
+    @property
+    def name(self):
+        return f"{self.path.split('.', 1)[-1]}.{self.node}"
+
+    @property
+    def load(self):
+        return f"{self.path}.{self.node}_lb"
+
+    @property
+    def series(self):
+        return f"v.{self.path}.vlb_{self.node}"
+
+    @property
+    def shunt(self):
+        return f"i.{self.path}.ilb_{self.node}"
+
+
+# Netlist text
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def first_field(line):
+    fields = line.split()
+    return fields[0].lower() if fields else ""
+
+
+def subcircuit_spans(lines):
+    spans = {}
+    start = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if start is not None:
+                raise ValueError(f"subcircuit {fields[1]} opens inside {name}")
+            name, start = fields[1].lower(), index
+        elif keyword == ".ends" and start is not None:
+            if name in spans:
+                raise ValueError(f"subcircuit {name} is defined twice")
+            spans[name] = (start, index)
+            start = None
+    if start is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    return spans
+
+
+def break_loops(text, breaks):
+    lines = logical_lines(text)
+    spans = subcircuit_spans(lines)
+    insertions = {}
+
+    for cell, node, instances in breaks:
+        if cell.lower() not in spans:
+            raise ValueError(f"subcircuit {cell} not found in the netlist")
+        start, end = spans[cell.lower()]
+        body = range(start + 1, end)
+        load = f"{node}_lb"
+        if any(load in lines[index].lower().split() for index in body):
+            raise ValueError(f"{cell}: node {load} is already in use")
+
+        for instance in instances:
+            matches = [index for index in body if first_field(lines[index]) == instance.lower()]
+            if len(matches) != 1:
+                raise ValueError(f"{cell}: found {len(matches)} instances named {instance}")
+            fields = lines[matches[0]].split()
+            if len(fields) < 3 or fields[2].lower() != node.lower():
+                raise ValueError(f"{cell}: gate of {instance} is not on node {node}")
+            fields[2] = load
+            lines[matches[0]] = " ".join(fields)
+
+        insertions.setdefault(end, []).extend([
+            f"Vlb_{node} {load} {node} dc 0 ac 0",
+            f"Ilb_{node} 0 {load} dc 0 ac 0",
+        ])
+
+    edited = []
+    for index, line in enumerate(lines):
+        edited.extend(insertions.get(index, []))
+        edited.append(line)
+    return "\n".join(edited) + "\n"
+
+
+def instances(text, bench):
+    lines = logical_lines(text)
+    spans = subcircuit_spans(lines)
+    found = {}
+
+    # Port nodes take the name of the net they are connected to, as ngspice
+    # flattens them, so a probe at a port reads the parent's net.
+    def walk(body, path, nets):
+        for line in body:
+            fields = line.split()
+            if not fields or fields[0][0].lower() != "x":
+                continue
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            if not nodes or nodes[-1] not in spans:
+                continue
+            cell = nodes[-1]
+            start, end = spans[cell]
+            ports = [field.lower() for field in lines[start].split()[2:] if "=" not in field]
+            if len(nodes) - 1 != len(ports):
+                raise ValueError(f"{fields[0]} has {len(nodes) - 1} nodes, {cell} has {len(ports)} ports")
+            child = f"{path}.{fields[0].lower()}".lstrip(".")
+            connected = {port: nets.get(node, node if node == "0" or not path else f"{path}.{node}")
+                         for port, node in zip(ports, nodes)}
+            found.setdefault(cell, []).append((child, connected))
+            walk(lines[start + 1:end], child, connected)
+
+    walk(logical_lines(bench), "", {})
+    return found
+
+
+def probes_for(breaks, found):
+    probes = []
+    for cell, node, _ in breaks:
+        if not found.get(cell.lower()):
+            raise ValueError(f"subcircuit {cell} has no instance in the testbench")
+        node = node.lower()
+        probes.extend(Probe(path, node, nets.get(node, f"{path}.{node}")) for path, nets in found[cell.lower()])
+    return probes
+
+
+# Deck
+
+def sweep_frequencies():
+    decades = math.log10(STOP_HZ / START_HZ)
+    count = round(decades * POINTS_PER_DECADE) + 1
+    return START_HZ * 10 ** (np.arange(count) / POINTS_PER_DECADE)
+
+
+def level_vectors():
+    return [
+        "let point_iw = real(frequency)*0 + $iwlevel",
+        "let point_ix = real(frequency)*0 + $inlevel",
+        "let point_iy = real(frequency)*0 + $inlevel",
+    ]
+
+
+def probe_runs(index, probe):
+    analysis = f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
+    label = f"let probe = real(frequency)*0 + {index}"
+    return [
+        f"* {probe.name}",
+        f"alter {probe.series} acmag = 1",
+        analysis,
+        label,
+        *level_vectors(),
+        f"let vn_re = real(v({probe.driver}))",
+        f"let vn_im = imag(v({probe.driver}))",
+        f"let vl_re = real(v({probe.load}))",
+        f"let vl_im = imag(v({probe.load}))",
+        f"wrdata {VOLTAGE_TABLE} probe point_iw point_ix point_iy vn_re vn_im vl_re vl_im",
+        "destroy all",
+        f"alter {probe.series} acmag = 0",
+        f"alter {probe.shunt} acmag = 1",
+        analysis,
+        label,
+        *level_vectors(),
+        f"let is = i({probe.series})",
+        "let il = 1 - is",
+        "let is_re = real(is)",
+        "let is_im = imag(is)",
+        "let il_re = real(il)",
+        "let il_im = imag(il)",
+        f"wrdata {CURRENT_TABLE} probe point_iw point_ix point_iy is_re is_im il_re il_im",
+        "destroy all",
+        f"alter {probe.shunt} acmag = 0",
+    ]
+
+
+def deck_text(title, includes, bench, probes, iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
+    lines = [title]
+    lines += [f".include {path}" for path in includes]
+    lines += ["", bench.rstrip(), ""]
+
+    # Keep only the probe vectors, as 532 full AC plots would not fit in memory
+    for probe in probes:
+        lines.append(f".save v({probe.driver}) v({probe.load}) i({probe.series})")
+
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set appendwrite",
+        "foreach iwlevel " + " ".join(f"{level:g}" for level in iw_levels),
+        "alter iiw dc = $iwlevel",
+        "foreach inlevel " + " ".join(f"{level:g}" for level in input_levels),
+        "alter iix dc = $inlevel",
+        "alter iiy dc = $inlevel",
+    ]
+    for index, probe in enumerate(probes):
+        lines += probe_runs(index, probe)
+    lines += ["end", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, deck):
+    for name in (VOLTAGE_TABLE, CURRENT_TABLE):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+
+    log = os.path.join(folder, "loop.log")
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(
+                ["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
+                stdout=output, stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT,
+            )
+    except subprocess.TimeoutExpired:
+        raise ValueError(f"ngspice did not finish in {SIMULATION_TIMEOUT} s, see {log}")
+    if result.returncode != 0:
+        raise ValueError(f"ngspice exited with {result.returncode}, see {log}")
+
+    with open(log) as file:
+        for line in file:
+            if any(word in line.lower() for word in FAILURE_WORDS):
+                raise ValueError(f"ngspice reported: {line.strip()} (see {log})")
+
+
+# Loop gain
+
+def loop_gain(driver, load, series, shunt):
+    voltage_ratio = -driver / load
+    current_ratio = series / shunt
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def read_runs(folder, probes, iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
+    voltage = read_table(os.path.join(folder, VOLTAGE_TABLE))
+    current = read_table(os.path.join(folder, CURRENT_TABLE))
+    expected = sweep_frequencies()
+    points = [(iw, level, level) for iw in iw_levels for level in input_levels]
+
+    for table, name in ((voltage, VOLTAGE_TABLE), (current, CURRENT_TABLE)):
+        rows = len(column(table, "frequency"))
+        if rows != len(probes) * len(points) * len(expected):
+            raise ValueError(f"{name} has {rows} rows, expected "
+                             f"{len(probes)} probes x {len(points)} points x {len(expected)} frequencies")
+
+    gains = {}
+    for index, probe in enumerate(probes):
+        for point in points:
+            runs = []
+            for table, name in ((voltage, VOLTAGE_TABLE), (current, CURRENT_TABLE)):
+                rows = ((np.rint(column(table, "probe")) == index)
+                        & np.isclose(column(table, "point_iw"), point[0], rtol=1e-6, atol=1e-15)
+                        & np.isclose(column(table, "point_ix"), point[1], rtol=1e-6, atol=1e-15)
+                        & np.isclose(column(table, "point_iy"), point[2], rtol=1e-6, atol=1e-15))
+                frequency = column(table, "frequency")[rows]
+                if len(frequency) != len(expected) or not np.allclose(frequency, expected, rtol=1e-6):
+                    raise ValueError(f"{name}: {probe.name} at {describe(point)} has "
+                                     f"{len(frequency)} AC points, expected {len(expected)}")
+                runs.append({key: values[rows] for key, values in table.items()})
+
+            driver = column(runs[0], "vn_re") + 1j * column(runs[0], "vn_im")
+            load = column(runs[0], "vl_re") + 1j * column(runs[0], "vl_im")
+            series = column(runs[1], "is_re") + 1j * column(runs[1], "is_im")
+            shunt = column(runs[1], "il_re") + 1j * column(runs[1], "il_im")
+            gains[probe, point] = loop_gain(driver, load, series, shunt)
+    return expected, gains
+
+
+# Phase margin
+
+def phase_margin(frequency, gain):
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(gain)) or np.any(magnitude == 0):
+        raise ValueError("loop gain is zero or not finite")
+
+    # Reference the phase so that a negative-feedback loop starts at 0 degrees.
+    level = np.log(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+
+    if level[-1] >= 0:
+        raise ValueError(f"loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.4g} Hz")
+    above = level >= 0
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    if not len(edges):
+        return 0.0, 180.0
+
+    fraction = level[edges] / (level[edges] - level[edges + 1])
+    logarithm = np.log(frequency[edges]) + fraction * np.log(frequency[edges + 1] / frequency[edges])
+    margins = 180 + phase[edges] + fraction * (phase[edges + 1] - phase[edges])
+
+    # A loop with positive feedback at DC starts near 180 degrees. Folding
+    # margins above 180 reports it near zero rather than near 360.
+    margins = np.where(margins > 180, margins - 360, margins)
+    worst = int(np.argmin(margins))
+    return float(np.exp(logarithm[worst])), float(margins[worst])
+
+
+def least_margin(rows):
+    if not rows:
+        raise ValueError("no loop was measured")
+    return min(rows, key=lambda row: row[-1])
+
+
+# Bench
+
+def describe(point):
+    iw, ix, iy = point
+    return f"Iw = {iw * 1e6:g} uA, Ix = {ix * 1e6:g} uA, Iy = {iy * 1e6:g} uA"
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ValueError(f"{name} is not set")
+    return value
+
+
+def existing_file(name):
+    path = os.path.abspath(setting(name))
+    if not os.path.isfile(path):
+        raise ValueError(f"{name}: no file {path}")
+    return path
+
+
+def write_margins(path, rows):
+    with open(path, "w") as file:
+        file.write(f"{'probe':<16} {'iw_ua':>8} {'ix_ua':>8} {'iy_ua':>8} {'unity_hz':>12} {'pm_deg':>8}\n")
+        for name, (iw, ix, iy), unity, margin in rows:
+            file.write(f"{name:<16} {iw * 1e6:8.4g} {ix * 1e6:8.4g} {iy * 1e6:8.4g} "
+                       f"{unity:12.4e} {margin:8.2f}\n")
+
+
+def measure():
+    folder = os.path.abspath(setting("SIGNOFF_DIR"))
+    header = existing_file("SIGNOFF_HEADER")
+    netlist = existing_file("SIGNOFF_NETLIST")
+    vdd = float(setting("SIGNOFF_VDD"))
+    corner = setting("SIGNOFF_CORNER")
+    temperature = setting("SIGNOFF_TEMP")
+    os.makedirs(folder, exist_ok=True)
+
+    with open(netlist) as file:
+        leaves = file.read()
+    upper = []
+    for name in NON_LEAF:
+        with open(os.path.abspath(name)) as file:
+            upper.append(file.read())
+    bench = BENCH.format(vdd=f"{vdd:g}", iw=f"{IW_LEVELS[0]:g}")
+    probes = probes_for(BREAKS, instances("\n".join([leaves, *upper]), bench))
+
+    cells = os.path.join(folder, "loop_cells.spice")
+    with open(cells, "w") as file:
+        file.write(break_loops(leaves, BREAKS))
+
+    deck = os.path.join(folder, "loop.sp")
+    title = f"loop: phase margin of the feedback loops at {corner}, {vdd:g} V, {temperature} C"
+    includes = [header, cells, *(os.path.abspath(name) for name in NON_LEAF)]
+    with open(deck, "w") as file:
+        file.write(deck_text(title, includes, bench, probes))
+    simulate(folder, deck)
+
+    frequency, gains = read_runs(folder, probes)
+    rows = [(probe.name, point, *phase_margin(frequency, gain)) for (probe, point), gain in gains.items()]
+    write_margins(os.path.join(folder, MARGIN_TABLE), rows)
+
+    name, point, unity, margin = least_margin(rows)
+    where = f"at {unity / 1e6:.4g} MHz" if unity else "with gain below one"
+    print(f"muldiv.loop: worst loop {name}, {margin:.4g} deg {where}, {describe(point)}", file=sys.stderr)
+    return [("pm_deg", margin)]
+
+
+def main():
+    return run(measure, "muldiv.loop")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
