@@ -19,7 +19,7 @@ Cib ibias 0 1p
 * PFC current-loop input
 Vsense iout pin 0
 Rload pin load 1k
-Vload load 0 {vload}
+Vload load 0 0.5
 Cload iout 0 5p
 
 Vdd vdd 0 {vdd}

@@ -19,8 +19,8 @@ Vsense out nf 0
 Vnf nf 0 0.9
 
 Vdd vdd 0 {vdd}
-Xbank vdd 0 iw ibias bf bg bh bz cf cg ch cz sf sg sh sz vcp vcn muldiv_iwbank
-Xcell vdd 0 a bf cf sf out vcp ibias muldiv_squarer
+Xbank vdd 0 iw ibias bf bg bh bz cf cg ch cz sf sg sh sz vcp gr vcn muldiv_iwbank
+Xcell vdd 0 a bf cf sf out vcp gr ibias muldiv_squarer
 
 .control
 shell rm -f squarer.txt

@@ -1,8 +1,8 @@
 * muldiv: current-mode multiplier/divider, Iout = Ix Iy / Iw
 .subckt muldiv vdd vss ix iy iw ibias iout
 Xsplit vdd vss ix iy hx hy vcn ibias muldiv_splitter
-Xbank vdd vss iw ibias bf bg bh bz cf cg ch cz sf sg sh sz vcp vcn muldiv_iwbank
-Xcore vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp vcn ibias muldiv_core
+Xbank vdd vss iw ibias bf bg bh bz cf cg ch cz sf sg sh sz vcp gr vcn muldiv_iwbank
+Xcore vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn ibias muldiv_core
 Xout vdd vss n vcp vcn ibias iout muldiv_outmirror
 
 * estimated route loads between blocks
@@ -22,6 +22,7 @@ Cwsh sh vss 50f
 Cwsz sz vss 50f
 Cwn n vdd 100f
 Cwvcp vcp vdd 150f
+Cwgr gr vdd 150f
 Cwvcn vcn vss 150f
 Cwib ibias vss 150f
 .ends muldiv

@@ -1,11 +1,11 @@
 * muldiv_core: four squarers, the splitter's matched copies and the subtractor
-.subckt muldiv_core vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp vcn vbn
+.subckt muldiv_core vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn vbn
 
 * squarers, f sums x + y, z is the zero-input replica
-Xf vdd vss af bf cf sf nf vcp vbn muldiv_squarer
-Xg vdd vss ag bg cg sg n vcp vbn muldiv_squarer
-Xh vdd vss ah bh ch sh n vcp vbn muldiv_squarer
-Xz vdd vss az bz cz sz nf vcp vbn muldiv_squarer
+Xf vdd vss af bf cf sf nf vcp gr vbn muldiv_squarer
+Xg vdd vss ag bg cg sg n vcp gr vbn muldiv_squarer
+Xh vdd vss ah bh ch sh n vcp gr vbn muldiv_squarer
+Xz vdd vss az bz cz sz nf vcp gr vbn muldiv_squarer
 
 * splitter copies x_f, x_g, y_f, y_h, cascoded so that a_f and a_g may differ
 XPXF qxf hx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6

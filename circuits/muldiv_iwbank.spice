@@ -1,5 +1,5 @@
 * muldiv_iwbank: Iw mirror bank and the bias section fed by ibias
-.subckt muldiv_iwbank vdd vss iw ibias bf bg bh bz cf cg ch cz sf sg sh sz vcp vcn
+.subckt muldiv_iwbank vdd vss iw ibias bf bg bh bz cf cg ch cz sf sg sh sz vcp gr vcn
 
 * iw input, wide-swing cascoded NMOS diode of 2 units W=40 L=2, Iw/2 a unit
 * Iw never falls below 10 uA, so a plain diode connection is fast enough here

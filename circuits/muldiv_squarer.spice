@@ -1,5 +1,5 @@
 * muldiv_squarer: NMOS quadratic-translinear squarer with active sense mirror
-.subckt muldiv_squarer vdd vss a f c s out vcp vbn
+.subckt muldiv_squarer vdd vss a f c s out vcp gr vbn
 
 * translinear loop, unit W=10 L=16
 * MA = MC = MD = 1 unit and MB = 3 units with IB = Iw, ID = 2 Iw gives I0 = 0.99 Iw
@@ -16,8 +16,10 @@ XMB3 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.
 XMS s f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XCf f vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* sense mirror, unit W=50 L=4, 0.33 V overdrive at IC = 20 uA
-XP0 x g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* sense mirror, unit W=50 L=4, 0.27 V overdrive at IC = 20 uA
+* every unit has a cascode on vcp, so the diode and its copies share one drain voltage
+XP0 p0 g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPC0 x vcp p0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XPA pa g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XPCA a vcp pa vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 * k = 4, repeated instances so each draws its own mismatch
@@ -27,15 +29,19 @@ XP3 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 
 XP4 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XPCO out vcp po vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6   $ two fingers on a shared drain, which halves the drain junction at the subtractor
 
-* gate-line follower in its own p-well, weak inversion to leave XP0 in saturation
-XMF vdd x g g sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-* 20 uA, so the follower pole stays above the loop crossover at IC = 20 uA
-XMT g vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
+* gate-line driver, an NMOS follower in its own p-well and a PMOS level shift in its own n-well
+* The shift puts x about 1.3 V below vdd, which leaves room for XP0 and its cascode
+XMF vdd x m m sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XLS m m g g sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+* 16 uA through the shift from four replica units, 24 uA sink, 8 uA left in the follower
+XLB g gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=400.6 ps=400.6
+XMT m vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XCx x vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * p-well to deep n-well junctions, estimated
 Cjs s vdd 0.4p
-Cjg g vdd 0.1p
+Cjm m vdd 0.1p
+Cjg g vss 0.1p
 
 * estimated route loads
 Cwa a vss 30f
@@ -44,4 +50,6 @@ Cwx x vdd 20f
 Cwg g vdd 40f
 Cwpa pa vdd 10f
 Cwpo po vdd 20f
+Cwp0 p0 vdd 10f
+Cwm m vss 10f
 .ends muldiv_squarer

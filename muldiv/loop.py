@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -98,8 +99,15 @@ class Probe:
 def logical_lines(text):
     lines = []
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+        if line.startswith("*"):
+            lines.append(line)
+            continue
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].rstrip()
+        if line.startswith("+"):
+            code = [index for index, previous in enumerate(lines) if not previous.startswith("*")]
+            if not code:
+                raise ValueError(f"continuation line without a card: {line}")
+            lines[code[-1]] += " " + line[1:].strip()
         else:
             lines.append(line)
     return lines
