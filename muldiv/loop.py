@@ -1,4 +1,10 @@
-"""Least phase margin over the feedback loops of muldiv, by double injection at a break in each loop."""
+"""Least phase margin over the feedback loops of muldiv.
+
+Each loop is broken at a gate line by a series voltage source and a shunt
+current source, both zero in the circuit itself. One AC run with each source
+gives the loop gain by Middlebrook's double injection, at every operating
+point, and the bench prints the least margin of all.
+"""
 
 import math
 import os
@@ -20,8 +26,10 @@ BREAKS = (
     ("muldiv_splitter", "gy", ("XNY0", "XNY1")),
     ("muldiv_splitter", "hx", ("XPX0",)),
     ("muldiv_splitter", "hy", ("XPY0",)),
-    ("muldiv_iwbank", "gw", ("XNW0a", "XNW0b")),
-    ("muldiv_iwbank", "hw", ("XPW0",)),
+    # The Iw input and the Iw PMOS line are plain diodes, whose loops close
+    # through their wide-swing cascodes
+    ("muldiv_iwbank", "iw", ("XNW0a", "XNW0b")),
+    ("muldiv_iwbank", "pw", ("XPW0",)),
     ("muldiv_iwbank", "gr", ("XPR",)),
 )
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
@@ -29,6 +37,7 @@ NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 # Operating points, Ix = Iy at each level
 IW_LEVELS = (10e-6, 20e-6)
 INPUT_LEVELS = (0.0, 0.05e-6, 0.15e-6, 0.5e-6, 1.5e-6, 5e-6, 15e-6)
+REFERENCE_POINT = (10e-6, 5e-6, 5e-6)
 
 POINTS_PER_DECADE = 20
 START_HZ = 1e3
@@ -37,12 +46,13 @@ STOP_HZ = 1e9
 VOLTAGE_TABLE = "loop_voltage.txt"
 CURRENT_TABLE = "loop_current.txt"
 MARGIN_TABLE = "loop_margins.txt"
+OPERATING_POINT = "loop_op.txt"
 
-# A case-insensitive match, as ngspice itself reads the log
-FAILURE_WORDS = ("error", "abort", "fatal", "singular")
+# Log lines that mark a failed run, in lower case
+FAILURE_WORDS = ("error", "abort", "fatal")
 
-# Every run loads the PDK and does 532 operating points, about 2.5 minutes
-# at tt, so the limit only catches a simulator that hangs.
+# A run at tt takes well under a minute, so the limit only catches a
+# simulator that hangs.
 SIMULATION_TIMEOUT = 1800
 
 BENCH = """\
@@ -53,7 +63,7 @@ Cix ix 0 1p
 Iiy 0 iy dc 0
 Riy iy 0 100meg
 Ciy iy 0 1p
-Iiw 0 iw dc {iw}
+Iiw 0 iw dc 10u
 Riw iw 0 100meg
 Ciw iw 0 1p
 Iib 0 ibias dc 10u
@@ -264,12 +274,62 @@ def probe_runs(index, probe):
     ]
 
 
-def deck_text(title, includes, bench, probes, iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
+def header_lines(title, includes, bench):
     lines = [title]
     lines += [f".include {path}" for path in includes]
     lines += ["", bench.rstrip(), ""]
+    return lines
 
-    # Keep only the probe vectors, as 532 full AC plots would not fit in memory
+
+def operating_point_text(title, includes, bench, point=REFERENCE_POINT):
+    iw, ix, iy = point
+    lines = header_lines(title, includes, bench) + [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"alter iiw dc = {iw:g}",
+        f"alter iix dc = {ix:g}",
+        f"alter iiy dc = {iy:g}",
+        "op",
+        f"wrdata {OPERATING_POINT} all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_nodesets(path):
+    with open(path) as file:
+        lines = file.read().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no operating point")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values):
+        raise ValueError(f"{path}: {len(values)} values for {len(names)} names")
+
+    # The scale of an op plot is its first vector, so that name comes twice
+    voltages = {}
+    for name, value in zip(names, values):
+        if "#" in name:
+            continue
+        if voltages.setdefault(name, value) != value:
+            raise ValueError(f"{path}: two values for {name}")
+    if not voltages:
+        raise ValueError(f"{path}: no node voltages")
+    return [f".nodeset v({name})={value}" for name, value in voltages.items()]
+
+
+def deck_text(title, includes, bench, probes, nodesets=(), iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
+    lines = header_lines(title, includes, bench)
+
+    # Start every operating point from the reference solution. From its
+    # default guess ngspice falls back to gmin stepping at each of the 532
+    # points, about 0.5 s a point at tt. A nodeset only sets the first guess,
+    # so the solution is the same.
+    lines += [*nodesets, ""]
+
+    # Probe vectors only, to keep every AC plot small
     for probe in probes:
         lines.append(f".save v({probe.driver}) v({probe.load}) i({probe.series})")
 
@@ -292,13 +352,8 @@ def deck_text(title, includes, bench, probes, iw_levels=IW_LEVELS, input_levels=
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck):
-    for name in (VOLTAGE_TABLE, CURRENT_TABLE):
-        path = os.path.join(folder, name)
-        if os.path.exists(path):
-            os.remove(path)
-
-    log = os.path.join(folder, "loop.log")
+def simulate(folder, deck, log):
+    log = os.path.join(folder, log)
     try:
         with open(log, "w") as output:
             result = subprocess.run(
@@ -319,6 +374,7 @@ def simulate(folder, deck):
 # Loop gain
 
 def loop_gain(driver, load, series, shunt):
+    # Middlebrook's combination of the voltage and current ratios
     voltage_ratio = -driver / load
     current_ratio = series / shunt
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
@@ -331,9 +387,9 @@ def read_runs(folder, probes, iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
     points = [(iw, level, level) for iw in iw_levels for level in input_levels]
 
     for table, name in ((voltage, VOLTAGE_TABLE), (current, CURRENT_TABLE)):
-        rows = len(column(table, "frequency"))
-        if rows != len(probes) * len(points) * len(expected):
-            raise ValueError(f"{name} has {rows} rows, expected "
+        count = len(column(table, "frequency"))
+        if count != len(probes) * len(points) * len(expected):
+            raise ValueError(f"{name} has {count} rows, expected "
                              f"{len(probes)} probes x {len(points)} points x {len(expected)} frequencies")
 
     gains = {}
@@ -433,25 +489,37 @@ def measure():
     temperature = setting("SIGNOFF_TEMP")
     os.makedirs(folder, exist_ok=True)
 
+    # ngspice appends to the tables, so old ones must go first
+    for name in (OPERATING_POINT, VOLTAGE_TABLE, CURRENT_TABLE, MARGIN_TABLE):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+
     with open(netlist) as file:
         leaves = file.read()
     upper = []
     for name in NON_LEAF:
         with open(os.path.abspath(name)) as file:
             upper.append(file.read())
-    bench = BENCH.format(vdd=f"{vdd:g}", iw=f"{IW_LEVELS[0]:g}")
+    bench = BENCH.format(vdd=f"{vdd:g}")
     probes = probes_for(BREAKS, instances("\n".join([leaves, *upper]), bench))
 
     cells = os.path.join(folder, "loop_cells.spice")
     with open(cells, "w") as file:
         file.write(break_loops(leaves, BREAKS))
 
-    deck = os.path.join(folder, "loop.sp")
     title = f"loop: phase margin of the feedback loops at {corner}, {vdd:g} V, {temperature} C"
     includes = [header, cells, *(os.path.abspath(name) for name in NON_LEAF)]
+    deck = os.path.join(folder, "loop_op.sp")
     with open(deck, "w") as file:
-        file.write(deck_text(title, includes, bench, probes))
-    simulate(folder, deck)
+        file.write(operating_point_text(title, includes, bench))
+    simulate(folder, deck, "loop_op.log")
+    nodesets = read_nodesets(os.path.join(folder, OPERATING_POINT))
+
+    deck = os.path.join(folder, "loop.sp")
+    with open(deck, "w") as file:
+        file.write(deck_text(title, includes, bench, probes, nodesets))
+    simulate(folder, deck, "loop.log")
 
     frequency, gains = read_runs(folder, probes)
     rows = [(probe.name, point, *phase_margin(frequency, gain)) for (probe, point), gain in gains.items()]

@@ -19,6 +19,7 @@ RC_BREAKS = (("loop_cell", "in", ("XM1",)),)
 IW_LEVELS = (10e-6,)
 INPUT_LEVELS = (0.0, 1e-6)
 
+# Only there for the control loop to alter
 BENCH = """\
 Iix 0 ix dc 0
 Rix ix 0 1k
@@ -66,11 +67,17 @@ def rc_loop(tmp_path_factory):
 
     cells = folder / "cells.spice"
     cells.write_text(loop.break_loops(leaves, RC_BREAKS))
+    includes = [cells, top]
+    deck = folder / "rc_op.sp"
+    deck.write_text(loop.operating_point_text("rc: operating point", includes, BENCH))
+    loop.simulate(str(folder), str(deck), "rc_op.log")
+    nodesets = loop.read_nodesets(folder / loop.OPERATING_POINT)
+
     deck = folder / "rc.sp"
-    deck.write_text(loop.deck_text("rc: double injection on a two-pole loop", [cells, top], BENCH, probes,
-                                   IW_LEVELS, INPUT_LEVELS))
-    loop.simulate(str(folder), str(deck))
-    return probes, *loop.read_runs(str(folder), probes, IW_LEVELS, INPUT_LEVELS)
+    deck.write_text(loop.deck_text("rc: double injection on a two-pole loop", includes, BENCH, probes,
+                                   nodesets, IW_LEVELS, INPUT_LEVELS))
+    loop.simulate(str(folder), str(deck), "rc.log")
+    return probes, nodesets, *loop.read_runs(str(folder), probes, IW_LEVELS, INPUT_LEVELS), folder
 
 
 def test_probes_follow_port_nets():
@@ -85,7 +92,7 @@ def test_probes_follow_port_nets():
 
 @needs_ngspice
 def test_double_injection_matches_closed_form(rc_loop):
-    probes, frequency, gains = rc_loop
+    probes, _, frequency, gains, _ = rc_loop
     assert len(frequency) == 121
     assert len(gains) == len(probes) * len(IW_LEVELS) * len(INPUT_LEVELS)
     for (probe, _), gain in gains.items():
@@ -94,8 +101,16 @@ def test_double_injection_matches_closed_form(rc_loop):
 
 
 @needs_ngspice
+def test_nodesets_cover_every_node(rc_loop):
+    _, nodesets, _, _, _ = rc_loop
+    names = {line.split("=")[0] for line in nodesets}
+    assert {".nodeset v(xdut.ina)", ".nodeset v(xdut.xa.in_lb)", ".nodeset v(ix)"} <= names
+    assert len(names) == len(nodesets)
+
+
+@needs_ngspice
 def test_negative_feedback_is_positive_at_dc(rc_loop):
-    _, _, gains = rc_loop
+    _, _, _, gains, _ = rc_loop
     for gain in gains.values():
         assert gain[0].real > 1
         assert abs(gain[0].imag) < 0.01 * gain[0].real
@@ -103,7 +118,7 @@ def test_negative_feedback_is_positive_at_dc(rc_loop):
 
 @needs_ngspice
 def test_margins_match_closed_form(rc_loop):
-    _, frequency, gains = rc_loop
+    _, _, frequency, gains, _ = rc_loop
     for (probe, _), gain in gains.items():
         unity, margin = loop.phase_margin(frequency, gain)
         expected_unity, expected_margin = analytic_margin(TRANSCONDUCTANCE[probe.path])
@@ -113,11 +128,23 @@ def test_margins_match_closed_form(rc_loop):
 
 @needs_ngspice
 def test_least_margin_is_the_faster_loop(rc_loop):
-    _, frequency, gains = rc_loop
+    _, _, frequency, gains, _ = rc_loop
     rows = [(probe.name, point, *loop.phase_margin(frequency, gain)) for (probe, point), gain in gains.items()]
     name, _, _, margin = loop.least_margin(rows)
     assert name == "xb.in"
     assert margin == pytest.approx(analytic_margin(TRANSCONDUCTANCE["xdut.xb"])[1], abs=0.1)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("table", [loop.VOLTAGE_TABLE, loop.CURRENT_TABLE])
+def test_short_sweep_fails(rc_loop, tmp_path, table):
+    probes, _, _, _, folder = rc_loop
+    for name in (loop.VOLTAGE_TABLE, loop.CURRENT_TABLE):
+        shutil.copy(folder / name, tmp_path / name)
+    lines = (tmp_path / table).read_text().splitlines(keepends=True)
+    (tmp_path / table).write_text("".join(lines[:-1]))
+    with pytest.raises(ValueError, match="rows"):
+        loop.read_runs(str(tmp_path), probes, IW_LEVELS, INPUT_LEVELS)
 
 
 @needs_ngspice
@@ -126,7 +153,7 @@ def test_missing_alter_target_fails(tmp_path):
     deck.write_text("bad\nR1 a 0 1k\nI1 0 a dc 1m ac 0\n.control\nalter v.xnone.vlb_a acmag = 1\n"
                     "ac dec 2 1k 10k\n.endc\n.end\n")
     with pytest.raises(ValueError, match="no such device"):
-        loop.simulate(str(tmp_path), str(deck))
+        loop.simulate(str(tmp_path), str(deck), "bad.log")
 
 
 # Phase-margin picker
@@ -149,7 +176,7 @@ def test_one_pole_crossing_is_interpolated():
 
 
 def test_phase_is_unwrapped_past_180():
-    # Three poles at 10 kHz with a gain of 100 cross with about 99 degrees of lag too many
+    # Three poles at 10 kHz and a gain of 100 cross at 45 kHz with 233 degrees of lag
     gain = one_pole(FREQUENCY, 100.0, 10e3) * one_pole(FREQUENCY, 1.0, 10e3) ** 2
     crossing = 10e3 * np.sqrt(100 ** (2 / 3) - 1)
     unity, margin = loop.phase_margin(FREQUENCY, gain)
@@ -221,7 +248,7 @@ def test_hierarchy_of_the_ip(repo):
     names = ("muldiv_squarer", "muldiv_splitter", "muldiv_iwbank", "muldiv_subtractor",
              "muldiv_outmirror", "muldiv_core", "muldiv")
     text = "".join((repo / "circuits" / f"{name}.spice").read_text() for name in names)
-    found = loop.instances(text, loop.BENCH.format(vdd=3.3, iw=10e-6))
+    found = loop.instances(text, loop.BENCH.format(vdd=3.3))
     squarers = [path for path, _ in found["muldiv_squarer"]]
     assert squarers == ["xdut.xcore.xf", "xdut.xcore.xg", "xdut.xcore.xh", "xdut.xcore.xz"]
     assert [path for path, _ in found["muldiv_splitter"]] == ["xdut.xsplit"]
@@ -233,6 +260,7 @@ def test_hierarchy_of_the_ip(repo):
     assert probes["xcore.xz.f"].driver == "xdut.bz"
     assert probes["xcore.xg.g"].driver == "xdut.xcore.xg.g"
     assert probes["xsplit.hx"].driver == "xdut.hx"
+    assert probes["xbank.iw"].driver == "iw"
 
 
 def test_main_fails_without_settings(run, failed, tmp_path):

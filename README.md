@@ -1,0 +1,50 @@
+# bamvale-muldiv
+
+bamvale-muldiv is a current-mode analog multiplier/divider hard block, Iout = Ix·Iy/Iw, for the average-current-mode PFC controller of a power-management chip. It runs on SKY130 5 V MOS (g5v0d10v5) from a 3.0 to 3.6 V rail over -40 to 125 C, with no logic and no trim. Full scale is 22.5 uA (Ix = Iy = 15 uA, Iw = 10 uA).
+
+The circuit is a quadratic-translinear divider. Three NMOS squarer cells make (x+y)²/4Iw, x²/4Iw and y²/4Iw, and a fourth cell with no input (z) carries the standing current that the others leave after subtraction. The subtractor forms f + z − g − h at a PMOS diode node n that always carries a standing current Im, and a 1:2 output mirror sources the result into iout after a matched sink removes 2·Im.
+
+```
+ ix ──► splitter ──x──► squarer f (x+y) ──┐
+ iy ──►          ──y──►                   ├─► subtractor, node n ──► 1:2 output mirror ──► iout
+                 ──x──► squarer g (x)   ──┤   (f + z) − (g + h) + Im        − 2·Im
+                 ──y──► squarer h (y)   ──┤
+                        squarer z (0)   ──┘
+ iw ──► Iw bank ──► IB = Iw, ID = 2 Iw, IS = 2.5 Iw of each squarer
+ ibias ─► bias: vcp, vcn, amplifier currents, Im and 2·Im
+```
+
+## Ports
+
+| Port | Direction | Range |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | 0 V |
+| ix, iy | current into the pin | 0 to 15 uA |
+| iw | current into the pin | 10 to 20 uA |
+| ibias | current into the pin | 10 uA |
+| iout | current sourced from the pin | 0 to 45 uA into 0.5 to 1.2 V |
+
+The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.spice. Each block is one file under circuits/, and doc/notes.md explains the sizes and the failures met on the way.
+
+## Results
+
+These figures come from one run of `signoff run signoff/muldiv.toml` on the schematic (with estimated wire loads and junction areas), over the five corners and both loads, at the revision that holds this table. Nothing is drawn or extracted yet, so no row is signed off.
+
+RESULTS_TABLE
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make typical` | the DC grid of Ix and Iy from 1 to 15 uA at Iw = 10, 15 and 20 uA at tt, and the worst error in % FS |
+| `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make corners` | grid, zero, psrr, step, idd, loop and the squarer bench at every corner |
+| `make mismatch` | the fixed-seed mismatch run of 100 samples |
+| `make squarer` | one squarer on the Iw bank, swept over u at tt |
+
+`make test` is the test command, and .ci/run calls it on a clean clone.
+
+## Tools
+
+The project needs ngspice, the SKY130 PDK under $PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this design flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds every unmet row with its figure and every part of the specification not built yet.
