@@ -20,7 +20,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R2
      - Splitter copies enter the output linearly (4 x ε), so small copies give 3 sigma near 10% FS at mid-scale
      - High
-     - Copies are cascoded and drawn from one gate line each. They are 200 um² units for now, and the mc row misses (3 sigma 20.7% FS), so it is listed in signoff/pending
+     - Copies are cascoded and drawn from one gate line each. They are 200 um² units for now, and the mc row misses (mean and 3 sigma reach 21% FS), so it is listed in signoff/pending
      - mc row, 100 samples at tt
    * - R3
      - A cubic model term is zero by symmetry
@@ -40,7 +40,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R6
      - The f cell's sense mirror cannot both match and settle
      - High
-     - Active sense mirrors biased from ibias, identical in all four cells. The step settles in 0.87 us at tt but 1.51 us at ff_hot, where the f cell at IC = I0/16 lags the h cell and the output overshoots, so the settling row is listed as pending
+     - Active sense mirrors biased from ibias, identical in all four cells. The step settles in 0.93 us at tt but 1.48 us at ss_hot, where the f cell at IC = I0/16 lags the h cell, so the settling row is listed as pending. The sense loop has 26 to 37 degrees of margin over the corners, below the 45 of its row, and is listed too
      - step row, loop row
    * - R7
      - The iy line is either mismatched or slow
@@ -60,7 +60,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - C1
      - Bank and sense mirrors cannot meet the mismatch, headroom and settling budgets together
      - High
-     - The case holds. The mc row gives 3 sigma = 20.7% FS against 6%. It stays open and listed until the three budgets are closed together
+     - The case holds. The mc row gives mean and 3 sigma of -21.2% and +20.6% FS against 6%. It stays open and listed until the three budgets are closed together
      - mc row
    * - C2
      - Rows that the specification marks as extracted are judged only on the schematic
@@ -70,7 +70,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - C3
      - The loop bench skips the low input currents where the active mirrors are least stable
      - High
-     - The loop bench sweeps Ix = Iy over 0, 0.05, 0.15, 0.5, 1.5, 5 and 15 uA at Iw = 10 and 20 uA and reports the least margin of every loop
+     - The loop bench sweeps Ix = Iy over 0, 0.05, 0.15, 0.5, 1.5, 5 and 15 uA at Iw = 10 and 20 uA and reports the least margin of all 19 loop instances. The splitter loops keep 53 degrees or more at tt. The least margin is in the sense loop at Iw = 20 uA, and it barely moves with the input current
      - loop row
    * - C4
      - A negative supply slope of any size passes the DC rejection row

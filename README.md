@@ -31,7 +31,22 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 
 These figures come from one run of `signoff run signoff/muldiv.toml` on the schematic (with estimated wire loads and junction areas), over the five corners and both loads, at the revision that holds this table. Nothing is drawn or extracted yet, so no row is signed off.
 
-RESULTS_TABLE
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| Transfer error, typical | ≤ 3% FS | 1.39% FS | tt, vload = 1.2 V | met |
+| Transfer error, every corner | ≤ 5% FS | 3.31% FS | ff_hot, vload = 0.5 V | met on the schematic, extraction pending |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.111 uA | ff_hot | met on the schematic, extraction pending |
+| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | -21.2% FS | tt, 100 samples | open |
+| Supply rejection at DC | ≤ 2 uA/V | 0.083 uA/V | ff_cold | met on the schematic, extraction pending |
+| Supply rejection at 1 MHz | ≤ 5 uA/V | 8.63 uA/V (5.71 at tt) | ss_hot | open |
+| Settling of the Iy step to 1% FS | ≤ 1 us | 1.48 us (0.93 at tt) | ss_hot | open |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 591 uA | tt | met |
+| Phase margin of every loop | ≥ 45 deg | 26.1 deg (31.8 at tt) | ff_hot | open |
+| Model against transistors | ≤ 1% FS | | | model not built |
+| Transfer error, every corner (stretch) | ≤ 1% FS | 3.31% FS | ff_hot | not met |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 13.6 uA/V | ff_cold | not met |
+
+The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md.
 
 ## Commands
 
