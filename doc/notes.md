@@ -31,7 +31,7 @@ The squarer bench at tt (`make squarer`), after the fixes below, gives β = 0.99
 
 **Gain error growing with Iw.** The grid had a gain error of -1.4% at Iw = 10 uA and -5.9% at Iw = 20 uA, far more than mobility alone. The follower set the sense diode's drain 0.14 V away from the drains of its copies, and both sat within 0.1 V of saturation, where the output conductance is high. We gave the diode its own cascode on vcp and added a PMOS level shift after the follower, so x sits about 1.3 V below vdd and every unit of the mirror has the same drain voltage. The squarer's u² error fell from -5.6% to -0.75% at Iw = 20 uA, and the grid error at tt from 2.9% to 1.5% FS.
 
-**Offset from unequal output nodes.** The f and z outputs went into a wide-swing flip at 0.9 V while the g and h outputs went into n at 2.1 V. The cascoded outputs still differ by about 0.5% over 1.3 V, which showed as an offset of 0.4 uA. The flip is now a plain cascode stack, so nf sits at two VGS, close to n.
+**Offset from unequal output nodes.** The f and z outputs went into a wide-swing flip at 0.9 V while the g and h outputs went into n at 2.1 V. Their cascoded outputs still depend on the drain voltage, and the output at zero input was 0.41 uA at Iw = 20 uA, with an offset on the grid that grew with Iw. The flip is now a plain cascode stack, so nf sits at two VGS, close to n.
 
 **Sense loop with 10 degrees of margin.** The loop bench (muldiv/loop.py) broke every amplifier loop and found the sense-mirror loop (node g) of every squarer at 10 degrees at Iw = 20 uA, crossing at 7 MHz. The step bench rang for a microsecond after each edge, and at ff_hot the margin was 7.6 degrees. The second pole is not the driver but node a. The copy XPA feeds a, and through MB, s and MC it returns to x in the same sense as XP0, so at u = 0 the path through a doubles the loop gain and adds the pole of a (about 1.3 pF on the diode MA). The attempts, all at tt, were:
 
