@@ -1,5 +1,5 @@
-* muldiv_iwbank: Iw mirror bank and the bias section fed by ibias
-.subckt muldiv_iwbank vdd vss iw ibias bf bg bh bz cf cg ch cz sf sg sh sz vcp gr vcn
+* muldiv_iwbank: Iw mirror bank
+.subckt muldiv_iwbank vdd vss iw bf bg bh bz cf cg ch cz sf sg sh sz vcp vcn
 
 * iw input, wide-swing cascoded NMOS diode of 2 units W=40 L=2, Iw/2 a unit
 * Iw never falls below 10 uA, so a plain diode connection is fast enough here
@@ -62,41 +62,18 @@ XDZ1 cz1 pw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100
 XDZ2 cz1 pw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XDZC cz vcp cz1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
-* bias, ibias into 5 units of W=10 L=4 at 2 uA each
-XBN1 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XBN2 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XBN3 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XBN4 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XBN5 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XCvbn ibias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* vcp replica, a sense unit and follower at 4 uA sets the copies' drains near the diodes'
-XPR r gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XFR vdd r gr gr sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTR1 gr ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XTR2 gr ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* narrow cascode diode, so vcp sits low enough to keep every copy 0.35 V across
-XPCR vcp vcp r vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XKR1 vcp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XKR2 vcp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XCR r vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* vcn, 4 uA from a replica copy into a W/L = 0.5 diode for about 1.2 V
-XPN vcn gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNCN vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XCvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* p-well to deep n-well junctions of the followers, estimated
-Cjgr gr vdd 0.1p
-
 * estimated route loads
 Cwnw0 nw0 vss 10f
 Cwnw1 nw1 vss 10f
 Cwgw iw vss 80f
-Cwpw pw vss 20f
 Cwpw0 pw0 vdd 10f
-Cwhw pw vdd 100f
-Cwb bf1 vdd 10f
-Cwr r vdd 10f
-Cwgr gr vdd 20f
+Cwpw pw vdd 120f
+Cwbf1 bf1 vdd 10f
+Cwbg1 bg1 vdd 10f
+Cwbh1 bh1 vdd 10f
+Cwbz1 bz1 vdd 10f
+Cwcf1 cf1 vdd 10f
+Cwcg1 cg1 vdd 10f
+Cwch1 ch1 vdd 10f
+Cwcz1 cz1 vdd 10f
 .ends muldiv_iwbank

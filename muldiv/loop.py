@@ -30,7 +30,7 @@ BREAKS = (
     # through their wide-swing cascodes
     ("muldiv_iwbank", "iw", ("XNW0a", "XNW0b")),
     ("muldiv_iwbank", "pw", ("XPW0",)),
-    ("muldiv_iwbank", "gr", ("XPR",)),
+    ("muldiv_bias", "gr", ("XPR",)),
 )
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 
