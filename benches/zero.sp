@@ -1,4 +1,4 @@
-zero: output at Ix = 0, Iy = 15 uA, Iw = 10 uA
+zero: output at Ix = 0, Iy = 15 uA, Iw = 10 and 20 uA
 .include circuits/muldiv_core.spice
 .include circuits/muldiv.spice
 
@@ -29,5 +29,11 @@ Xdut vdd 0 ix iy iw ibias iout muldiv
 op
 let iout_ua = i(Vsense)*1e6
 print iout_ua
+
+* the f + z and g + h pedestals grow with Iw, so a ratio error shows first at 20 uA
+alter Iiw dc = 20u
+op
+let iout20_ua = i(Vsense)*1e6
+print iout20_ua
 .endc
 .end
