@@ -1,29 +1,51 @@
 # bamvale-muldiv
 CONFIG := signoff/muldiv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
+
+# Python packages go into a local environment, which the benches' scripts
+# find first on PATH
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+GRID_LOG := build/typical.log
+GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
 .PHONY: typical corners mismatch test pytest signoff squarer
 
-typical:
-	mkdir -p build
-	signoff sim $(CONFIG) grid --corner tt | tee build/typical.log
-	@awk -F'err_pct=' '/^grid tt/ { if ($$2 + 0 > worst) worst = $$2 + 0; found = 1 } \
-	  END { if (!found) { print "no grid figure"; exit 1 } printf "worst grid error at tt: %.3f %% FS\n", worst }' build/typical.log
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
-squarer:
+# The grid takes about three minutes at tt, so the points written so far are
+# printed every 15 s
+typical: $(VENV)/ready
+	mkdir -p build
+	@echo "grid at tt: 3 x 64 DC points at each of 2 loads"
+	@signoff sim $(CONFIG) grid --corner tt > $(GRID_LOG) 2>&1 & job=$$!; \
+	while kill -0 $$job 2>/dev/null; do \
+	  sleep 15; \
+	  points=$$(cat $(GRID_RUNS)/*/grid.txt 2>/dev/null | grep -c '^ *[0-9]'); \
+	  echo "  $$points of 384 points"; \
+	done; \
+	wait $$job; status=$$?; cat $(GRID_LOG); exit $$status
+	@awk -F'err_pct=' '/^grid tt/ { if ($$2 + 0 > worst) worst = $$2 + 0; found = 1 } \
+	  END { if (!found) { print "no grid figure"; exit 1 } printf "worst grid error at tt: %.3f %% FS\n", worst }' $(GRID_LOG)
+
+squarer: $(VENV)/ready
 	signoff sim $(CONFIG) squarer --corner tt
 
-corners:
+corners: $(VENV)/ready
 	signoff sim $(CONFIG) grid zero psrr step idd loop squarer
 
-mismatch:
+mismatch: $(VENV)/ready
 	signoff sim $(CONFIG) mc --samples 100
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff

@@ -2,14 +2,17 @@ grid: DC transfer error over Ix, Iy and Iw
 .include circuits/muldiv_core.spice
 .include circuits/muldiv.spice
 
-* inputs through the upstream source impedance
-Iix 0 ix dc 1u
+* inputs through the upstream source impedance, each source read by a 0 V meter
+Iix 0 ixs dc 1u
+Vmix ixs ix 0
 Rix ix 0 100meg
 Cix ix 0 1p
-Iiy 0 iy dc 1u
+Iiy 0 iys dc 1u
+Vmiy iys iy 0
 Riy iy 0 100meg
 Ciy iy 0 1p
-Iiw 0 iw dc 10u
+Iiw 0 iws dc 10u
+Vmiw iws iw 0
 Riw iw 0 100meg
 Ciw iw 0 1p
 Iib 0 ibias dc 10u
@@ -32,15 +35,13 @@ set wr_vecnames
 set appendwrite
 foreach iwv 10e-6 15e-6 20e-6
   alter Iiw dc = $iwv
-  foreach iyv 1e-6 3e-6 5e-6 7e-6 9e-6 11e-6 13e-6 15e-6
-    alter Iiy dc = $iyv
-    dc Iix 1e-6 15e-6 2e-6
-    let ix = vector(8)*2e-6 + 1e-6
-    let iy = ix*0 + $iyv
-    let iw = ix*0 + $iwv
-    let iout = i(Vsense)
-    wrdata grid.txt ix iy iw iout
-  end
+  dc Iix 1e-6 15e-6 2e-6 Iiy 1e-6 15e-6 2e-6
+  let ix = i(Vmix)
+  let iy = i(Vmiy)
+  let iw = i(Vmiw)
+  let iout = i(Vsense)
+  wrdata grid.txt ix iy iw iout
+  destroy all
 end
 .endc
 .end

@@ -1,5 +1,4 @@
 squarer: one squarer cell on the Iw bank, u swept from 0 to 3 I0
-.include circuits/muldiv_squarer.spice
 
 * bank inputs through the upstream source impedance
 Iiw 0 iw dc 10u
@@ -9,8 +8,9 @@ Iib 0 ibias dc 10u
 Rib ibias 0 100meg
 Cib ibias 0 1p
 
-* u into node a, like a splitter copy
-Iu vdd a dc 0
+* u into node a, like a splitter copy, read by a 0 V meter
+Iu vdd ua dc 0
+Vmu ua a 0
 Ru a vdd 100meg
 Cu a vdd 1p
 
@@ -19,7 +19,8 @@ Vsense out nf 0
 Vnf nf 0 0.9
 
 Vdd vdd 0 {vdd}
-Xbank vdd 0 iw ibias bf bg bh bz cf cg ch cz sf sg sh sz vcp gr vcn muldiv_iwbank
+Xbias vdd 0 ibias vcp gr vcn muldiv_bias
+Xbank vdd 0 iw bf bg bh bz cf cg ch cz sf sg sh sz vcp vcn muldiv_iwbank
 Xcell vdd 0 a bf cf sf out vcp gr ibias muldiv_squarer
 
 .control
@@ -32,10 +33,11 @@ foreach iwv 10e-6 15e-6 20e-6
   let stop = 3*$iwv
   let step = $iwv/20
   dc Iu 0 $&stop $&step
-  let u = vector(61)*$iwv/20
+  let u = i(Vmu)
   let iw = u*0 + $iwv
   let ic = i(Vsense)/4
   wrdata squarer.txt u iw ic
+  destroy all
 end
 .endc
 .end

@@ -31,16 +31,15 @@ def test_case_file_is_a_full_grid(grid):
     check_grid(*grid[:3])
 
 
-def test_factor_of_two_moves_figure(grid):
+def test_factor_of_two_gives_full_scale(grid):
+    # twice the product is off by the product itself, 22.5 uA at 15 x 15 / 10
     ix, iy, iw, iout = grid
-    doubled = worst_error_pct(ix, iy, iw, 2 * ideal(ix, iy, iw))
-    assert abs(doubled - worst_error_pct(*grid)) > 50
+    assert worst_error_pct(ix, iy, iw, 2 * ideal(ix, iy, iw)) == pytest.approx(100, rel=1e-6)
 
 
-def test_swapped_sign_moves_figure(grid):
+def test_swapped_sign_gives_twice_full_scale(grid):
     ix, iy, iw, iout = grid
-    negative = worst_error_pct(ix, iy, iw, -iout)
-    assert abs(negative - worst_error_pct(*grid)) > 100
+    assert worst_error_pct(ix, iy, iw, -iout) == pytest.approx(200, rel=1e-6)
 
 
 @pytest.mark.parametrize("first, last", [(0.3e-6, 0.9e-6), (0.9e-6, 0.3e-6)])

@@ -8,7 +8,6 @@ from muldiv import loop
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 # Analytic loop of tests/cases/loop_cells.spice
 R1, C1, R2 = 100e3, 10e-12, 20e3
@@ -90,7 +89,6 @@ def test_probes_follow_port_nets():
     assert probes[0].load == "xdut.xa.in_lb"
 
 
-@needs_ngspice
 def test_double_injection_matches_closed_form(rc_loop):
     probes, _, frequency, gains, _ = rc_loop
     assert len(frequency) == 121
@@ -100,7 +98,6 @@ def test_double_injection_matches_closed_form(rc_loop):
         assert np.allclose(gain, expected, rtol=1e-5, atol=0)
 
 
-@needs_ngspice
 def test_nodesets_cover_every_node(rc_loop):
     _, nodesets, _, _, _ = rc_loop
     names = {line.split("=")[0] for line in nodesets}
@@ -108,7 +105,6 @@ def test_nodesets_cover_every_node(rc_loop):
     assert len(names) == len(nodesets)
 
 
-@needs_ngspice
 def test_negative_feedback_is_positive_at_dc(rc_loop):
     _, _, _, gains, _ = rc_loop
     for gain in gains.values():
@@ -116,7 +112,6 @@ def test_negative_feedback_is_positive_at_dc(rc_loop):
         assert abs(gain[0].imag) < 0.01 * gain[0].real
 
 
-@needs_ngspice
 def test_margins_match_closed_form(rc_loop):
     _, _, frequency, gains, _ = rc_loop
     for (probe, _), gain in gains.items():
@@ -126,7 +121,6 @@ def test_margins_match_closed_form(rc_loop):
         assert margin == pytest.approx(expected_margin, abs=0.1)
 
 
-@needs_ngspice
 def test_least_margin_is_the_faster_loop(rc_loop):
     _, _, frequency, gains, _ = rc_loop
     rows = [(probe.name, point, *loop.phase_margin(frequency, gain)) for (probe, point), gain in gains.items()]
@@ -135,7 +129,6 @@ def test_least_margin_is_the_faster_loop(rc_loop):
     assert margin == pytest.approx(analytic_margin(TRANSCONDUCTANCE["xdut.xb"])[1], abs=0.1)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("table", [loop.VOLTAGE_TABLE, loop.CURRENT_TABLE])
 def test_short_sweep_fails(rc_loop, tmp_path, table):
     probes, _, _, _, folder = rc_loop
@@ -147,7 +140,6 @@ def test_short_sweep_fails(rc_loop, tmp_path, table):
         loop.read_runs(str(tmp_path), probes, IW_LEVELS, INPUT_LEVELS)
 
 
-@needs_ngspice
 def test_missing_alter_target_fails(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("bad\nR1 a 0 1k\nI1 0 a dc 1m ac 0\n.control\nalter v.xnone.vlb_a acmag = 1\n"
@@ -245,7 +237,7 @@ def test_break_fails_on_missing_cell_instance_or_node(breaks):
 
 
 def test_hierarchy_of_the_ip(repo):
-    names = ("muldiv_squarer", "muldiv_splitter", "muldiv_iwbank", "muldiv_subtractor",
+    names = ("muldiv_squarer", "muldiv_splitter", "muldiv_iwbank", "muldiv_bias", "muldiv_subtractor",
              "muldiv_outmirror", "muldiv_core", "muldiv")
     text = "".join((repo / "circuits" / f"{name}.spice").read_text() for name in names)
     found = loop.instances(text, loop.BENCH.format(vdd=3.3))
@@ -253,6 +245,7 @@ def test_hierarchy_of_the_ip(repo):
     assert squarers == ["xdut.xcore.xf", "xdut.xcore.xg", "xdut.xcore.xh", "xdut.xcore.xz"]
     assert [path for path, _ in found["muldiv_splitter"]] == ["xdut.xsplit"]
     assert [path for path, _ in found["muldiv_iwbank"]] == ["xdut.xbank"]
+    assert [path for path, _ in found["muldiv_bias"]] == ["xdut.xbias"]
 
     probes = {probe.name: probe for probe in loop.probes_for(loop.BREAKS, found)}
     assert len(probes) == 19

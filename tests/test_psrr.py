@@ -71,3 +71,17 @@ def test_main_prints_figures(run, cases, tmp_path):
 def test_main_fails_without_ac_table(run, failed, cases, tmp_path):
     shutil.copy(cases / "psrr_dc.txt", tmp_path / "psrr_dc.txt")
     failed(run("psrr", tmp_path))
+
+
+def test_main_fails_on_cut_ac_table(run, failed, cases, tmp_path):
+    shutil.copy(cases / "psrr_dc.txt", tmp_path / "psrr_dc.txt")
+    text = (cases / "psrr_ac.txt").read_text()
+    (tmp_path / "psrr_ac.txt").write_text(text[: len(text) * 2 // 3])
+    failed(run("psrr", tmp_path))
+
+
+def test_main_fails_on_cut_dc_table(run, failed, cases, tmp_path):
+    shutil.copy(cases / "psrr_ac.txt", tmp_path / "psrr_ac.txt")
+    text = (cases / "psrr_dc.txt").read_text()
+    (tmp_path / "psrr_dc.txt").write_text(text[: len(text) // 2])
+    failed(run("psrr", tmp_path))

@@ -5,8 +5,10 @@ import numpy as np
 import pytest
 
 from make_cases import step_record
-from muldiv.settle import BAND, edge_times, settle_us
+from muldiv.settle import edge_times, settle_us
 
+# 1% of the 22.5 uA full scale, and the 1.5 to 22.5 uA output step
+BAND = 0.225e-6
 STEP = 21e-6
 
 

@@ -15,6 +15,10 @@ IW_STEP = 10e-6
 TAU_RISE = 100e-9
 TAU_FALL = 60e-9
 
+# Squarer sweep with a known u^2 excess of 1% and I0 = 0.99 Iw
+SQUARER_EXCESS = 0.01
+SQUARER_BETA = 0.99
+
 
 def table_text(names, columns):
     header = "".join(f" {name:<{DIGITS + 7}}" for name in names) + "\n"
@@ -76,6 +80,21 @@ def step_text():
     return table_text(["time", "iout", "iy"], step_record(TAU_RISE, TAU_FALL))
 
 
+def squarer_record(iw, excess=SQUARER_EXCESS, beta=SQUARER_BETA):
+    i0 = beta * iw
+    u = np.arange(61) * iw / 20
+    ic = i0 * (1 - u / (4 * i0)) ** 2 + excess * u ** 2 / (16 * i0)
+    return u, np.full_like(u, iw), ic
+
+
+def squarer_text():
+    blocks = []
+    for iw in (10e-6, 15e-6, 20e-6):
+        u, iw_column, ic = squarer_record(iw)
+        blocks.append(table_text(["i-sweep", "u", "iw", "ic"], [u, u, iw_column, ic]))
+    return "".join(blocks)
+
+
 def main():
     grid = grid_text()
     files = {
@@ -84,6 +103,8 @@ def main():
         "psrr_dc.txt": psrr_dc_text(),
         "psrr_ac.txt": psrr_ac_text(),
         "step.txt": step_text(),
+        "squarer.txt": squarer_text(),
+        "squarer_truncated.txt": truncated(squarer_text(), 100),
     }
     for name, text in files.items():
         (HERE / name).write_text(text)
