@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GRID_LOG := build/typical.log
 GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
-.PHONY: typical corners mismatch test pytest signoff squarer
+.PHONY: typical corners mismatch budget test pytest signoff squarer
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -41,6 +41,14 @@ corners: $(VENV)/ready
 
 mismatch: $(VENV)/ready
 	signoff sim $(CONFIG) mc --samples 100
+
+# Vth sensitivity of every device at the mc point, beside the 100-sample mc row.
+# The mc row is expected to miss here, and a failed run leaves no values for
+# the report, which then fails.
+budget: $(VENV)/ready
+	signoff sim $(CONFIG) budget --corner tt --out build/budget
+	-signoff sim $(CONFIG) mc --samples 100 --out build/mismatch
+	$(PYTHON) -m muldiv.budget report build/budget/spec/budget/tt/budget_groups.txt build/mismatch/spec/values.csv
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
