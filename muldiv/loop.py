@@ -1,9 +1,10 @@
-"""Least phase margin over the feedback loops of muldiv.
+"""Phase and gain margins of the feedback loops of muldiv.
 
 Each loop is broken at a gate line by a series voltage source and a shunt
 current source, both zero in the circuit itself. One AC run with each source
 gives the loop gain by Middlebrook's double injection, at every operating
-point, and the bench prints the least margin of all.
+point. The bench prints the least phase margin, the least gain margin and
+the crossovers of the slowest and fastest sense loops.
 """
 
 import math
@@ -31,13 +32,28 @@ BREAKS = (
     ("muldiv_iwbank", "iw", ("XNW0a", "XNW0b")),
     ("muldiv_iwbank", "pw", ("XPW0",)),
     ("muldiv_bias", "gr", ("XPR",)),
+    # diode lines, each a local loop through its cascode
+    ("muldiv_bias", "vcp", ("XPCR",)),
+    ("muldiv_bias", "vcn", ("XNCN",)),
+    ("muldiv_subtractor", "n", ("XPN0",)),
+    ("muldiv_subtractor", "nf0", tuple(f"XNF0{unit}" for unit in "abcdefgh")),
 )
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 
-# Operating points, Ix = Iy at each level
+# Operating points: both loads, Ix = Iy at each level, and Ix and Iy apart
+# so that one cell sits at an end of its range while another idles
+SOURCES = ("vload", "iiw", "iix", "iiy")
+LOADS = (0.5, 1.2)
 IW_LEVELS = (10e-6, 20e-6)
 INPUT_LEVELS = (0.0, 0.05e-6, 0.15e-6, 0.5e-6, 1.5e-6, 5e-6, 15e-6)
-REFERENCE_POINT = (10e-6, 5e-6, 5e-6)
+APART = ((15e-6, 0.0), (0.0, 15e-6), (15e-6, 1e-6), (1e-6, 15e-6))
+REFERENCE_POINT = (0.5, 10e-6, 5e-6, 5e-6)
+
+# Sense loops, whose crossovers are printed
+SENSE = ("muldiv_squarer", "g")
+
+# A positive-feedback loop this close to a gain of one is a miss
+POSITIVE_LIMIT_DB = 1.0
 
 POINTS_PER_DECADE = 20
 START_HZ = 1e3
@@ -79,6 +95,11 @@ Cload iout 0 5p
 Vdd vdd 0 {vdd}
 Xdut vdd 0 ix iy iw ibias iout muldiv
 """
+
+
+def operating_points(loads=LOADS, iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS, apart=APART):
+    inputs = [(level, level) for level in input_levels] + list(apart)
+    return [(load, iw, ix, iy) for load in loads for iw in iw_levels for ix, iy in inputs]
 
 
 @dataclass(frozen=True)
@@ -234,15 +255,15 @@ def sweep_frequencies():
     return START_HZ * 10 ** (np.arange(count) / POINTS_PER_DECADE)
 
 
-def level_vectors():
-    return [
-        "let point_iw = real(frequency)*0 + $iwlevel",
-        "let point_ix = real(frequency)*0 + $inlevel",
-        "let point_iy = real(frequency)*0 + $inlevel",
-    ]
+def point_vectors(sources, point):
+    return [f"let at_{source} = real(frequency)*0 + {value:g}" for source, value in zip(sources, point)]
 
 
-def probe_runs(index, probe):
+def point_names(sources):
+    return " ".join(f"at_{source}" for source in sources)
+
+
+def probe_runs(index, probe, sources, point):
     analysis = f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}"
     label = f"let probe = real(frequency)*0 + {index}"
     return [
@@ -250,25 +271,25 @@ def probe_runs(index, probe):
         f"alter {probe.series} acmag = 1",
         analysis,
         label,
-        *level_vectors(),
+        *point_vectors(sources, point),
         f"let vn_re = real(v({probe.driver}))",
         f"let vn_im = imag(v({probe.driver}))",
         f"let vl_re = real(v({probe.load}))",
         f"let vl_im = imag(v({probe.load}))",
-        f"wrdata {VOLTAGE_TABLE} probe point_iw point_ix point_iy vn_re vn_im vl_re vl_im",
+        f"wrdata {VOLTAGE_TABLE} probe {point_names(sources)} vn_re vn_im vl_re vl_im",
         "destroy all",
         f"alter {probe.series} acmag = 0",
         f"alter {probe.shunt} acmag = 1",
         analysis,
         label,
-        *level_vectors(),
+        *point_vectors(sources, point),
         f"let is = i({probe.series})",
         "let il = 1 - is",
         "let is_re = real(is)",
         "let is_im = imag(is)",
         "let il_re = real(il)",
         "let il_im = imag(il)",
-        f"wrdata {CURRENT_TABLE} probe point_iw point_ix point_iy is_re is_im il_re il_im",
+        f"wrdata {CURRENT_TABLE} probe {point_names(sources)} is_re is_im il_re il_im",
         "destroy all",
         f"alter {probe.shunt} acmag = 0",
     ]
@@ -281,16 +302,17 @@ def header_lines(title, includes, bench):
     return lines
 
 
-def operating_point_text(title, includes, bench, point=REFERENCE_POINT):
-    iw, ix, iy = point
+def alter_lines(sources, point):
+    return [f"alter {source} dc = {value:g}" for source, value in zip(sources, point)]
+
+
+def operating_point_text(title, includes, bench, point=REFERENCE_POINT, sources=SOURCES):
     lines = header_lines(title, includes, bench) + [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"alter iiw dc = {iw:g}",
-        f"alter iix dc = {ix:g}",
-        f"alter iiy dc = {iy:g}",
+        *alter_lines(sources, point),
         "op",
         f"wrdata {OPERATING_POINT} all",
         ".endc",
@@ -320,13 +342,14 @@ def read_nodesets(path):
     return [f".nodeset v({name})={value}" for name, value in voltages.items()]
 
 
-def deck_text(title, includes, bench, probes, nodesets=(), iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
+def deck_text(title, includes, bench, probes, nodesets=(), points=None, sources=SOURCES):
+    points = operating_points() if points is None else points
     lines = header_lines(title, includes, bench)
 
     # Start every operating point from the reference solution. From its
-    # default guess ngspice falls back to gmin stepping at each of the 532
-    # points, about 0.5 s a point at tt. A nodeset only sets the first guess,
-    # so the solution is the same.
+    # default guess ngspice falls back to gmin stepping at each point, about
+    # 0.5 s a point at tt. A nodeset only sets the first guess, so the
+    # solution is the same.
     lines += [*nodesets, ""]
 
     # Probe vectors only, to keep every AC plot small
@@ -340,15 +363,12 @@ def deck_text(title, includes, bench, probes, nodesets=(), iw_levels=IW_LEVELS, 
         "set wr_singlescale",
         "set wr_vecnames",
         "set appendwrite",
-        "foreach iwlevel " + " ".join(f"{level:g}" for level in iw_levels),
-        "alter iiw dc = $iwlevel",
-        "foreach inlevel " + " ".join(f"{level:g}" for level in input_levels),
-        "alter iix dc = $inlevel",
-        "alter iiy dc = $inlevel",
     ]
-    for index, probe in enumerate(probes):
-        lines += probe_runs(index, probe)
-    lines += ["end", "end", ".endc", ".end"]
+    for point in points:
+        lines += alter_lines(sources, point)
+        for index, probe in enumerate(probes):
+            lines += probe_runs(index, probe, sources, point)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -380,11 +400,11 @@ def loop_gain(driver, load, series, shunt):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def read_runs(folder, probes, iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
+def read_runs(folder, probes, points=None, sources=SOURCES):
+    points = operating_points() if points is None else points
     voltage = read_table(os.path.join(folder, VOLTAGE_TABLE))
     current = read_table(os.path.join(folder, CURRENT_TABLE))
     expected = sweep_frequencies()
-    points = [(iw, level, level) for iw in iw_levels for level in input_levels]
 
     for table, name in ((voltage, VOLTAGE_TABLE), (current, CURRENT_TABLE)):
         count = len(column(table, "frequency"))
@@ -397,13 +417,12 @@ def read_runs(folder, probes, iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
         for point in points:
             runs = []
             for table, name in ((voltage, VOLTAGE_TABLE), (current, CURRENT_TABLE)):
-                rows = ((np.rint(column(table, "probe")) == index)
-                        & np.isclose(column(table, "point_iw"), point[0], rtol=1e-6, atol=1e-15)
-                        & np.isclose(column(table, "point_ix"), point[1], rtol=1e-6, atol=1e-15)
-                        & np.isclose(column(table, "point_iy"), point[2], rtol=1e-6, atol=1e-15))
+                rows = np.rint(column(table, "probe")) == index
+                for source, value in zip(sources, point):
+                    rows &= np.isclose(column(table, f"at_{source}"), value, rtol=1e-6, atol=1e-15)
                 frequency = column(table, "frequency")[rows]
                 if len(frequency) != len(expected) or not np.allclose(frequency, expected, rtol=1e-6):
-                    raise ValueError(f"{name}: {probe.name} at {describe(point)} has "
+                    raise ValueError(f"{name}: {probe.name} at {describe(point, sources)} has "
                                      f"{len(frequency)} AC points, expected {len(expected)}")
                 runs.append({key: values[rows] for key, values in table.items()})
 
@@ -415,47 +434,100 @@ def read_runs(folder, probes, iw_levels=IW_LEVELS, input_levels=INPUT_LEVELS):
     return expected, gains
 
 
-# Phase margin
+# Margins
 
-def phase_margin(frequency, gain):
+@dataclass(frozen=True)
+class Margins:
+    positive: bool
+    unity: float      # the crossover with the least phase margin, 0 without one
+    phase: float      # least phase margin over the unity crossings, None without one
+    gain: float       # least gain margin in dB where the phase reaches 180 degrees, None if it never does
+
+    @property
+    def judged(self):
+        """The phase margin that the row holds, None for a loop that can't ring or latch."""
+        if self.phase is not None:
+            return self.phase
+        if self.positive and self.gain is not None and self.gain < POSITIVE_LIMIT_DB:
+            return 0.0
+        return None
+
+    @property
+    def crossover(self):
+        return self.unity if self.phase is not None else None
+
+
+def crossing_fractions(values, edges):
+    return values[edges] / (values[edges] - values[edges + 1])
+
+
+def margins(frequency, gain):
     magnitude = np.abs(gain)
     if not np.all(np.isfinite(gain)) or np.any(magnitude == 0):
         raise ValueError("loop gain is zero or not finite")
+    if magnitude[-1] >= 1:
+        raise ValueError(f"loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.4g} Hz")
 
-    # Reference the phase so that a negative-feedback loop starts at 0 degrees.
+    # Reference the phase so that a negative-feedback loop starts at 0 degrees
+    # and a positive-feedback one at 180.
     level = np.log(magnitude)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * np.round(phase[0] / 360)
+    positive = abs(phase[0]) > 90
 
-    if level[-1] >= 0:
-        raise ValueError(f"loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.4g} Hz")
+    # Unity crossings. A margin above 180 is folded, so that a positive-feedback
+    # loop reads near zero rather than near 360.
     above = level >= 0
     edges = np.flatnonzero(above[1:] != above[:-1])
-    if not len(edges):
-        return 0.0, 180.0
+    unity, least_phase = 0.0, None
+    if len(edges):
+        fraction = crossing_fractions(level, edges)
+        logarithm = np.log(frequency[edges]) + fraction * np.log(frequency[edges + 1] / frequency[edges])
+        values = 180 + phase[edges] + fraction * (phase[edges + 1] - phase[edges])
+        values = np.where(values > 180, values - 360, values)
+        worst = int(np.argmin(values))
+        unity, least_phase = float(np.exp(logarithm[worst])), float(values[worst])
 
-    fraction = level[edges] / (level[edges] - level[edges + 1])
-    logarithm = np.log(frequency[edges]) + fraction * np.log(frequency[edges + 1] / frequency[edges])
-    margins = 180 + phase[edges] + fraction * (phase[edges + 1] - phase[edges])
+    # Gain margin wherever the phase passes an odd multiple of 180 degrees,
+    # and at DC for a positive-feedback loop
+    turns = np.floor((phase + 180) / 360)
+    edges = np.flatnonzero(turns[1:] != turns[:-1])
+    gains = []
+    for edge in edges:
+        target = 360 * max(turns[edge], turns[edge + 1]) - 180
+        fraction = (target - phase[edge]) / (phase[edge + 1] - phase[edge])
+        gains.append(-(level[edge] + fraction * (level[edge + 1] - level[edge])) * 20 / np.log(10))
+    if positive:
+        gains.append(-level[0] * 20 / np.log(10))
+    least_gain = float(min(gains)) if gains else None
+    return Margins(positive, unity, least_phase, least_gain)
 
-    # A loop with positive feedback at DC starts near 180 degrees. Folding
-    # margins above 180 reports it near zero rather than near 360.
-    margins = np.where(margins > 180, margins - 360, margins)
-    worst = int(np.argmin(margins))
-    return float(np.exp(logarithm[worst])), float(margins[worst])
+
+def phase_margin(frequency, gain):
+    """Crossover and least phase margin, (0, None) for a loop that never crosses one."""
+    found = margins(frequency, gain)
+    return found.unity, found.phase
 
 
 def least_margin(rows):
-    if not rows:
-        raise ValueError("no loop was measured")
-    return min(rows, key=lambda row: row[-1])
+    judged = [row for row in rows if row[-1].judged is not None]
+    if not judged:
+        raise ValueError("no loop has a phase margin to judge")
+    return min(judged, key=lambda row: row[-1].judged)
+
+
+def sense_crossovers(rows, cell_node=SENSE):
+    crossovers = [row[-1].crossover for row in rows
+                  if row[0].endswith(f".{cell_node[1]}") and row[-1].crossover is not None]
+    if not crossovers:
+        raise ValueError("no sense loop crosses a gain of one")
+    return min(crossovers), max(crossovers)
 
 
 # Bench
 
-def describe(point):
-    iw, ix, iy = point
-    return f"Iw = {iw * 1e6:g} uA, Ix = {ix * 1e6:g} uA, Iy = {iy * 1e6:g} uA"
+def describe(point, sources=SOURCES):
+    return ", ".join(f"{source} = {value:g}" for source, value in zip(sources, point))
 
 
 def setting(name):
@@ -472,12 +544,18 @@ def existing_file(name):
     return path
 
 
-def write_margins(path, rows):
+def write_margins(path, rows, sources=SOURCES):
+    def number(value, digits):
+        return f"{value:.{digits}g}" if value is not None else "none"
+
     with open(path, "w") as file:
-        file.write(f"{'probe':<16} {'iw_ua':>8} {'ix_ua':>8} {'iy_ua':>8} {'unity_hz':>12} {'pm_deg':>8}\n")
-        for name, (iw, ix, iy), unity, margin in rows:
-            file.write(f"{name:<16} {iw * 1e6:8.4g} {ix * 1e6:8.4g} {iy * 1e6:8.4g} "
-                       f"{unity:12.4e} {margin:8.2f}\n")
+        file.write(" ".join([f"{'probe':<16}", *(f"{source:>8}" for source in sources),
+                             f"{'sign':>8}", f"{'unity_hz':>12}", f"{'pm_deg':>8}", f"{'gm_db':>8}"]) + "\n")
+        for name, point, found in rows:
+            file.write(" ".join([f"{name:<16}", *(f"{value:8.4g}" for value in point),
+                                 f"{'positive' if found.positive else 'negative':>8}",
+                                 f"{found.unity:12.4e}", f"{number(found.phase, 5):>8}",
+                                 f"{number(found.gain, 4):>8}"]) + "\n")
 
 
 def measure():
@@ -522,13 +600,20 @@ def measure():
     simulate(folder, deck, "loop.log")
 
     frequency, gains = read_runs(folder, probes)
-    rows = [(probe.name, point, *phase_margin(frequency, gain)) for (probe, point), gain in gains.items()]
+    rows = [(probe.name, point, margins(frequency, gain)) for (probe, point), gain in gains.items()]
     write_margins(os.path.join(folder, MARGIN_TABLE), rows)
 
-    name, point, unity, margin = least_margin(rows)
-    where = f"at {unity / 1e6:.4g} MHz" if unity else "with gain below one"
-    print(f"muldiv.loop: worst loop {name}, {margin:.4g} deg {where}, {describe(point)}", file=sys.stderr)
-    return [("pm_deg", margin)]
+    name, point, worst = least_margin(rows)
+    where = f"at {worst.unity / 1e6:.4g} MHz" if worst.phase is not None else "positive feedback near one"
+    print(f"muldiv.loop: worst loop {name}, {worst.judged:.4g} deg {where}, {describe(point)}", file=sys.stderr)
+    slowest, fastest = sense_crossovers(rows)
+    figures = [("pm_deg", worst.judged), ("slow_sense_mhz", slowest / 1e6), ("fast_sense_mhz", fastest / 1e6)]
+    gain_margins = [row[-1].gain for row in rows if row[-1].gain is not None]
+    if gain_margins:
+        figures.append(("gm_db", min(gain_margins)))
+    else:
+        print("muldiv.loop: no loop reaches 180 degrees, so no gain margin is printed", file=sys.stderr)
+    return figures
 
 
 def main():

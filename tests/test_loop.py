@@ -15,8 +15,8 @@ GATE_C, GATE_R = 2e-12, 1e6
 TRANSCONDUCTANCE = {"xdut.xa": 0.2e-3, "xdut.xb": 1e-3}
 RC_BREAKS = (("loop_cell", "in", ("XM1",)),)
 
-IW_LEVELS = (10e-6,)
-INPUT_LEVELS = (0.0, 1e-6)
+SOURCES = ("iiw", "iix", "iiy")
+POINTS = [(10e-6, 0.0, 0.0), (10e-6, 1e-6, 0.0)]
 
 # Only there for the control loop to alter
 BENCH = """\
@@ -68,15 +68,15 @@ def rc_loop(tmp_path_factory):
     cells.write_text(loop.break_loops(leaves, RC_BREAKS))
     includes = [cells, top]
     deck = folder / "rc_op.sp"
-    deck.write_text(loop.operating_point_text("rc: operating point", includes, BENCH))
+    deck.write_text(loop.operating_point_text("rc: operating point", includes, BENCH, POINTS[0], SOURCES))
     loop.simulate(str(folder), str(deck), "rc_op.log")
     nodesets = loop.read_nodesets(folder / loop.OPERATING_POINT)
 
     deck = folder / "rc.sp"
     deck.write_text(loop.deck_text("rc: double injection on a two-pole loop", includes, BENCH, probes,
-                                   nodesets, IW_LEVELS, INPUT_LEVELS))
+                                   nodesets, POINTS, SOURCES))
     loop.simulate(str(folder), str(deck), "rc.log")
-    return probes, nodesets, *loop.read_runs(str(folder), probes, IW_LEVELS, INPUT_LEVELS), folder
+    return probes, nodesets, *loop.read_runs(str(folder), probes, POINTS, SOURCES), folder
 
 
 def test_probes_follow_port_nets():
@@ -92,7 +92,7 @@ def test_probes_follow_port_nets():
 def test_double_injection_matches_closed_form(rc_loop):
     probes, _, frequency, gains, _ = rc_loop
     assert len(frequency) == 121
-    assert len(gains) == len(probes) * len(IW_LEVELS) * len(INPUT_LEVELS)
+    assert len(gains) == len(probes) * len(POINTS)
     for (probe, _), gain in gains.items():
         expected = analytic_gain(frequency, TRANSCONDUCTANCE[probe.path])
         assert np.allclose(gain, expected, rtol=1e-5, atol=0)
@@ -123,10 +123,11 @@ def test_margins_match_closed_form(rc_loop):
 
 def test_least_margin_is_the_faster_loop(rc_loop):
     _, _, frequency, gains, _ = rc_loop
-    rows = [(probe.name, point, *loop.phase_margin(frequency, gain)) for (probe, point), gain in gains.items()]
-    name, _, _, margin = loop.least_margin(rows)
+    rows = [(probe.name, point, loop.margins(frequency, gain)) for (probe, point), gain in gains.items()]
+    name, _, worst = loop.least_margin(rows)
     assert name == "xb.in"
-    assert margin == pytest.approx(analytic_margin(TRANSCONDUCTANCE["xdut.xb"])[1], abs=0.1)
+    assert worst.judged == pytest.approx(analytic_margin(TRANSCONDUCTANCE["xdut.xb"])[1], abs=0.1)
+    assert not worst.positive
 
 
 @pytest.mark.parametrize("table", [loop.VOLTAGE_TABLE, loop.CURRENT_TABLE])
@@ -137,7 +138,7 @@ def test_short_sweep_fails(rc_loop, tmp_path, table):
     lines = (tmp_path / table).read_text().splitlines(keepends=True)
     (tmp_path / table).write_text("".join(lines[:-1]))
     with pytest.raises(ValueError, match="rows"):
-        loop.read_runs(str(tmp_path), probes, IW_LEVELS, INPUT_LEVELS)
+        loop.read_runs(str(tmp_path), probes, POINTS, SOURCES)
 
 
 def test_missing_alter_target_fails(tmp_path):
@@ -194,8 +195,32 @@ def test_several_crossings_take_the_least_margin():
     assert margin == pytest.approx(40, abs=1e-6)
 
 
-def test_gain_below_one_gives_180():
-    assert loop.phase_margin(FREQUENCY, one_pole(FREQUENCY, 0.9, 1e5)) == (0.0, 180.0)
+def test_negative_feedback_below_one_is_not_judged():
+    found = loop.margins(FREQUENCY, one_pole(FREQUENCY, 0.9, 1e5))
+    assert not found.positive
+    assert found.phase is None and found.gain is None and found.judged is None
+    assert loop.phase_margin(FREQUENCY, one_pole(FREQUENCY, 0.9, 1e5)) == (0.0, None)
+
+
+def test_positive_feedback_within_one_db_is_a_miss():
+    # 0.9 is 0.92 dB below one, 0.5 is 6.02 dB below
+    near = loop.margins(FREQUENCY, -one_pole(FREQUENCY, 0.9, 1e5))
+    assert near.positive
+    assert near.gain == pytest.approx(-20 * np.log10(0.9), abs=1e-3)
+    assert near.judged == 0.0
+
+    far = loop.margins(FREQUENCY, -one_pole(FREQUENCY, 0.5, 1e5))
+    assert far.gain == pytest.approx(6.02, abs=0.01)
+    assert far.judged is None
+
+
+@pytest.mark.parametrize("dc_gain, expected_db", [(5.0, 4.08), (100.0, -21.94)])
+def test_gain_margin_where_phase_reaches_180(dc_gain, expected_db):
+    # Three poles at 10 kHz reach 180 degrees at 10 kHz x tan 60, where the gain has fallen by 8
+    gain = one_pole(FREQUENCY, dc_gain, 10e3) * one_pole(FREQUENCY, 1.0, 10e3) ** 2
+    found = loop.margins(FREQUENCY, gain)
+    assert found.gain == pytest.approx(expected_db, abs=0.05)
+    assert found.gain == pytest.approx(-20 * np.log10(dc_gain / 8), abs=0.05)
 
 
 def test_gain_above_one_at_the_top_fails():
@@ -205,9 +230,25 @@ def test_gain_above_one_at_the_top_fails():
 
 @pytest.mark.parametrize("first, last", [(50.0, 30.0), (30.0, 50.0)])
 def test_smaller_margin_wins_in_either_order(first, last):
-    rows = [("one", (10e-6, 0.0, 0.0), 1e6, first), ("two", (20e-6, 5e-6, 5e-6), 2e6, last)]
-    assert loop.least_margin(rows)[3] == 30.0
-    assert loop.least_margin(rows)[0] == ("two" if last < first else "one")
+    rows = [("one.g", (0.5, 10e-6, 0.0, 0.0), loop.Margins(False, 1e6, first, None)),
+            ("two.g", (1.2, 20e-6, 5e-6, 5e-6), loop.Margins(False, 2e6, last, None)),
+            ("three.a", (0.5, 10e-6, 0.0, 0.0), loop.Margins(False, 0.0, None, None))]
+    assert loop.least_margin(rows)[2].judged == 30.0
+    assert loop.least_margin(rows)[0] == ("two.g" if last < first else "one.g")
+
+
+@pytest.mark.parametrize("first, last", [(3e6, 0.4e6), (0.4e6, 3e6)])
+def test_sense_crossovers_in_either_order(first, last):
+    rows = [("xcore.xf.g", (), loop.Margins(False, first, 60.0, None)),
+            ("xcore.xz.g", (), loop.Margins(False, last, 50.0, None)),
+            ("xcore.xz.a", (), loop.Margins(False, 9e6, 50.0, None)),
+            ("xcore.xh.g", (), loop.Margins(False, 0.0, None, None))]
+    assert loop.sense_crossovers(rows) == (0.4e6, 3e6)
+
+
+def test_no_judged_loop_fails():
+    with pytest.raises(ValueError):
+        loop.least_margin([("one.g", (), loop.Margins(False, 0.0, None, None))])
 
 
 # Netlist edits
@@ -248,7 +289,7 @@ def test_hierarchy_of_the_ip(repo):
     assert [path for path, _ in found["muldiv_bias"]] == ["xdut.xbias"]
 
     probes = {probe.name: probe for probe in loop.probes_for(loop.BREAKS, found)}
-    assert len(probes) == 19
+    assert len(probes) == 23
     assert probes["xcore.xf.a"].driver == "xdut.xcore.af"
     assert probes["xcore.xz.f"].driver == "xdut.bz"
     assert probes["xcore.xg.g"].driver == "xdut.xcore.xg.g"
