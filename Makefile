@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GRID_LOG := build/typical.log
 GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
-.PHONY: typical corners mismatch budget test pytest signoff squarer
+.PHONY: typical corners mismatch budget crossings test pytest signoff squarer
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -38,6 +38,10 @@ squarer: $(VENV)/ready
 
 corners: $(VENV)/ready
 	signoff sim $(CONFIG) grid zero psrr step idd loop squarer
+
+# the crossings of signoff/crossings.toml, run once and recorded in doc/notes.md
+crossings: $(VENV)/ready
+	signoff sim signoff/crossings.toml grid zero step --out build/crossings
 
 mismatch: $(VENV)/ready
 	signoff sim $(CONFIG) mc --samples 100
