@@ -31,7 +31,7 @@ GROUPS = (
     ("sense_diode", "sense diodes XP0", 0.5, (r"xcore\.x[fghz]\.xp0",)),
     ("sense_out", "sense output copies", 0.45, (r"xcore\.x[fghz]\.xp[1-9]",)),
     ("sense_a", "sense copies into a", 0.4, (r"xcore\.x[fghz]\.xpa",)),
-    ("splitter", "splitter copies", 0.4, (r"xcore\.xp[xy][fgh]",)),
+    ("splitter", "splitter copies", 0.4, (r"xcore\.xp[xy][fgh]", r"xsplit\.xp[xy]0")),
     ("bank_ib", "bank IB copies", 0.35, (r"xbank\.xb[fghz]",)),
     ("loop", "loop devices MA, MB, MC, MD", 0.35, (r"xcore\.x[fghz]\.xm[abcd]",)),
     ("other", "everything else", 0.3, (r".",)),

@@ -31,12 +31,14 @@ BREAKS = (
     # through their wide-swing cascodes
     ("muldiv_iwbank", "iw", ("XNW0a", "XNW0b")),
     ("muldiv_iwbank", "pw", ("XPW0",)),
-    ("muldiv_bias", "gr", ("XPR",)),
+    ("muldiv_bias", "gr", ("XPR", "XPR2", "XPR3", "XPR4")),
     # diode lines, each a local loop through its cascode
-    ("muldiv_bias", "vcp", ("XPCR",)),
+    ("muldiv_bias", "vcp", ("XPCR", "XPCR2", "XPCR3", "XPCR4")),
     ("muldiv_bias", "vcn", ("XNCN",)),
     ("muldiv_subtractor", "n", ("XPN0",)),
-    ("muldiv_subtractor", "nf0", tuple(f"XNF0{unit}" for unit in "abcdefgh")),
+    # the flip's regulation, broken at its gate line
+    ("muldiv_subtractor", "gf", tuple(f"XNF{side}{unit}{part}" for side in "01" for unit in "abcdefgh"
+                                      for part in "12")),
 )
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 

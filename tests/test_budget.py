@@ -55,6 +55,7 @@ def test_first_matching_group_wins():
     assert group_of("xdut.xcore.xf.xp0") == "sense_diode"
     assert group_of("xdut.xcore.xf.xp3") == "sense_out"
     assert group_of("xdut.xcore.xpxg") == "splitter"
+    assert group_of("xdut.xsplit.xpy0") == "splitter"
     assert group_of("xdut.xbias.xpr") == "other"
 
 
