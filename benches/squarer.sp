@@ -14,7 +14,7 @@ Vmu ua a 0
 Ru a vdd 100meg
 Cu a vdd 1p
 
-* k IC out into a flip diode voltage
+* k (IC + Ip) out into a flip diode voltage, less the pedestal that XNP draws at x
 Vsense out nf 0
 Vnf nf 0 0.9
 
@@ -32,10 +32,11 @@ foreach iwv 10e-6 15e-6 20e-6
   alter Iiw dc = $iwv
   let stop = 3*$iwv
   let step = $iwv/20
+  save i(Vmu) i(Vsense) @m.xcell.xnp.msky130_fd_pr__nfet_g5v0d10v5[id]
   dc Iu 0 $&stop $&step
   let u = i(Vmu)
   let iw = u*0 + $iwv
-  let ic = i(Vsense)/4
+  let ic = i(Vsense)/4 - @m.xcell.xnp.msky130_fd_pr__nfet_g5v0d10v5[id]
   wrdata squarer.txt u iw ic
   destroy all
 end

@@ -1,47 +1,64 @@
 * muldiv_squarer: NMOS quadratic-translinear squarer with active sense mirror
 .subckt muldiv_squarer vdd vss a f c s out vcp gr vbn
 
-* translinear loop, unit W=10 L=16
-* MA = MC = MD = 1 unit and MB = 3 times its W/L with IB = Iw, ID = 2 Iw gives I0 = 0.99 Iw
-* and a signal overdrive near 0.6 V at tt, so MC keeps 0.15 V at u = 3 I0
-XMA a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMD c c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMC x c s s sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* translinear loop, parallel units of one NMOS device
+* Single devices at the kit's longest bin gave the least square-law error. MA = MC are 2 units,
+* MD 1 unit with ID = Iw and MB 3 units with IB = Iw/2, so I0 = 0.99 Iw
+XMA1 a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMA2 a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMD c c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* MC and MB sit in an isolated p-well tied to s
+XMC1 x c s s sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMC2 x c s s sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * MB at a third of the current density of MA keeps s above the IS sink's saturation voltage
-* MB units are a quarter of the area, because node a sets the second pole of the sense loop
-XMB1 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMB2 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMB3 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMB1 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMB2 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMB3 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * follower shunt
 XMS s f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XCf f vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCf f vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* sense mirror, unit W=50 L=4, 0.27 V overdrive at IC = 20 uA
-* every unit has a cascode on vcp, so the diode and its copies share one drain voltage
-XP0 p0 g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XPC0 x vcp p0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XPA pa g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XPCA a vcp pa vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* sense mirror, unit W=50 L=6 at 0.39 V of overdrive with IC + Ip = 22 uA
+* The length is as long as the fastest sense loop allows, because the g line's capacitance
+* sets its second pole
+* every unit has a cascode on vcs, so the diode and its copies share one drain voltage
+XP0 p0 g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPC0 x vcs p0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPA pa g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPCA a vcs pa vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 * k = 4, repeated instances so each draws its own mismatch
-XP1 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XP2 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XP3 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XP4 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XPCO out vcp po vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6   $ two fingers on a shared drain, which halves the drain junction at the subtractor
+XP1 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XP2 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XP3 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XP4 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XPCO out vcs po vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6   $ two fingers on a shared drain, which halves the drain junction at the subtractor
 
-* gate-line driver, an NMOS follower in its own p-well and a PMOS level shift in its own n-well
-* The shift puts x about 1.3 V below vdd, which leaves room for XP0 and its cascode
-XMF vdd x m m sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XLS m m g g sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-* 16 uA through the shift from four replica units, 32 uA sink, 16 uA left in the follower
-* The follower current and the 45 x 45 um MIM at x buy the sense loop its phase margin
-XLB g gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=400.6 ps=400.6
-XMT m vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6
-XCx x vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* cascode gate of the sense mirror
+* splits the headroom between XP0 at Iw = 20 uA (ss_cold) and XPCA at the f cell's full scale (ss_hot)
+XQB vcs vcs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XQN vcs vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XCvcs vcs vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* sense pedestal Ip = 2 uA, drawn at x and removed again at a
+XNP x vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNA a vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* gate-line driver, an NMOS follower in its own p-well into a PMOS follower in its own n-well
+* XLS drains to vss, so the g line sees only its 1/gm and XMF drives nothing but the gate of XLS
+XMF vdd x m m sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ narrow, so x sits high enough for MC at ss_hot
+XMT m vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ 4 uA
+XLS vss m g g sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XLB g gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=44 l=1 ad=12.76 as=12.76 pd=88.6 ps=88.6   $ 16 to 23 uA over the corners, short to keep the gr line light
+
+* dominant pole at x, with a lead
+* The resistor puts a zero near 10 MHz, which holds the fastest sense loop (Iw = 20 uA, u = 0)
+* at 45 degrees without slowing the f cell at full scale
+XCx x xr sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XRx xr vdd vss sky130_fd_pr__res_high_po_1p41 l=15
 
 * p-well to deep n-well junctions, estimated
-Cjs s vdd 0.4p
+Cjs s vdd 0.6p
 Cjm m vdd 0.1p
 Cjg g vss 0.1p
 
@@ -49,9 +66,11 @@ Cjg g vss 0.1p
 Cwa a vss 30f
 Cwc c vss 20f
 Cwx x vdd 20f
-Cwg g vdd 40f
+Cwxr xr vdd 10f
+Cwg g vdd 60f
 Cwpa pa vdd 10f
-Cwpo po vdd 20f
+Cwpo po vdd 30f
 Cwp0 p0 vdd 10f
 Cwm m vss 10f
+Cwvcs vcs vdd 20f
 .ends muldiv_squarer

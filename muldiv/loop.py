@@ -30,7 +30,7 @@ BREAKS = (
     # The Iw input and the Iw PMOS line are plain diodes, whose loops close
     # through their wide-swing cascodes
     ("muldiv_iwbank", "iw", ("XNW0a", "XNW0b")),
-    ("muldiv_iwbank", "pw", ("XPW0",)),
+    ("muldiv_iwbank", "pw", ("XPW1u", "XPW1l", "XPW2u", "XPW2l")),
     ("muldiv_bias", "gr", ("XPR", "XPR2", "XPR3", "XPR4")),
     # diode lines, each a local loop through its cascode
     ("muldiv_bias", "vcp", ("XPCR", "XPCR2", "XPCR3", "XPCR4")),
