@@ -58,10 +58,11 @@ XOT2 ot vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 
 XOT3 ot vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XOT4 ot vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* zero at nf, 12 kOhm and 20 pF, so nf is resistive at the 3 to 7 MHz crossover and takes no DC current
+* zero at nf, 12 kOhm and 15 pF near 0.9 MHz, so nf is resistive at the 2 to 8 MHz crossover
+* 20 pF settled 0.3 us slower at ss_hot and 10 pF left 39 degrees at ff_hot
 * The resistor sits over an n-well on vdd and the capacitor goes to vdd, because nf follows vdd
 XRZ nf z vdd sky130_fd_pr__res_high_po w=1 l=37
-XCZ z vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCZ z vdd sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 
 * replica of n at zero input, the n unit's W/L at Im, cascoded like n
 XPR0 pr0 vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=5.8 as=5.8 pd=40.6 ps=40.6
