@@ -50,16 +50,22 @@ The open rows, with their reasons and the attempts made so far, are in signoff/p
 
 ## Commands
 
+On a fresh machine the first `make typical` or `make test` creates a Python environment in .venv and installs requirements.txt into it. Nothing else needs installing by hand beyond the tools below.
+
 | Command | What it does |
 |---|---|
-| `make typical` | the DC grid of Ix and Iy from 1 to 15 uA at Iw = 10, 15 and 20 uA at tt, and the worst error in % FS |
-| `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make typical` | the DC grid of Ix and Iy from 1 to 15 uA at Iw = 10, 15 and 20 uA at tt, and the worst error in % FS (about three minutes, with the points done printed every 15 s) |
+| `make test` | pytest on the measurement code, then the layout and `signoff run` on every configuration in signoff/ |
 | `make corners` | grid, zero, psrr, step, idd, loop and the squarer bench at every corner |
 | `make mismatch` | the fixed-seed mismatch run of 100 samples |
+| `make budget` | each device's share of mismatch at the mc point, summed into the groups of the mismatch budget, beside the 100-sample mc row |
+| `make crossings` | grid, zero and step at the crossings of signoff/crossings.toml |
+| `make layout` | the core drawn by layout/muldiv_core.tcl into build/layout/muldiv_core.gds |
+| `make extract` | the core extracted by `signoff extract` (capacitance only) into build/extracted/muldiv_core.spice |
 | `make squarer` | one squarer on the Iw bank, swept over u at tt |
 
 `make test` is the test command, and .ci/run calls it on a clean clone.
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under $PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this design flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds every unmet row with its figure and every part of the specification not built yet.
+The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with its venv module, and `signoff`, the sign-off command of this design flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds every unmet row with its figure and every part of the specification not built yet.

@@ -1,8 +1,10 @@
 # Design notes
 
-These notes keep the choices we made and each failure we met on the way, with its cause and fix. Figures come from `signoff sim signoff/muldiv.toml BENCH --corner CORNER` on the schematic, unless a note says otherwise.
+These notes keep the choices we made and each failure we met on the way, with its cause and fix. Figures come from `signoff sim signoff/muldiv.toml BENCH --corner CORNER` on the schematic, unless a note says otherwise. The first cut comes first, then the second cut, which sized the mirrors for matching and reworked the sense loop, the subtractor and the bias.
 
-## Squarer choice
+## First cut
+
+### Squarer choice
 
 We benched the squarer alone first (benches/squarer.sp, one cell on the real Iw bank, u swept from 0 to 3 I0). The loop is NMOS, with MB and MC in an isolated p-well tied to s. All loop devices are one unit (W = 10 um, L = 16 um) or a repeat of it, so that no width or length effect puts a systematic offset into the loop. The choice is:
 
@@ -19,7 +21,7 @@ MB was later cut to a quarter of the area at the same W/L (see the sense loop be
 
 The squarer bench at tt (`make squarer`), after the fixes below, gives β = 0.992, 0.992 and 0.993 at Iw = 10, 15 and 20 uA. The u² coefficient is low by 0.15%, 0.23% and 0.72%, and the output error that the cell alone would give over the grid is at most 1.37% FS (law_fs_pct). The mobility term that the review feared (R1) is therefore inside its 1.2% FS line at tt, so we kept the NMOS loop with the isolated p-well and did not move to a fixed I0.
 
-## Failures and fixes
+### Failures and fixes
 
 **Deep n-well diode model hangs.** The kit's parasitic p-well to deep n-well diode stopped the operating point (time step too small) whenever it was reverse biased. We replaced it with an estimated plain capacitor of 0.4 fF/um², read from an AC run of the same model at 0 V. Leakage of that junction at 125 C is therefore not simulated yet.
 
@@ -45,3 +47,94 @@ The squarer bench at tt (`make squarer`), after the fixes below, gives β = 0.99
 We kept attempt 3. A larger x capacitor buys margin only by slowing the f cell at IC = I0/16, and more driver current does not help because the driver is not the second pole. The loop_stability row stays open in signoff/pending. The way out is to take the copy into a off the sense gate line (for example a separate diode for the copy into a, or a lead resistor at a), which needs its own review.
 
 **Settling after the Iy step.** After each edge the f cell, whose IC falls to I0/16, answers later than the h cell, and their difference overshoots (38 uA on the rising edge at ff_hot before the sense loop was compensated). On the falling edge the standing current at n was briefly lost and the output went to -3.9 uA. The attempts were a smaller capacitor at x (22 x 22 um, 1.47 us at ff_hot), a standing current Im of 6 uA (1.49 us at ff_hot, no gain), and the sense-loop compensation above (0.93 us at tt, 1.48 us at ss_hot and 1.04 us at ff_hot in the full run). The settling row stays open.
+
+## Second cut
+
+`make budget` sums (dIout/dVth)·Avt/sqrt(W·L) over every device at the mc point. On the first cut it gave 6.71% FS of sigma against 7.27% from the 100-sample mc row, and it put the error in the groups of the architecture's mismatch table. The second cut sized those groups for matching, moved the Iw bank to half current, put a pedestal under each sense line, regulated the f + z flip, and made vcp stiff. The table gives each group's sigma in % FS at Ix = Iy = 7.5 uA, Iw = 10 uA, tt, from `make budget` on each cut.
+
+| Group | Target | First cut | Second cut |
+|---|---|---|---|
+| Subtractor f + z flip | 0.5 | 3.62 | 0.59 |
+| Bank ID copies | 0.5 | 2.72 | 0.50 |
+| Sense diodes XP0 | 0.5 | 2.57 | 2.06 |
+| Sense output copies | 0.45 | 2.26 | 1.78 |
+| Sense copies into a | 0.4 | 1.97 | 1.53 |
+| Splitter copies and diodes | 0.4 | 1.75 | 1.78 |
+| Bank IB copies | 0.35 | 1.54 | 0.29 |
+| Loop devices | 0.35 | 1.53 | 1.27 |
+| Everything else | 0.3 | 1.12 | 0.93 |
+| Root-sum-square | 1.3 | 6.71 | 4.01 |
+
+### Mismatch row out of reach with these sense lines
+
+The sense lines and the splitter copies stay far over their lines, and the mismatch row stays open. Each cell sources k·(IC + Ip) into the subtractor and the output mirror doubles it, so at the mc point the z cell alone carries 8 × 12 uA = 96 uA of pedestal through its sense mirror. A ratio error ε of that mirror appears as 96 uA·ε at the output, so the group's line of 0.5% FS (0.11 uA over four cells) needs ε near 0.06%, which at 0.39 V of overdrive is a unit of about 6,000 um². The architecture's 630 um² assumed a lower gm/I. Units of that size put some 60 pF on each g line, and the driver can't move that at the 1 MHz crossover that settling needs within the supply budget. The attempts were:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | bank copies as long uncascoded stacks at half current, sense pedestal of 2 uA | mc sigma 6.29% FS (100 samples, tt), with the first-cut subtractor |
+| 2 | regulated f + z flip at 0.5 V of overdrive | flip share 3.62 to 0.52% FS, mc sigma 5.51% FS with the first-cut squarer |
+| 3 | sense units from L = 4 to L = 6 um, single long loop devices, both merged | root-sum-square 3.70% FS with splitter copies of W = 100, L = 8 um, 4.01% FS with the first size |
+
+Larger sense units were also tried. W = 80, L = 10 um went unstable (0 degrees at 3.2 MHz), W = 75, L = 6 um kept 41 degrees at ff_hot, and W = 50, L = 8 um kept 46 degrees but its slowest crossover fell to 1.19 MHz at tt, which is under 1 MHz at ss_hot. Splitter copies of W = 60, L = 13 um (0.55% FS) left saturation under vcp at ss_hot (grid 8.4% FS there), and W = 100, L = 8 um (0.88% FS) brought the hx and hy loops down to 35.6 degrees at tt with Ix and Iy apart at Iw = 20 uA. We went back to the first size. Closing the row needs a subtractor whose pedestals are not some fourteen times the product, which is a change of architecture.
+
+### Squarer and Iw bank
+
+The bank now runs at half current, IB = Iw/2 and ID = Iw, with IS = 2 Iw. Its PMOS copies are long stacks of two W = 58, L = 16 um devices with no cascode (about 1,860 um² a unit, near 0.49 V of overdrive at ss_hot with Iw = 20 uA), because a copy with more overdrive does not fit under vcp. MB and MD keep β at 0.993 by their W/L. The loop devices are single W = 6, L = 20 um units (MA and MC two each, MD one, MB three). Stacks of two W = 7, L = 11.2 um units raised the one-cell square-law error from 1.37 to 1.99% FS at tt, because the lower device of a stack carries little of dIout/dVth and the short units sit in another model bin. Single units of W = 5, L = 16 gave 1.34%, W = 4, L = 12.8 gave 1.24% and W = 6, L = 20 gives 1.15% FS.
+
+Each sense line carries a pedestal Ip = 2 uA, drawn at x by XNP and removed at a by XNA, so the sense diode never runs below Ip + I0/16 and the slowest sense loop crosses at 1.1 MHz at ss_hot against 0.35 MHz before. The k·Ip that reaches the subtractor is the same in all four cells and cancels. The squarer bench subtracts the pedestal sink's own current from its reading of IC.
+
+The sense loop's second pole was the g line, driven through the NMOS follower and the level shift in series (about 7.2 kOhm against 2.7 pF, 8 MHz). The level shift is now a PMOS source follower that drains to vss, so the g line sees only its 1/gm, and the NMOS follower runs at 4 uA and drives only that gate. A lead resistor of about 3.9 kOhm in series with Cx puts a zero near 10 MHz. The replica line gr had rung at 27 degrees and coupled into every cell through 800 um² of driver gates, so the drivers' current sources are now W = 44, L = 1 um. More driver current alone had made the margin worse (23 degrees), and a smaller Cf with smaller pedestal sinks went unstable (−63 degrees).
+
+**Sensitivity steps that added up.** The first sum of dIout/dVth gave sensitivities that rose in a staircase along units in parallel. The value of delvto saved before a step lived in the plot of the previous operating point, so it was gone when the step was undone, and every step stayed in. muldiv/budget.py saves it before any plot exists and restores it after each run.
+
+**Headroom.** The longer sense units dropped x by 0.16 V and left MC 2 mV out of saturation at ss_hot with Iw = 20 uA and Ix = Iy = 15 uA. A narrower follower (W = 10, L = 2 um) brought it to 0.22 V. The copy into a, XPCA, is the thinnest device of the cell at 0.055 V above saturation there, after vcs was raised by making XQB L = 8 um, which in turn leaves XP0 0.087 V at ss_cold with Iw = 20 uA.
+
+### Subtractor, output mirror and bias
+
+The f + z flip is a wide-swing cascode of 8 units a side, each unit two W = 10 um, L = 10.5 um devices in series (210 um²). It runs at 0.5 V of overdrive at the mid-scale point (6.9 uA a unit at Ix = Iy = 7.5 uA, Iw = 10 uA) and near 1 V at its largest current (20 uA a unit at zero input, Iw = 20 uA). Its gate line gf is not a diode. A symmetric OTA compares nf with vrep, a PMOS replica of n at zero input (the n unit's W/L at Im, cascoded on vcp like n), and drives gf, which is the dominant pole of that loop. The OTA's input is a gate, so nf takes no DC current from the regulation, and its offset only moves nf by a few millivolts. A series 12 kOhm and 15 pF from nf to vdd puts the loop's zero near 0.9 MHz and keeps nf resistive at the crossover, which moves from 2 MHz (ff_hot) to 8 MHz (ss_cold). Because vrep and the RC both follow vdd, nf follows the supply as n does.
+
+The flip's cascode gate vcf comes from a copy of the replica current into two stacked NMOS diodes. The upper diode is denser than the cascodes, so the flip's drains rise when hot, where its overdrive is largest. Across the corners this leaves the flip's top devices at least 0.08 V above saturation at 20 uA a unit and the output cascode 0.11 V above saturation at its lowest n (ss_cold, Ix = Iy = 15 uA, Iw = 10 uA).
+
+Node n is a wide-swing cascoded PMOS diode with W/L = 4 (W = 40 um, L = 10 um), which keeps n at 1.43 V or more at ss_cold while the output mirror's share of mismatch stays near 0.24% FS. The output mirror is two units of that diode. The Im sink at n and the two units of the 2·Im removal sink are W = 25 um, L = 10 um on the ibias line.
+
+vcp now comes from four replica branches in parallel, each a sense unit at 4 uA with its narrow cascode diode, on a 40 x 40 um MIM to vdd. The branch shares node r, so the follower that sets gr sees all four units. With the old single branch the step at tt took 1.36 us with the new subtractor, and 1.07 us with the four branches (both with a 15 kOhm, 16 pF zero). The four units raise the gain of the gr follower loop, which keeps 45.2 degrees at ff_hot against 51.7 before. A larger capacitor at r lowered it to 44.1 degrees and a smaller one raised it to 46.2.
+
+The mismatch shares at the mid-scale point (the delvto method, one 1 mV step per device at tt) are:
+
+| Group | Sigma, % FS |
+|---|---|
+| f + z flip units | 0.52 |
+| n diode and output mirror | 0.24 |
+| Im and 2·Im sinks | 0.14 |
+| Flip regulation, replica and vcf bias | 0.002 |
+| Bias block (vcp, gr, vcn) | 0.008 |
+| All three blocks | 0.59 |
+
+**Output stage of the regulation.** A five-transistor OTA could not pull gf below its tail node, which sits one VGS under vrep. At ff_hot vrep is 2.6 V and gf must reach 1.26 V at Ix = Iy = 15 uA, Iw = 10 uA, so nf stayed 0.2 V under vrep. The symmetric OTA swings gf to either rail.
+
+**Flip out of saturation when hot.** With the lower vcf diode alone, the flip's top devices had 0.69 V across against a saturation voltage of 0.69 V at ff_hot, Iw = 20 uA, zero input. A denser upper diode (W = 0.5 um, L = 1.4 um) raised the flip's drains by 0.15 V there, and the ss_cold output cascode kept 0.19 V across.
+
+**Copy into vcf in triode.** The first vcf bias had a vcp cascode on its PMOS copy. At ss_cold vcf sits at 2.45 V, above the cascode's source, so the copy ran in triode. The copy now has no cascode.
+
+**vcp branch beside the follower.** A separate vcp branch of self-biased PMOS diodes set vcp 0.37 V low, because the replica unit under the follower runs at about 0.4 V across, not at its VSG, and the supply current fell by 105 uA as the cells lost their bias. The four branches now share node r under the one follower.
+
+**Regulation crossover and phase margin.** With a 4 pF zero capacitor the loop crossed at 4.5 MHz with 27 degrees at tt. A 50 kOhm resistor with an 8 pF capacitor and a weaker OTA input pair (W = 2 um, L = 11 um) gave 26 degrees at the same crossover and 1.42 us of settling, because the long flip devices add phase near their transit frequency of about 5 MHz. A 15 kOhm resistor with 16 pF gave 45 degrees at 5.7 MHz at tt but 42.8 at ff_cold. The 12 kOhm resistor with 20 pF gives at least 48 degrees at every corner (48.2 at ff_cold, 51.7 at tt), at the cost of settling (1.11 us against 1.07 at tt, 1.34 against 1.15 at ff_hot). With the second-cut squarer the trade moved again (see Settling below), and the capacitor is now 15 pF.
+
+**Supply rejection above 1 MHz.** At 1 MHz the row is met at every corner (3.8 uA/V at ss_hot). Above it the regulated flip passes f + z with less bandwidth than the diode of the first cut, so the four cells' common response to the supply (their gate lines move by about 0.1 V/V at 4 MHz) no longer cancels, and the output peaks at 58 uA/V near 4 MHz at tt. At 10 MHz it is 21 to 44 uA/V against 8.4 before. Moving the route load of nf in the core to vdd did not change it, and a weaker OTA input pair made it worse (68 uA/V). Holding f + z and g + h to the same bandwidth above 1 MHz needs the flip to be fast there, for example a diode path for the AC current with the regulation acting on the DC level only, which has not been tried.
+
+**Settling.** The slower regulated flip lags f + z behind g + h after each edge. With the first-cut squarer, settling was 1.11 us at tt (0.93 before), 1.47 us at ss_hot (1.48), 1.34 us at ff_hot (1.04), 1.07 us at ss_cold and 0.86 us at ff_cold.
+
+### Settling
+
+The regulated flip's zero at nf is a slow doublet, and its time constant RC sets the tail of every step, while the loop's margin at ff_hot, where it crosses lowest, needs the zero low. The step and loop benches with the second-cut squarer gave:
+
+| Zero capacitor | Step, tt | Step, ss_hot | Step, ff_hot | Least loop margin, ff_hot |
+|---|---|---|---|---|
+| 15 pF | 0.83 us | 1.14 us | 1.13 us | 46.4 degrees (f cell's follower) |
+| 10 pF | 0.69 us | 0.90 us | 1.28 us, ringing at 2.5 MHz | 39 degrees (regulation) |
+
+With 20 pF, and the larger splitter copies that we later dropped, the step took 1.07, 1.41 and 1.08 us at tt, ss_hot and ff_hot. We kept 15 pF, so the loops hold 45 degrees everywhere and the settling row stays open at 1.14 us. The same capacitor sets the supply rejection at 1 MHz at the hot corners, through the bandwidth with which the flip passes f + z. At ss_hot it is 6.85, 6.51 and 5.39 uA/V with 20, 15 and 10 pF (2.84 uA/V at tt with 15 pF), so that row stays open too. Passing f + z through a fast diode path, with the regulation acting on its DC level only, would remove the doublet and has not been tried.
+
+### Supply current
+
+The bank at half current saved about 60 uA and the new driver about 32 uA, while the pedestal (48 uA over four cells), vcs (8 uA) and the four vcp branches with the flip's regulation (33 uA) cost about 90 uA. The supply current at tt with Ix = Iy = 15 uA and Iw = 10 uA is 589 uA against 600.
