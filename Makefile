@@ -3,7 +3,7 @@ CONFIG := signoff/muldiv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: typical corners mismatch test pytest signoff squarer
+.PHONY: typical corners mismatch test pytest signoff squarer layout extract
 
 typical:
 	mkdir -p build
@@ -19,6 +19,16 @@ corners:
 
 mismatch:
 	signoff sim $(CONFIG) mc --samples 100
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/muldiv_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "size:" build/layout/magic.log
+	@test -s build/layout/muldiv_core.gds
+
+extract: layout
+	signoff extract signoff/muldiv_core.toml muldiv_core
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -39,19 +39,4 @@ XLS m m g g sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XLB g gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=400.6 ps=400.6
 XMT m vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6
 XCx x vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-
-* p-well to deep n-well junctions, estimated
-Cjs s vdd 0.4p
-Cjm m vdd 0.1p
-Cjg g vss 0.1p
-
-* estimated route loads
-Cwa a vss 30f
-Cwc c vss 20f
-Cwx x vdd 20f
-Cwg g vdd 40f
-Cwpa pa vdd 10f
-Cwpo po vdd 20f
-Cwp0 p0 vdd 10f
-Cwm m vss 10f
 .ends muldiv_squarer

@@ -30,11 +30,4 @@ XPNC0 n vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100
 * standing Im = 2 uA, matched with the 2 Im removal sink
 XNM0 nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XNMC0 n vcn nm0 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-
-* estimated route loads
-Cwnf nf vss 60f
-Cwnf0 nf0 vss 20f
-Cwnf1 nf1 vss 20f
-Cwpn0 pn0 vdd 10f
-Cwnm0 nm0 vss 5f
 .ends muldiv_subtractor
