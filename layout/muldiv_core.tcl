@@ -57,9 +57,10 @@ set im_w 10
 set im_l 4
 set im_cascode_l 1
 
-# Widest finger drawn. Taps run only along the bottom of a row, and every diffusion
-# must lie within 15 um of a tap (latch-up rules LU.2 and LU.3).
-set finger_max 12.5
+# Widest finger drawn. Fingers stay in the kit's model bin of the schematic device
+# (W of 20 to 100 um for the wide ones), and taps run along the bottom and the top of
+# every row, so that no diffusion is more than 15 um from a tap (LU.2, LU.3).
+set finger_max 25
 
 # wiring pitches in um
 set riser_w 0.44
@@ -308,10 +309,13 @@ proc mos_row {kind rail items x0 y0} {
         }
     }
     set x1 [expr {$cursor + 0.3}]
+    set y_top_rail [expr {$top - 0.35}]
     tap_rail $kind $x0 $x1 $y0
+    tap_rail $kind $x0 $x1 $y_top_rail
     via1 $rail_riser [expr {$y0 + 0.66}]
+    via1 $rail_riser [expr {$y_top_rail + 0.66}]
     lappend risers [list $rail $rail_riser [expr {$y0 + 0.44}] metal2]
-    return [list [list $x0 $y0 $x1 $top] $risers]
+    return [list [list $x0 $y0 $x1 [expr {$y_top_rail + 1.2}]] $risers]
 }
 
 # Row of MIM capacitors, top plate and bottom plate both rise on metal4. Other metal3
@@ -397,9 +401,11 @@ proc build_block {name rows ports} {
                 rect nwell {*}$outer
             }
             iso {
-                lassign [mos_row n $rail $items 2.15 [expr {$y + 2.15}]] content risers
-                set deep [grow $content 1.6]
-                set outer [grow $content 2.15]
+                # 2.0 um from the content to the deep n-well edge keeps the thick-oxide
+                # marker of the top tap rail 0.7 um from that of the ring (hvi.2a)
+                lassign [mos_row n $rail $items 2.55 [expr {$y + 2.55}]] content risers
+                set deep [grow $content 2.0]
+                set outer [grow $content 2.55]
                 rect pwell {*}[grow $content 0.7]
                 lassign $deep dx0 dy0 dx1 dy1
                 box values [on_grid $dx0]um [on_grid $dy0]um [on_grid $dx1]um [on_grid $dy1]um
@@ -531,13 +537,13 @@ set row_loop [list [dummies $loop_w $loop_l vss] \
     [unit XMA $loop_w $loop_l a a vss] [unit XMD $loop_w $loop_l c c vss] \
     [dummies $loop_w $loop_l vss] [unit XMT $mt_w $mt_l m vbn vss]]
 
-# MB units with the halves of MC between them, in the p-well tied to s
-set mc_parts [expr {$mb_units - 1}]
+# MB units with MC among them, in the p-well tied to s. MC keeps the size of MA and MD,
+# because a split MC would fall in another model bin of the kit.
 set row_mb [list [dummies $mb_w $mb_l s]]
 for {set i 1} {$i <= $mb_units} {incr i} {
     lappend row_mb [unit XMB$i $mb_w $mb_l f a s]
-    if {$i < $mb_units} {
-        lappend row_mb [unit XMC$i [expr {$loop_w / double($mc_parts)}] $loop_l x c s]
+    if {$i == $mb_units / 2} {
+        lappend row_mb [unit XMC $loop_w $loop_l x c s]
     }
 }
 lappend row_mb [dummies $mb_w $mb_l s]
