@@ -70,6 +70,11 @@ set column_w 0.6
 set column_pitch 1.1
 set upper_riser_w 0.6
 
+# Rail that each net follows. Tracks and columns are ordered vss-side nets, vss, vdd,
+# vdd-side nets, so that the rails shield a PMOS gate line from an NMOS one.
+set follows_vss {a c m vbn vcn af ag ah az cf cg ch cz nf nf0 nf1 nm0}
+set follows_vdd {x g f s pa p0 po out gr vcp hx hy n pn0 qxf qxg qyf qyh bf bg bh bz sf sg sh sz}
+
 tech unlock *
 file delete -force $build_dir/cells
 file mkdir $build_dir/cells
@@ -360,6 +365,24 @@ proc block_row {items x0 y0} {
     return [list [list $x0 $y0 [expr {$cursor - 2.0}] $top] $risers]
 }
 
+proc rail_order {nets} {
+    global follows_vss follows_vdd
+    set ranked {}
+    foreach net $nets {
+        if {$net eq "vss"} {
+            set rank 1
+        } elseif {$net eq "vdd"} {
+            set rank 2
+        } elseif {[lsearch $follows_vdd $net] >= 0} {
+            set rank 3
+        } else {
+            set rank 0
+        }
+        lappend ranked [list $rank $net]
+    }
+    return [lmap item [lsort -index 0 -integer [lsort -index 1 $ranked]] {lindex $item 1}]
+}
+
 # Space kept between the outer edges of two rows. Deep n-well must stay 4.5 um from
 # other n-well and 6.3 um from other deep n-well, and its ring reaches 0.55 um out.
 proc clearance {below above} {
@@ -429,7 +452,7 @@ proc build_block {name rows ports} {
         set right [expr {max($right, [lindex $outer 2])}]
 
         # channel above the row, one metal3 track per net
-        set nets [lsort -unique [lmap r $risers {lindex $r 0}]]
+        set nets [rail_order [lsort -unique [lmap r $risers {lindex $r 0}]]]
         set ybase [expr {[lindex $outer 3] + 0.6}]
         set tracks [dict create]
         set i 0
@@ -469,7 +492,7 @@ proc build_block {name rows ports} {
         }
     }
     set column_nets {}
-    foreach net [lsort [dict keys $count]] {
+    foreach net [rail_order [dict keys $count]] {
         if {[dict get $count $net] > 1 || [lsearch $ports $net] >= 0} {
             lappend column_nets $net
         }
