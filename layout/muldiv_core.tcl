@@ -1,14 +1,8 @@
 # muldiv_core layout: four squarer cells, the splitter copies and the subtractor
-#
-# Run from the project root with
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/muldiv_core.tcl
-# Every device is the kit's own generated cell. Devices stand in rows, each row has a
-# routing channel above it (metal2 risers, one metal3 track per net), and nets that
-# leave a channel run on metal4 columns at the right of the block.
 
 set build_dir build/layout
 
-# squarer loop, MA = MC = MD, MB in units, MC drawn as halves between the MB units
+# squarer loop, MA = MC = MD, MB in units
 set loop_w 10
 set loop_l 16
 set mb_w 5
@@ -400,6 +394,9 @@ proc clearance {below above} {
 
 # Build a block from rows, bottom to top. A row is {well rail items}, with well one
 # of psub, iso (p-well over deep n-well, ring on vdd), nwell, mim or block.
+# Every row has a channel above it with one metal3 track per net, which its risers
+# reach on metal2 (devices) or metal4 (capacitors, blocks). A net in more than one
+# channel, and every port, also gets a metal4 column at the right of the block.
 proc build_block {name rows ports} {
     global blocks track_w track_pitch column_w column_pitch riser_w upper_riser_w
     edit $name
@@ -448,7 +445,6 @@ proc build_block {name rows ports} {
                 lassign [block_row $items 0.0 $y] outer risers
             }
         }
-        puts "ROW $name $well outer=$outer risers=[llength $risers]"
         set right [expr {max($right, [lindex $outer 2])}]
 
         # channel above the row, one metal3 track per net
@@ -543,11 +539,13 @@ proc build_block {name rows ports} {
 
 # squarer cell
 
+# A row item is {instance w l drain gate source}. Dummies have every terminal on the
+# row's rail, so LVS drops them.
 set dummy_count 0
 proc unit {name w l drain gate source} {
     return [list $name $w $l $drain $gate $source]
 }
-proc dummies {w l rail} {
+proc dummy {w l rail} {
     global dummy_count
     incr dummy_count
     return [list XDUMMY$dummy_count $w $l $rail $rail $rail]
@@ -556,20 +554,20 @@ proc dummies {w l rail} {
 set blocks [dict create]
 
 # loop devices in the substrate
-set row_loop [list [dummies $loop_w $loop_l vss] \
+set row_loop [list [dummy $loop_w $loop_l vss] \
     [unit XMA $loop_w $loop_l a a vss] [unit XMD $loop_w $loop_l c c vss] \
-    [dummies $loop_w $loop_l vss] [unit XMT $mt_w $mt_l m vbn vss]]
+    [dummy $loop_w $loop_l vss] [unit XMT $mt_w $mt_l m vbn vss]]
 
 # MB units with MC among them, in the p-well tied to s. MC keeps the size of MA and MD,
 # because a split MC would fall in another model bin of the kit.
-set row_mb [list [dummies $mb_w $mb_l s]]
+set row_mb [list [dummy $mb_w $mb_l s]]
 for {set i 1} {$i <= $mb_units} {incr i} {
     lappend row_mb [unit XMB$i $mb_w $mb_l f a s]
     if {$i == $mb_units / 2} {
         lappend row_mb [unit XMC $loop_w $loop_l x c s]
     }
 }
-lappend row_mb [dummies $mb_w $mb_l s]
+lappend row_mb [dummy $mb_w $mb_l s]
 
 # follower in its own p-well, level shift in its own n-well
 set row_follower [list [unit XMF $mf_w $mf_l vdd x m]]
@@ -586,7 +584,7 @@ for {set i [expr {$sense_k / 2 + 1}]} {$i <= $sense_k} {incr i} {
     lappend order XP$i
 }
 set drain_of [dict create XPA pa XP0 p0]
-set row_sense [list [dummies $half_w $sense_l vdd]]
+set row_sense [list [dummy $half_w $sense_l vdd]]
 foreach side {a b} {
     if {$side eq "b"} {
         set order [lreverse $order]
@@ -596,7 +594,7 @@ foreach side {a b} {
         lappend row_sense [unit $name$side $half_w $sense_l $drain g vdd]
     }
 }
-lappend row_sense [dummies $half_w $sense_l vdd]
+lappend row_sense [dummy $half_w $sense_l vdd]
 lappend row_sense [unit XMS $ms_w $ms_l s f vdd] [unit XLB $lb_w $lb_l g gr vdd]
 
 set row_cascode [list [unit XPC0 $sense_w $sense_cascode_l x vcp p0] \
@@ -618,7 +616,7 @@ build_block muldiv_squarer [list \
 # core
 
 # f + z flip, diode units A and copies B in ABBA order
-set row_flip [list [dummies [expr {$flip_w / 2.0}] $flip_l vss]]
+set row_flip [list [dummy [expr {$flip_w / 2.0}] $flip_l vss]]
 for {set i 0} {$i < 2 * $flip_units} {incr i} {
     set letter [string index "abcdefghijklmnopqrstuvwxyz" [expr {$i / 2}]]
     if {$i % 4 == 0 || $i % 4 == 3} {
@@ -627,7 +625,7 @@ for {set i 0} {$i < 2 * $flip_units} {incr i} {
         lappend row_flip [unit XNF1$letter$i $flip_w $flip_l nf1 nf0 vss]
     }
 }
-lappend row_flip [dummies [expr {$flip_w / 2.0}] $flip_l vss] [unit XNM0 $im_w $im_l nm0 vbn vss]
+lappend row_flip [dummy [expr {$flip_w / 2.0}] $flip_l vss] [unit XNM0 $im_w $im_l nm0 vbn vss]
 
 set row_flip_cascode [list [unit XNFC0 $flip_cascode_w $flip_cascode_l nf nf nf0] \
     [unit XNFC1 $flip_cascode_w $flip_cascode_l n nf nf1] \
@@ -635,12 +633,12 @@ set row_flip_cascode [list [unit XNFC0 $flip_cascode_w $flip_cascode_l nf nf nf0
 
 # splitter copies, halves in a common-centroid line
 set split_half [expr {$split_w / 2.0}]
-set row_split [list [dummies $split_half $split_l vdd]]
+set row_split [list [dummy $split_half $split_l vdd]]
 foreach {name drain gate} {XPXFa qxf hx XPXGa qxg hx XPYFa qyf hy XPYHa qyh hy \
         XPYHb qyh hy XPYFb qyf hy XPXGb qxg hx XPXFb qxf hx} {
     lappend row_split [unit $name $split_half $split_l $drain $gate vdd]
 }
-lappend row_split [dummies $split_half $split_l vdd] [unit XPN0 $pn_w $pn_l pn0 n vdd]
+lappend row_split [dummy $split_half $split_l vdd] [unit XPN0 $pn_w $pn_l pn0 n vdd]
 
 set row_split_cascode [list [unit XCXF $split_w $split_cascode_l af vcp qxf] \
     [unit XCXG $split_w $split_cascode_l ag vcp qxg] \
