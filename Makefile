@@ -1,25 +1,56 @@
 # bamvale-muldiv
 CONFIG := signoff/muldiv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
 
+<<<<<<< HEAD
 .PHONY: typical corners mismatch test pytest signoff squarer layout extract
+=======
+# Python packages go into a local environment, which the benches' scripts
+# find first on PATH
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+>>>>>>> main
 
-typical:
+GRID_LOG := build/typical.log
+GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
+
+.PHONY: typical corners mismatch budget crossings test pytest signoff squarer
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# The grid takes about three minutes at tt, so the points written so far are
+# printed every 15 s
+typical: $(VENV)/ready
 	mkdir -p build
-	signoff sim $(CONFIG) grid --corner tt | tee build/typical.log
+	@echo "grid at tt: 3 x 64 DC points at each of 2 loads"
+	@signoff sim $(CONFIG) grid --corner tt > $(GRID_LOG) 2>&1 & job=$$!; \
+	while kill -0 $$job 2>/dev/null; do \
+	  sleep 15; \
+	  points=$$(cat $(GRID_RUNS)/*/grid.txt 2>/dev/null | grep -c '^ *[0-9]'); \
+	  echo "  $$points of 384 points"; \
+	done; \
+	wait $$job; status=$$?; cat $(GRID_LOG); exit $$status
 	@awk -F'err_pct=' '/^grid tt/ { if ($$2 + 0 > worst) worst = $$2 + 0; found = 1 } \
-	  END { if (!found) { print "no grid figure"; exit 1 } printf "worst grid error at tt: %.3f %% FS\n", worst }' build/typical.log
+	  END { if (!found) { print "no grid figure"; exit 1 } printf "worst grid error at tt: %.3f %% FS\n", worst }' $(GRID_LOG)
 
-squarer:
+squarer: $(VENV)/ready
 	signoff sim $(CONFIG) squarer --corner tt
 
-corners:
+corners: $(VENV)/ready
 	signoff sim $(CONFIG) grid zero psrr step idd loop squarer
 
-mismatch:
+# the crossings of signoff/crossings.toml, run once and recorded in doc/notes.md
+crossings: $(VENV)/ready
+	signoff sim signoff/crossings.toml grid zero step --out build/crossings
+
+mismatch: $(VENV)/ready
 	signoff sim $(CONFIG) mc --samples 100
 
+<<<<<<< HEAD
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
@@ -31,9 +62,20 @@ extract: layout
 	signoff extract signoff/muldiv_core.toml muldiv_core
 
 pytest:
+=======
+# Vth sensitivity of every device at the mc point, beside the 100-sample mc row.
+# The mc row is expected to miss here, and a failed run leaves no values for
+# the report, which then fails.
+budget: $(VENV)/ready
+	signoff sim $(CONFIG) budget --corner tt --out build/budget
+	-signoff sim $(CONFIG) mc --samples 100 --out build/mismatch
+	$(PYTHON) -m muldiv.budget report build/budget/spec/budget/tt/budget_groups.txt build/mismatch/spec/values.csv
+
+pytest: $(VENV)/ready
+>>>>>>> main
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
