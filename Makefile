@@ -2,20 +2,16 @@
 CONFIG := signoff/muldiv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-<<<<<<< HEAD
-.PHONY: typical corners mismatch test pytest signoff squarer layout extract
-=======
 # Python packages go into a local environment, which the benches' scripts
 # find first on PATH
 VENV := .venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
->>>>>>> main
 
 GRID_LOG := build/typical.log
 GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
-.PHONY: typical corners mismatch budget crossings test pytest signoff squarer
+.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -50,7 +46,14 @@ crossings: $(VENV)/ready
 mismatch: $(VENV)/ready
 	signoff sim $(CONFIG) mc --samples 100
 
-<<<<<<< HEAD
+# Vth sensitivity of every device at the mc point, beside the 100-sample mc row.
+# The mc row is expected to miss here, and a failed run leaves no values for
+# the report, which then fails.
+budget: $(VENV)/ready
+	signoff sim $(CONFIG) budget --corner tt --out build/budget
+	-signoff sim $(CONFIG) mc --samples 100 --out build/mismatch
+	$(PYTHON) -m muldiv.budget report build/budget/spec/budget/tt/budget_groups.txt build/mismatch/spec/values.csv
+
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
@@ -61,21 +64,10 @@ layout:
 extract: layout
 	signoff extract signoff/muldiv_core.toml muldiv_core
 
-pytest:
-=======
-# Vth sensitivity of every device at the mc point, beside the 100-sample mc row.
-# The mc row is expected to miss here, and a failed run leaves no values for
-# the report, which then fails.
-budget: $(VENV)/ready
-	signoff sim $(CONFIG) budget --corner tt --out build/budget
-	-signoff sim $(CONFIG) mc --samples 100 --out build/mismatch
-	$(PYTHON) -m muldiv.budget report build/budget/spec/budget/tt/budget_groups.txt build/mismatch/spec/values.csv
-
 pytest: $(VENV)/ready
->>>>>>> main
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
