@@ -19,15 +19,4 @@ XCYH ah vcp qyh vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100
 
 * subtractor
 Xsub vdd vss nf n vcp vcn vbn muldiv_subtractor
-
-* estimated route loads
-Cwaf af vss 40f
-Cwag ag vss 40f
-Cwah ah vss 40f
-Cwaz az vss 40f
-Cwnf nf vdd 80f
-Cwqxf qxf vdd 10f
-Cwqxg qxg vdd 10f
-Cwqyf qyf vdd 10f
-Cwqyh qyh vdd 10f
 .ends muldiv_core

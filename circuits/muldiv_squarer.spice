@@ -56,21 +56,4 @@ XLB g gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=44 l=1 ad=12.76 as=12.76 pd=88.6
 * at 45 degrees without slowing the f cell at full scale
 XCx x xr sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XRx xr vdd vss sky130_fd_pr__res_high_po_1p41 l=15
-
-* p-well to deep n-well junctions, estimated
-Cjs s vdd 0.6p
-Cjm m vdd 0.1p
-Cjg g vss 0.1p
-
-* estimated route loads
-Cwa a vss 30f
-Cwc c vss 20f
-Cwx x vdd 20f
-Cwxr xr vdd 10f
-Cwg g vdd 60f
-Cwpa pa vdd 10f
-Cwpo po vdd 30f
-Cwp0 p0 vdd 10f
-Cwm m vss 10f
-Cwvcs vcs vdd 20f
 .ends muldiv_squarer

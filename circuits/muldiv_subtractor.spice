@@ -86,36 +86,4 @@ XPNC0 n vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.
 * standing Im = 2 uA, one unit of the 2 Im removal sink, 250 um2 for matching
 XNM0 nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=10 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XNMC0 n vcn nm0 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-
-* estimated route loads
-Cwgf gf vss 60f
-Cwnf0 nf0 vss 20f
-Cwnf1 nf1 vss 20f
-Cwoa oa vdd 5f
-Cwob ob vdd 5f
-Cwoc oc vss 5f
-Cwot ot vss 5f
-Cwz z vdd 10f
-Cwpr0 pr0 vdd 5f
-Cwvrep vrep vdd 10f
-Cwvcf vcf vss 10f
-Cwvb1 vb1 vss 5f
-Cwpn0 pn0 vdd 10f
-Cwnm0 nm0 vss 5f
-Cwm0a m0a vss 2f
-Cwm0b m0b vss 2f
-Cwm0c m0c vss 2f
-Cwm0d m0d vss 2f
-Cwm0e m0e vss 2f
-Cwm0f m0f vss 2f
-Cwm0g m0g vss 2f
-Cwm0h m0h vss 2f
-Cwm1a m1a vss 2f
-Cwm1b m1b vss 2f
-Cwm1c m1c vss 2f
-Cwm1d m1d vss 2f
-Cwm1e m1e vss 2f
-Cwm1f m1f vss 2f
-Cwm1g m1g vss 2f
-Cwm1h m1h vss 2f
 .ends muldiv_subtractor

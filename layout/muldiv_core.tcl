@@ -2,54 +2,80 @@
 
 set build_dir build/layout
 
-# squarer loop, MA = MC = MD, MB in units
-set loop_w 10
-set loop_l 16
-set mb_w 5
-set mb_l 8
+# squarer loop, MA = MC = MD = one unit, MA and MC in 2 units, MB in 3
+set loop_w 6
+set loop_l 20
+set ma_units 2
+set mc_units 2
 set mb_units 3
 
-# squarer follower shunt
+# pedestal sinks XNP and XNA, each drawn as halves
+set pedestal_w 50
+set pedestal_l 20
+
+# squarer follower shunt, cascode gate and driver
 set ms_w 10
 set ms_l 2
+set qb_w 2
+set qb_l 8
+set qn_w 10
+set qn_l 4
+set mf_w 10
+set mf_l 2
+set mt_w 20
+set mt_l 4
+set ls_w 100
+set ls_l 1
+set lb_w 44
+set lb_l 1
 
 # sense mirror, k copies, every unit drawn as two halves for a common centroid
 set sense_w 50
-set sense_l 4
+set sense_l 6
 set sense_k 4
 set sense_cascode_l 1
 
-# gate-line driver
-set mf_w 100
-set mf_l 1
-set ls_w 100
-set ls_l 1
-set lb_w 200
-set lb_l 4
-set mt_w 160
-set mt_l 4
-
-# squarer capacitors, side in um
-set cf_side 35
+# squarer passives, side in um
+set cf_side 45
 set cx_side 45
+set cvcs_side 15
+set rx_w 1.41
+set rx_l 15
 
 # splitter copies x_f, x_g, y_f, y_h
 set split_w 50
 set split_l 4
 set split_cascode_l 1
 
-# subtractor
-set flip_w 40
-set flip_l 2
+# subtractor: flip units of two devices in series, cascodes, OTA, replica and bias
+set flip_w 10
+set flip_l 10.5
 set flip_units 8
-set flip_cascode_w 320
+set flip_cascode_w 100
 set flip_cascode_l 1
-set pn_w 50
-set pn_l 4
+set ota_w 10
+set ota_l 2
+set ota_mirror_l 4
+set tail_units 4
+set rep_w 20
+set rep_l 5
+set rep_cascode_l 1
+set nb1_w 0.5
+set nb1_l 1.4
+set nb0_w 10
+set nb0_l 12
+set pn_w 40
+set pn_l 10
 set pn_cascode_l 1
-set im_w 10
-set im_l 4
+set im_w 25
+set im_l 10
+set im_cascode_w 10
 set im_cascode_l 1
+set cz_side 87
+set cr_side 15
+set cb_side 15
+set rz_w 1
+set rz_l 37
 
 # Widest finger drawn. Fingers stay in the kit's model bin of the schematic device
 # (W of 20 to 100 um for the wide ones), and taps run along the bottom and the top of
@@ -64,10 +90,11 @@ set column_w 0.6
 set column_pitch 1.1
 set upper_riser_w 0.6
 
-# Rail that each net follows. Tracks and columns are ordered vss-side nets, vss, vdd,
-# vdd-side nets, so that the rails shield a PMOS gate line from an NMOS one.
-set follows_vss {a c m vbn vcn af ag ah az cf cg ch cz nf nf0 nf1 nm0}
-set follows_vdd {x g f s pa p0 po out gr vcp hx hy n pn0 qxf qxg qyf qyh bf bg bh bz sf sg sh sz}
+# Rail that each net follows. Tracks are stacked vss-side nets, vss, vdd, vdd-side
+# nets, and columns are ordered the same way, so that the rails sit between the two
+# kinds. Nets not listed follow vss.
+set follows_vdd {x xr g f s pa p0 po out vcs gr vcp hx hy n nf pn0 qxf qxg qyf qyh
+    bf bg bh bz sf sg sh sz oa ob z pr0 vrep}
 
 tech unlock *
 file delete -force $build_dir/cells
@@ -317,25 +344,91 @@ proc mos_row {kind rail items x0 y0} {
     return [list [list $x0 $y0 $x1 [expr {$y_top_rail + 1.2}]] $risers]
 }
 
-# Row of MIM capacitors, top plate and bottom plate both rise on metal4. Other metal3
-# keeps 1.2 um from a bottom plate and 1.34 um from the cap itself (capm.2b, capm.11).
-proc mim_row {items x0 y0} {
+# Poly resistor over its own well, which a guard ring ties to the body net.
+# The 1p41 generator also draws the plain high_po of another width.
+proc resistor {w l well} {
+    global device_cache edit_cell
+    set key "res $w $l $well"
+    if {[dict exists $device_cache $key]} {
+        return [dict get $device_cache $key]
+    }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+        w $w l $l n_guard [expr {$well eq "n"}] hv_guard 1]
+    set layers [read_cell $name]
+    set ends [lsort -real -index 1 [dict get $layers viali]]
+    set ring {}
+    foreach r [dict get $layers mv${well}subdiffcont] {
+        if {[lindex $r 3] - [lindex $r 1] > 2.0 && ($ring eq "" || [lindex $r 0] < [lindex $ring 0])} {
+            set ring $r
+        }
+    }
+    set all {}
+    dict for {layer rects} $layers {
+        if {$layer ne "checkpaint"} {
+            lappend all {*}$rects
+        }
+    }
+    set info [dict create cell $name bottom [lindex $ends 0] top [lindex $ends end] ring $ring bbox [extent $all]]
+    dict set device_cache $key $info
+    if {$edit_cell ne ""} {
+        edit $edit_cell
+    }
+    return $info
+}
+
+proc centre {r} {
+    return [list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
+}
+
+# Row of passives. A capacitor {cap inst side top bottom} rises on metal4 from both
+# plates; a resistor {res inst w l end0 end1 body well} rises on metal2 from both ends
+# and from its guard ring. Other metal3 keeps 1.2 um from a bottom plate and 1.34 um
+# from the cap itself (capm.2b, capm.11).
+proc passive_row {items x0 y0} {
     set risers {}
     set cursor [expr {$x0 + 0.5}]
     set top [expr {$y0 + 1.0}]
     foreach item $items {
-        lassign $item inst side plate_top plate_bottom
-        set info [mim $side]
-        lassign [dict get $info plate] px0 py0 px1 py1
-        set ox [expr {$cursor - $px0}]
-        set oy [expr {$y0 + 0.5 - $py0}]
-        place [dict get $info cell] $inst $ox $oy
-        set cursor [expr {$ox + $px1 + 2.5}]
-        set top [expr {max($top, $oy + $py1 + 1.4)}]
-        lassign [dict get $info top] tx0 ty0 tx1 ty1
-        lappend risers [list $plate_top [expr {$ox + ($tx0 + $tx1) / 2.0}] [expr {$oy + $ty1 - 0.3}] metal4]
-        lassign [dict get $info bottom] bx0 by0 bx1 by1
-        lappend risers [list $plate_bottom [expr {$ox + ($bx0 + $bx1) / 2.0}] [expr {$oy + $by1 - 0.3}] metal4]
+        if {[lindex $item 0] eq "cap"} {
+            lassign $item kind inst side plate_top plate_bottom
+            set info [mim $side]
+            lassign [dict get $info plate] px0 py0 px1 py1
+            set ox [expr {$cursor - $px0}]
+            set oy [expr {$y0 + 0.5 - $py0}]
+            place [dict get $info cell] $inst $ox $oy
+            set cursor [expr {$ox + $px1 + 2.5}]
+            set top [expr {max($top, $oy + $py1 + 1.4)}]
+            lassign [dict get $info top] tx0 ty0 tx1 ty1
+            lappend risers [list $plate_top [expr {$ox + ($tx0 + $tx1) / 2.0}] [expr {$oy + $ty1 - 0.3}] metal4]
+            lassign [dict get $info bottom] bx0 by0 bx1 by1
+            lappend risers [list $plate_bottom [expr {$ox + ($bx0 + $bx1) / 2.0}] [expr {$oy + $by1 - 0.3}] metal4]
+        } else {
+            lassign $item kind inst w l end0 end1 body well
+            set info [resistor $w $l $well]
+            lassign [dict get $info bbox] bx0 by0 bx1 by1
+            set ox [expr {$cursor - $bx0}]
+            set oy [expr {$y0 + 0.5 - $by0}]
+            place [dict get $info cell] $inst $ox $oy
+            set cursor [expr {$ox + $bx1 + 2.5}]
+            set top [expr {max($top, $oy + $by1 + 0.5)}]
+            # ends on either side of the centre line, so the lower riser passes the upper end
+            lassign [centre [dict get $info bottom]] xb yb
+            lassign [centre [dict get $info top]] xt yt
+            set xb [expr {$ox + $xb - 0.35}]
+            set yb [expr {$oy + $yb}]
+            via1 $xb $yb
+            lappend risers [list $end0 $xb [expr {$yb - 0.22}] metal2]
+            set xt [expr {$ox + $xt + 0.35}]
+            set yt [expr {$oy + $yt}]
+            via1 $xt $yt
+            lappend risers [list $end1 $xt [expr {$yt - 0.22}] metal2]
+            # guard ring tie at the level of the lower end
+            set xr [expr {$ox + [lindex [centre [dict get $info ring]] 0]}]
+            rect locali [expr {$xr - 0.165}] [expr {$yb - 0.165}] [expr {$xr + 0.165}] [expr {$yb + 0.165}]
+            rect mcon [expr {$xr - 0.085}] [expr {$yb - 0.085}] [expr {$xr + 0.085}] [expr {$yb + 0.085}]
+            via1 $xr $yb
+            lappend risers [list $body $xr [expr {$yb - 0.22}] metal2]
+        }
     }
     return [list [list $x0 $y0 [expr {$cursor - 2.0}] $top] $risers]
 }
@@ -359,102 +452,220 @@ proc block_row {items x0 y0} {
     return [list [list $x0 $y0 [expr {$cursor - 2.0}] $top] $risers]
 }
 
-proc rail_order {nets} {
-    global follows_vss follows_vdd
-    set ranked {}
-    foreach net $nets {
-        if {$net eq "vss"} {
-            set rank 1
-        } elseif {$net eq "vdd"} {
-            set rank 2
-        } elseif {[lsearch $follows_vdd $net] >= 0} {
-            set rank 3
-        } else {
-            set rank 0
-        }
-        lappend ranked [list $rank $net]
+proc rank {net} {
+    global follows_vdd
+    if {$net eq "vss"} {
+        return 1
+    } elseif {$net eq "vdd"} {
+        return 2
+    } elseif {[lsearch $follows_vdd $net] >= 0} {
+        return 3
     }
+    return 0
+}
+
+proc rail_order {nets} {
+    set ranked [lmap net $nets {list [rank $net] $net}]
     return [lmap item [lsort -index 0 -integer [lsort -index 1 $ranked]] {lindex $item 1}]
 }
 
-# Space kept between the outer edges of two rows. Deep n-well must stay 4.5 um from
-# other n-well and 6.3 um from other deep n-well, and its ring reaches 0.55 um out.
-proc clearance {below above} {
-    if {$below eq "iso" && $above eq "iso"} {
+# Space kept between the outer edges of two segments. Deep n-well must stay 4.5 um
+# from other n-well and 6.3 um from other deep n-well, and its ring reaches 0.55 um out.
+proc clearance {one two} {
+    set pair [lsort [list $one $two]]
+    if {$pair eq {iso iso}} {
         return 5.5
     }
-    if {($below eq "iso" && $above eq "nwell") || ($below eq "nwell" && $above eq "iso")} {
+    if {[lindex $pair 0] eq "iso" || [lindex $pair 1] eq "iso"} {
         return 4.2
     }
-    if {$below eq "nwell" && $above eq "nwell"} {
-        return 1.4
+    if {[lsearch $pair nwell] >= 0 || [lsearch $pair passive] >= 0} {
+        return 2.0
     }
     return 1.0
 }
 
-# Build a block from rows, bottom to top. A row is {well rail items}, with well one
-# of psub, iso (p-well over deep n-well, ring on vdd), nwell, mim or block.
-# Every row has a channel above it with one metal3 track per net, which its risers
-# reach on metal2 (devices) or metal4 (capacitors, blocks). A net in more than one
-# channel, and every port, also gets a metal4 column at the right of the block.
+proc segment_nets {segment} {
+    lassign $segment well rail items
+    set nets {}
+    switch $well {
+        passive {
+            foreach item $items {
+                if {[lindex $item 0] eq "cap"} {
+                    lappend nets {*}[lrange $item 3 4]
+                } else {
+                    lappend nets {*}[lrange $item 4 6]
+                }
+            }
+        }
+        block {
+            foreach item $items {
+                lappend nets {*}[dict values [lindex $item 2]]
+            }
+        }
+        default {
+            lappend nets $rail
+            foreach item $items {
+                lappend nets {*}[lrange $item 3 5]
+            }
+            if {$well eq "iso"} {
+                lappend nets vdd
+            }
+        }
+    }
+    return $nets
+}
+
+# Metal3 tracks of one channel. Nets that share no stretch of the channel share a
+# track, and the groups keep their rail order from the bottom up. A net with a
+# column runs on to the right edge.
+proc pack_tracks {risers columns} {
+    set spans [dict create]
+    foreach r $risers {
+        lassign $r net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] lo hi
+            dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set assigned [dict create]
+    set offset 0
+    foreach group {0 1 2 3} {
+        set nets [lmap net [dict keys $spans] {if {[rank $net] != $group} continue; set net}]
+        set nets [lsort -command [list compare_span $spans] $nets]
+        set ends {}
+        foreach net $nets {
+            lassign [dict get $spans $net] lo hi
+            if {[lsearch $columns $net] >= 0} {
+                set hi 1e9
+            }
+            set slot -1
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] + 1.2 < $lo} {
+                    set slot $i
+                    break
+                }
+            }
+            if {$slot < 0} {
+                set slot [llength $ends]
+                lappend ends $hi
+            } else {
+                lset ends $slot $hi
+            }
+            dict set assigned $net [expr {$offset + $slot}]
+        }
+        incr offset [llength $ends]
+    }
+    return [list $assigned $offset]
+}
+
+proc compare_span {spans one two} {
+    return [expr {[lindex [dict get $spans $one] 0] < [lindex [dict get $spans $two] 0] ? -1 : 1}]
+}
+
+# Build a block from rows, bottom to top. A row is a list of segments side by side,
+# each {well rail items} with well one of psub, iso (p-well over deep n-well, ring on
+# vdd), nwell, passive or block. Every row has a channel above it with metal3 tracks,
+# which its risers reach on metal2 (devices, resistors) or metal4 (capacitors,
+# blocks). A net in more than one row, and every port, also gets a metal4 column at
+# the right of the block.
 proc build_block {name rows ports} {
     global blocks track_w track_pitch column_w column_pitch riser_w upper_riser_w
     edit $name
+
+    # nets that need a column
+    set count [dict create]
+    foreach row $rows {
+        set nets {}
+        foreach segment $row {
+            lappend nets {*}[segment_nets $segment]
+        }
+        foreach net [lsort -unique $nets] {
+            dict incr count $net
+        }
+    }
+    set column_nets {}
+    foreach net [rail_order [dict keys $count]] {
+        if {[dict get $count $net] > 1 || [lsearch $ports $net] >= 0} {
+            lappend column_nets $net
+        }
+    }
+
     set y 0.0
-    set below ""
+    set below {}
     set channels {}
     set right 0.0
     foreach row $rows {
-        lassign $row well rail items
+        set wells [lmap segment $row {lindex $segment 0}]
+        set gap 0.0
+        foreach one $below {
+            foreach two $wells {
+                set gap [expr {max($gap, [clearance $one $two])}]
+            }
+        }
         if {$below ne ""} {
-            set y [expr {max($y, $below_top + [clearance $below $well])}]
+            set y [expr {max($y, $below_top + $gap)}]
         }
-        switch $well {
-            psub {
-                lassign [mos_row n $rail $items 0.3 [expr {$y + 0.3}]] content risers
-                set outer [grow $content 0.3]
-                rect pwell {*}$outer
+        set x 0.0
+        set previous ""
+        set risers {}
+        set row_top $y
+        foreach segment $row {
+            lassign $segment well rail items
+            if {$previous ne ""} {
+                set x [expr {$x + [clearance $previous $well]}]
             }
-            nwell {
-                lassign [mos_row p $rail $items 0.45 [expr {$y + 0.45}]] content risers
-                set outer [grow $content 0.45]
-                rect nwell {*}$outer
+            switch $well {
+                psub {
+                    lassign [mos_row n $rail $items [expr {$x + 0.3}] [expr {$y + 0.3}]] content more
+                    set outer [grow $content 0.3]
+                    rect pwell {*}$outer
+                }
+                nwell {
+                    lassign [mos_row p $rail $items [expr {$x + 0.45}] [expr {$y + 0.45}]] content more
+                    set outer [grow $content 0.45]
+                    rect nwell {*}$outer
+                }
+                iso {
+                    # 2.0 um from the content to the deep n-well edge keeps the thick-oxide
+                    # marker of the top tap rail 0.7 um from that of the ring (hvi.2a)
+                    lassign [mos_row n $rail $items [expr {$x + 2.55}] [expr {$y + 2.55}]] content more
+                    set deep [grow $content 2.0]
+                    set outer [grow $content 2.55]
+                    rect pwell {*}[grow $content 0.7]
+                    lassign $deep dx0 dy0 dx1 dy1
+                    box values [on_grid $dx0]um [on_grid $dy0]um [on_grid $dx1]um [on_grid $dy1]um
+                    sky130::mvdeep_nwell_draw
+                    # tie the ring to vdd
+                    set xr [expr {[lindex $content 2] + 0.3}]
+                    set yr [expr {$dy1 + 0.03}]
+                    rect mcon [expr {$xr - 0.085}] [expr {$yr - 0.085}] [expr {$xr + 0.085}] [expr {$yr + 0.085}]
+                    rect locali [expr {$xr - 0.165}] [expr {$yr - 0.165}] [expr {$xr + 0.165}] [expr {$yr + 0.165}]
+                    via1 $xr $yr
+                    lappend more [list vdd $xr [expr {$yr - 0.22}] metal2]
+                }
+                passive {
+                    lassign [passive_row $items $x $y] outer more
+                }
+                block {
+                    lassign [block_row $items $x $y] outer more
+                }
             }
-            iso {
-                # 2.0 um from the content to the deep n-well edge keeps the thick-oxide
-                # marker of the top tap rail 0.7 um from that of the ring (hvi.2a)
-                lassign [mos_row n $rail $items 2.55 [expr {$y + 2.55}]] content risers
-                set deep [grow $content 2.0]
-                set outer [grow $content 2.55]
-                rect pwell {*}[grow $content 0.7]
-                lassign $deep dx0 dy0 dx1 dy1
-                box values [on_grid $dx0]um [on_grid $dy0]um [on_grid $dx1]um [on_grid $dy1]um
-                sky130::mvdeep_nwell_draw
-                # tie the ring to vdd
-                set xr [expr {[lindex $content 2] + 0.3}]
-                set yr [expr {$dy1 + 0.03}]
-                rect mcon [expr {$xr - 0.085}] [expr {$yr - 0.085}] [expr {$xr + 0.085}] [expr {$yr + 0.085}]
-                rect locali [expr {$xr - 0.165}] [expr {$yr - 0.165}] [expr {$xr + 0.165}] [expr {$yr + 0.165}]
-                via1 $xr $yr
-                lappend risers [list vdd $xr [expr {$yr - 0.22}] metal2]
-            }
-            mim {
-                lassign [mim_row $items 0.0 $y] outer risers
-            }
-            block {
-                lassign [block_row $items 0.0 $y] outer risers
-            }
+            lappend risers {*}$more
+            set x [lindex $outer 2]
+            set row_top [expr {max($row_top, [lindex $outer 3])}]
+            set previous $well
         }
-        set right [expr {max($right, [lindex $outer 2])}]
+        set right [expr {max($right, $x)}]
 
-        # channel above the row, one metal3 track per net
-        set nets [rail_order [lsort -unique [lmap r $risers {lindex $r 0}]]]
-        set ybase [expr {[lindex $outer 3] + 0.6}]
+        # channel above the row
+        lassign [pack_tracks $risers $column_nets] slots count_tracks
+        set ybase [expr {$row_top + 0.6}]
         set tracks [dict create]
-        set i 0
-        foreach net $nets {
-            dict set tracks $net [expr {$ybase + $track_w / 2.0 + $i * $track_pitch}]
-            incr i
+        dict for {net slot} $slots {
+            dict set tracks $net [expr {$ybase + $track_w / 2.0 + $slot * $track_pitch}]
         }
         foreach r $risers {
             lassign $r net x ystart layer
@@ -469,30 +680,18 @@ proc build_block {name rows ports} {
                 via3 $x $yt
             }
         }
-        foreach net $nets {
+        foreach net [dict keys $tracks] {
             set xs [lmap r $risers {if {[lindex $r 0] ne $net} continue; lindex $r 1}]
             dict set tracks $net [list [dict get $tracks $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
         lappend channels $tracks
-        set below $well
-        set below_top [lindex $outer 3]
-        set y [expr {$ybase + $i * $track_pitch + 0.3}]
+        set below $wells
+        set below_top $row_top
+        set y [expr {$ybase + $count_tracks * $track_pitch + 0.3}]
     }
     set top $y
 
-    # columns for nets in more than one channel, and for ports
-    set count [dict create]
-    foreach tracks $channels {
-        foreach net [dict keys $tracks] {
-            dict incr count $net
-        }
-    }
-    set column_nets {}
-    foreach net [rail_order [dict keys $count]] {
-        if {[dict get $count $net] > 1 || [lsearch $ports $net] >= 0} {
-            lappend column_nets $net
-        }
-    }
+    # columns
     set xcol [expr {$right + 1.5}]
     set columns [dict create]
     foreach net $column_nets {
@@ -537,10 +736,8 @@ proc build_block {name rows ports} {
     return $columns
 }
 
-# squarer cell
-
-# A row item is {instance w l drain gate source}. Dummies have every terminal on the
-# row's rail, so LVS drops them.
+# A device item is {instance w l drain gate source}. Dummies have every terminal on
+# the row's rail, so LVS drops them.
 set dummy_count 0
 proc unit {name w l drain gate source} {
     return [list $name $w $l $drain $gate $source]
@@ -551,104 +748,134 @@ proc dummy {w l rail} {
     return [list XDUMMY$dummy_count $w $l $rail $rail $rail]
 }
 
+# Two halves of one device in mirrored order, between dummies. Each entry of order
+# is {name drain gate source}.
+proc centroid {order w l rail} {
+    set half [expr {$w / 2.0}]
+    set items [list [dummy $half $l $rail]]
+    foreach entry [concat $order [lreverse $order]] {
+        lassign $entry name drain gate source
+        lappend items [unit $name $half $l $drain $gate $source]
+    }
+    lappend items [dummy $half $l $rail]
+    return $items
+}
+
 set blocks [dict create]
 
-# loop devices in the substrate
-set row_loop [list [dummy $loop_w $loop_l vss] \
-    [unit XMA $loop_w $loop_l a a vss] [unit XMD $loop_w $loop_l c c vss] \
-    [dummy $loop_w $loop_l vss] [unit XMT $mt_w $mt_l m vbn vss]]
+# squarer cell
 
-# MB units with MC among them, in the p-well tied to s. MC keeps the size of MA and MD,
-# because a split MC would fall in another model bin of the kit.
-set row_mb [list [dummy $mb_w $mb_l s]]
-for {set i 1} {$i <= $mb_units} {incr i} {
-    lappend row_mb [unit XMB$i $mb_w $mb_l f a s]
-    if {$i == $mb_units / 2} {
-        lappend row_mb [unit XMC $loop_w $loop_l x c s]
+# MA and MD in the substrate, MD at the centre
+set loop_sub [list [dummy $loop_w $loop_l vss]]
+for {set i 1} {$i <= $ma_units} {incr i} {
+    lappend loop_sub [unit XMA$i $loop_w $loop_l a a vss]
+    if {$i == $ma_units / 2} {
+        lappend loop_sub [unit XMD $loop_w $loop_l c c vss]
     }
 }
-lappend row_mb [dummy $mb_w $mb_l s]
+lappend loop_sub [dummy $loop_w $loop_l vss]
 
-# follower in its own p-well, level shift in its own n-well
-set row_follower [list [unit XMF $mf_w $mf_l vdd x m]]
-set row_shift [list [unit XLS $ls_w $ls_l m m g]]
+# MB and MC interleaved in the p-well tied to s
+set loop_iso [list [dummy $loop_w $loop_l s]]
+for {set i 1} {$i <= $mb_units} {incr i} {
+    lappend loop_iso [unit XMB$i $loop_w $loop_l f a s]
+    if {$i <= $mc_units} {
+        lappend loop_iso [unit XMC$i $loop_w $loop_l x c s]
+    }
+}
+lappend loop_iso [dummy $loop_w $loop_l s]
+
+# pedestal sinks, then the tails of the driver and of the cascode gate
+set pedestal [centroid {{XNP x vbn vss} {XNA a vbn vss}} $pedestal_w $pedestal_l vss]
+lappend pedestal [unit XMT $mt_w $mt_l m vbn vss] [unit XQN $qn_w $qn_l vcs vbn vss]
 
 # sense diode, the copy into a and the k output copies, mirrored about the centre
-set half_w [expr {$sense_w / 2.0}]
-set order [list XPA]
-for {set i 1} {$i <= $sense_k / 2} {incr i} {
-    lappend order XP$i
-}
-lappend order XP0
-for {set i [expr {$sense_k / 2 + 1}]} {$i <= $sense_k} {incr i} {
-    lappend order XP$i
-}
-set drain_of [dict create XPA pa XP0 p0]
-set row_sense [list [dummy $half_w $sense_l vdd]]
-foreach side {a b} {
-    if {$side eq "b"} {
-        set order [lreverse $order]
-    }
-    foreach name $order {
-        set drain [expr {[dict exists $drain_of $name] ? [dict get $drain_of $name] : "po"}]
-        lappend row_sense [unit $name$side $half_w $sense_l $drain g vdd]
+set order {{XPA pa g vdd}}
+for {set i 1} {$i <= $sense_k} {incr i} {
+    lappend order [list XP$i po g vdd]
+    if {$i == $sense_k / 2} {
+        lappend order {XP0 p0 g vdd}
     }
 }
-lappend row_sense [dummy $half_w $sense_l vdd]
-lappend row_sense [unit XMS $ms_w $ms_l s f vdd] [unit XLB $lb_w $lb_l g gr vdd]
+set sense [centroid $order $sense_w $sense_l vdd]
+lappend sense [unit XMS $ms_w $ms_l s f vdd] [unit XLB $lb_w $lb_l g gr vdd] \
+    [unit XQB $qb_w $qb_l vcs vcs vdd]
 
-set row_cascode [list [unit XPC0 $sense_w $sense_cascode_l x vcp p0] \
-    [unit XPCA $sense_w $sense_cascode_l a vcp pa] \
-    [unit XPCO [expr {$sense_w * $sense_k}] $sense_cascode_l out vcp po]]
+set cascodes [list [unit XPC0 $sense_w $sense_cascode_l x vcs p0] \
+    [unit XPCA $sense_w $sense_cascode_l a vcs pa] \
+    [unit XPCO [expr {$sense_w * $sense_k}] $sense_cascode_l out vcs po]]
 
-set row_caps [list [list XCf $cf_side f vdd] [list XCx $cx_side x vdd]]
+set squarer_passives [list [list res XRx $rx_w $rx_l xr vdd vss p] \
+    [list cap XCvcs $cvcs_side vcs vdd] [list cap XCf $cf_side f vdd] [list cap XCx $cx_side x xr]]
 
-set squarer_ports {vdd vss a f c s out vcp gr vbn}
+set squarer_ports {vdd vss a f c s out gr vbn}
 build_block muldiv_squarer [list \
-    [list psub vss $row_loop] \
-    [list iso s $row_mb] \
-    [list iso m $row_follower] \
-    [list nwell g $row_shift] \
-    [list nwell vdd $row_sense] \
-    [list nwell vdd $row_cascode] \
-    [list mim "" $row_caps]] $squarer_ports
+    [list [list psub vss $loop_sub] [list iso m [list [unit XMF $mf_w $mf_l vdd x m]]]] \
+    [list [list psub vss $pedestal] [list nwell g [list [unit XLS $ls_w $ls_l vss m g]]]] \
+    [list [list iso s $loop_iso]] \
+    [list [list nwell vdd $sense]] \
+    [list [list nwell vdd $cascodes] [list passive "" $squarer_passives]]] $squarer_ports
 
 # core
 
-# f + z flip, diode units A and copies B in ABBA order
-set row_flip [list [dummy [expr {$flip_w / 2.0}] $flip_l vss]]
-for {set i 0} {$i < 2 * $flip_units} {incr i} {
-    set letter [string index "abcdefghijklmnopqrstuvwxyz" [expr {$i / 2}]]
-    if {$i % 4 == 0 || $i % 4 == 3} {
-        lappend row_flip [unit XNF0$letter$i $flip_w $flip_l nf0 nf0 vss]
-    } else {
-        lappend row_flip [unit XNF1$letter$i $flip_w $flip_l nf1 nf0 vss]
+# f + z flip, units of two devices in series, ABBA in one row and BAAB in the next
+proc flip_unit {side letter} {
+    global flip_w flip_l
+    set middle m$side$letter
+    return [list [unit XNF$side${letter}1 $flip_w $flip_l $middle gf vss] \
+        [unit XNF$side${letter}2 $flip_w $flip_l nf$side gf $middle]]
+}
+set letters [split abcdefghijklmnopqrstuvwxyz ""]
+set flip_rows {}
+set next {0 0}
+for {set row 0} {$row < 2} {incr row} {
+    set items [list [dummy $flip_w $flip_l vss]]
+    for {set i 0} {$i < $flip_units} {incr i} {
+        set side [expr {(($i % 4 == 0 || $i % 4 == 3) ^ $row) ? 0 : 1}]
+        set count [lindex $next $side]
+        lappend items {*}[flip_unit $side [lindex $letters $count]]
+        lset next $side [expr {$count + 1}]
     }
+    lappend items [dummy $flip_w $flip_l vss]
+    lappend flip_rows $items
 }
-lappend row_flip [dummy [expr {$flip_w / 2.0}] $flip_l vss] [unit XNM0 $im_w $im_l nm0 vbn vss]
 
-set row_flip_cascode [list [unit XNFC0 $flip_cascode_w $flip_cascode_l nf nf nf0] \
-    [unit XNFC1 $flip_cascode_w $flip_cascode_l n nf nf1] \
-    [unit XNMC0 $im_w $im_cascode_l n vcn nm0]]
+set flip_cascodes [list [unit XNFC0 $flip_cascode_w $flip_cascode_l nf vcf nf0] \
+    [unit XNFC1 $flip_cascode_w $flip_cascode_l n vcf nf1] \
+    [unit XNMC0 $im_cascode_w $im_cascode_l n vcn nm0]]
+set im_sink [list [dummy $im_w $im_l vss] [unit XNM0 $im_w $im_l nm0 vbn vss] [dummy $im_w $im_l vss]]
 
-# splitter copies, halves in a common-centroid line
-set split_half [expr {$split_w / 2.0}]
-set row_split [list [dummy $split_half $split_l vdd]]
-foreach {name drain gate} {XPXFa qxf hx XPXGa qxg hx XPYFa qyf hy XPYHa qyh hy \
-        XPYHb qyh hy XPYFb qyf hy XPXGb qxg hx XPXFb qxf hx} {
-    lappend row_split [unit $name $split_half $split_l $drain $gate vdd]
-}
-lappend row_split [dummy $split_half $split_l vdd] [unit XPN0 $pn_w $pn_l pn0 n vdd]
+# OTA input pair between its tail units, mirror, replica sink and vcf diodes
+set ota [list [unit XOT1 $ota_w $ota_mirror_l ot vbn vss] [unit XOT2 $ota_w $ota_mirror_l ot vbn vss] \
+    [unit XOA1 $ota_w $ota_l oa nf ot] [unit XOA2 $ota_w $ota_l ob vrep ot] \
+    [unit XOT3 $ota_w $ota_mirror_l ot vbn vss] [unit XOT4 $ota_w $ota_mirror_l ot vbn vss] \
+    [unit XON1 $ota_w $ota_mirror_l oc oc vss] [unit XON2 $ota_w $ota_mirror_l gf oc vss] \
+    [unit XNR $ota_w $ota_mirror_l vrep vbn vss] \
+    [unit XNB1 $nb1_w $nb1_l vcf vcf vb1] [unit XNB0 $nb0_w $nb0_l vb1 vb1 vss]]
 
-set row_split_cascode [list [unit XCXF $split_w $split_cascode_l af vcp qxf] \
+# splitter copies as halves in a common-centroid line, the n diode between dummies,
+# then the cascodes
+set splitter [centroid {{XPXF qxf hx vdd} {XPXG qxg hx vdd} {XPYF qyf hy vdd} {XPYH qyh hy vdd}} \
+    $split_w $split_l vdd]
+lappend splitter [dummy [expr {$pn_w / 2.0}] $pn_l vdd] [unit XPN0 $pn_w $pn_l pn0 n vdd] \
+    [dummy [expr {$pn_w / 2.0}] $pn_l vdd]
+set pmos_bias [list [unit XPR0 $rep_w $rep_l pr0 vrep vdd] [unit XPB0 $rep_w $rep_l vcf vrep vdd] \
+    [unit XOP1 $ota_w $ota_l oa oa vdd] [unit XOP3 $ota_w $ota_l gf oa vdd] \
+    [unit XOP4 $ota_w $ota_l oc ob vdd] [unit XOP2 $ota_w $ota_l ob ob vdd]]
+
+lappend splitter [unit XCXF $split_w $split_cascode_l af vcp qxf] \
     [unit XCXG $split_w $split_cascode_l ag vcp qxg] \
     [unit XCYF $split_w $split_cascode_l af vcp qyf] \
     [unit XCYH $split_w $split_cascode_l ah vcp qyh] \
-    [unit XPNC0 $pn_w $pn_cascode_l n vcp pn0]]
+    [unit XPNC0 $pn_w $pn_cascode_l n vcp pn0] \
+    [unit XPRC $rep_w $rep_cascode_l vrep vcp pr0]
+
+set subtractor_passives [list [list cap XCZ $cz_side z vdd] [list res XRZ $rz_w $rz_l nf z vdd n] \
+    [list cap XCR $cr_side vrep vdd] [list cap XCB $cb_side vcf vss]]
 
 # f and z on one diagonal, g and h on the other
 proc squarer_nets {a f c s out} {
-    return [dict create vdd vdd vss vss a $a f $f c $c s $s out $out vcp vcp gr gr vbn vbn]
+    return [dict create vdd vdd vss vss a $a f $f c $c s $s out $out gr gr vbn vbn]
 }
 set row_low [list [list Xh muldiv_squarer [squarer_nets ah bh ch sh n]] \
     [list Xz muldiv_squarer [squarer_nets az bz cz sz nf]]]
@@ -657,12 +884,11 @@ set row_high [list [list Xf muldiv_squarer [squarer_nets af bf cf sf nf]] \
 
 set core_ports {vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn vbn}
 set columns [build_block muldiv_core [list \
-    [list psub vss $row_flip] \
-    [list psub vss $row_flip_cascode] \
-    [list nwell vdd $row_split] \
-    [list nwell vdd $row_split_cascode] \
-    [list block "" $row_low] \
-    [list block "" $row_high]] $core_ports]
+    [list [list psub vss [lindex $flip_rows 0]] [list psub vss $flip_cascodes] [list psub vss $im_sink]] \
+    [list [list psub vss [lindex $flip_rows 1]] [list psub vss $ota]] \
+    [list [list nwell vdd $splitter] [list nwell vdd $pmos_bias] [list passive "" $subtractor_passives]] \
+    [list [list block "" $row_low]] \
+    [list [list block "" $row_high]]] $core_ports]
 
 # port labels on the metal4 columns
 set top [lindex [dict get $blocks muldiv_core size] 1]
@@ -676,6 +902,7 @@ foreach port $core_ports {
 }
 
 select top cell
+puts "muldiv_squarer size: [dict get $blocks muldiv_squarer size] um"
 puts "muldiv_core size: [dict get $blocks muldiv_core size] um"
 gds write $build_dir/muldiv_core.gds
 quit -noprompt
