@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GRID_LOG := build/typical.log
 GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
-.PHONY: typical corners mismatch budget crossings test pytest signoff squarer
+.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -54,10 +54,20 @@ budget: $(VENV)/ready
 	-signoff sim $(CONFIG) mc --samples 100 --out build/mismatch
 	$(PYTHON) -m muldiv.budget report build/budget/spec/budget/tt/budget_groups.txt build/mismatch/spec/values.csv
 
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/muldiv_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "size:" build/layout/magic.log
+	@test -s build/layout/muldiv_core.gds
+
+extract: layout
+	signoff extract signoff/muldiv_core.toml muldiv_core
+
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
