@@ -40,8 +40,8 @@ corners: $(VENV)/ready
 	signoff sim $(CONFIG) grid zero psrr step idd loop squarer
 
 # the crossings of signoff/crossings.toml, run once and recorded in doc/notes.md
-crossings: $(VENV)/ready
-	signoff sim signoff/crossings.toml grid zero step --out build/crossings
+crossings: $(VENV)/ready layout
+	signoff sim signoff/crossings.toml grid zero step --at vload=0.5,1.2 --out build/crossings
 
 mismatch: $(VENV)/ready
 	signoff sim $(CONFIG) mc --samples 100

@@ -138,3 +138,15 @@ With 20 pF, and the larger splitter copies that we later dropped, the step took 
 ### Supply current
 
 The bank at half current saved about 60 uA and the new driver about 32 uA, while the pedestal (48 uA over four cells), vcs (8 uA) and the four vcp branches with the flip's regulation (33 uA) cost about 90 uA. The supply current at tt with Ix = Iy = 15 uA and Iw = 10 uA is 589 uA against 600.
+
+## Layout of the core
+
+layout/muldiv_core.tcl draws the core in Magic from the kit's own device generators. Every size and unit count is a variable at the top of the script, and placement follows from the generated geometry. A row is a list of segments side by side, each of one well type (substrate, isolated p-well over deep n-well, n-well, passives, or a placed block), with tap rails along both edges. Drains join on a metal2 bar, sources on a metal1 bar, and every terminal that is not on the row's rail rises into the channel above the row, which holds one metal3 track per net. Nets that share no stretch of a channel share a track. Nets that span rows, and every port, get a metal4 column. Tracks and columns are ordered vss-side nets, vss, vdd, vdd-side nets, so that the rails sit between the PMOS and NMOS gate lines. The squarer is drawn once (185 x 181 um) and placed four times, h and z in one row and f and g above, so f and z share one diagonal. The flip takes two rows of eight series units, ABBA in one and BAAB in the next, and the sense units, the loop devices, the pedestal sinks and the splitter copies are drawn as mirrored halves between dummies. The core is 410 x 559 um. MB and MC sit in an isolated p-well over deep n-well, and Magic extracts the p-well to deep n-well junction as a capacitor (120 aF/um²), not as a diode.
+
+**Supply rejection on the extracted core.** The first drawing, of the first-cut circuit, gave 10.8 uA/V at 1 MHz at tt against 6.1 on the schematic, because the wiring was several times the estimates (n 504 fF, vcp 559 fF with 93 fF of it to vss, nf 373 fF). Ordering the tracks by the rail that each net follows took it from 13.5 to 10.8 uA/V. The second drawing shares tracks and shortens vcp (189 fF, 39 fF to vss), and gives 4.47 uA/V at tt and 7.58 at ss_hot (`signoff sim signoff/muldiv_core.toml psrr`), against 2.84 and 6.51 on the schematic. n still has 55 fF to vss. Shielding vcp and moving n and nf away from the NMOS rows have not been tried.
+
+**Fingers in other model bins.** Fingers of 12.5 um, and MC split into 5 um halves, cleared the latch-up rules (diffusion within 15 um of a tap) but fell into other model bins than the schematic's (W bins 10 to 15, 15 to 20 and 20 to 100 um). The extracted grid error rose from 1.38 to 2.13% FS. Taps on both edges of every row let the fingers stay at 25 um and MC whole, and the grid came back to 1.36%.
+
+**Script and rule fixes.** A procedure named snap replaced Magic's own command that the generators call, so it was renamed. Generated cells saved under build/layout/cells needed `addpath` before getcell could read them. Integer division put fingers off the grid (licon and mcon errors). Metal3 needs 1.4 um above a MIM's bottom plate and MIMs 2.5 um between them (capm.2b_a, capm.11). Thick-oxide spacing (hvi.2a) needs 2.0 um from the content to the deep n-well's edge, and two high-voltage n-well segments side by side need 2.0 um (nwell.8). In Tcl `||` binds looser than `^`, which put the flip's sides in the wrong order until it was bracketed.
+
+**Planted fault.** tests/faults/core_no_deep_nwell.patch draws the s p-well row as a plain substrate row, so the deep n-well under MB and MC is left out in all four cells. DRC still passes, and LVS fails because vss is shorted to sf, sg, sh and sz through the substrate.
