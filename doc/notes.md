@@ -150,3 +150,16 @@ layout/muldiv_core.tcl draws the core in Magic from the kit's own device generat
 **Script and rule fixes.** A procedure named snap replaced Magic's own command that the generators call, so it was renamed. Generated cells saved under build/layout/cells needed `addpath` before getcell could read them. Integer division put fingers off the grid (licon and mcon errors). Metal3 needs 1.4 um above a MIM's bottom plate and MIMs 2.5 um between them (capm.2b_a, capm.11). Thick-oxide spacing (hvi.2a) needs 2.0 um from the content to the deep n-well's edge, and two high-voltage n-well segments side by side need 2.0 um (nwell.8). In Tcl `||` binds looser than `^`, which put the flip's sides in the wrong order until it was bracketed.
 
 **Planted fault.** tests/faults/core_no_deep_nwell.patch draws the s p-well row as a plain substrate row, so the deep n-well under MB and MC is left out in all four cells. DRC still passes, and LVS fails because vss is shorted to sf, sg, sh and sz through the substrate.
+
+## Crossings
+
+`make crossings` ran grid, zero and step once, with the core extracted, at the crossings of signoff/crossings.toml (both loads, at the commit that adds this section). The grid and the zero-input output hold at every crossing. The step misses at every hot crossing, as it does at the locked hot corners, because of the flip's doublet (see Settling), so the crossings' settling row is listed.
+
+| Crossing | Grid, % FS | Zero, uA (Iw = 10 / 20 uA) | Step, us |
+|---|---|---|---|
+| ff, 3.0 V, 125 C, passives low | 3.11 | 0.025 / 0.003 | 1.23 |
+| ss, 3.6 V, 125 C, passives high | 3.02 | 0.020 / -0.002 | 1.21 |
+| tt, 3.0 V, 125 C | 2.80 | 0.022 / -0.001 | 1.03 |
+| ff, 3.6 V, 125 C, passives high | 3.35 | 0.026 / 0.003 | 1.25 |
+| ss, 3.0 V, 125 C, passives low | 2.49 | 0.019 / -0.003 | 1.24 |
+| tt, 3.6 V, -40 C | 0.88 | -0.022 / -0.024 | 0.83 |
