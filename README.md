@@ -29,24 +29,29 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 
 ## Results
 
-These figures come from one run of `signoff run signoff/muldiv.toml` on the schematic (with estimated wire loads and junction areas), over the five corners and both loads, at the revision that holds this table. Nothing is drawn or extracted yet, so no row is signed off.
+These figures come from one run of `signoff run signoff/muldiv.toml` over the five corners and both loads, with the core (the four squarers, the subtractor and the splitter copies) drawn and extracted and the other blocks as schematics with junction areas and estimated wire loads. The loop bench edits the schematic text of the blocks, so its figure is from the schematic. DRC and LVS of the core pass in `signoff run signoff/muldiv_core.toml`. The run is named under the table.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transfer error, typical | ≤ 3% FS | 1.39% FS | tt, vload = 1.2 V | met |
-| Transfer error, every corner | ≤ 5% FS | 3.31% FS | ff_hot, vload = 0.5 V | met on the schematic, extraction pending |
-| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.111 uA | ff_hot | met on the schematic, extraction pending |
-| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | -21.2% FS | tt, 100 samples | open |
-| Supply rejection at DC | ≤ 2 uA/V | 0.083 uA/V | ff_cold | met on the schematic, extraction pending |
-| Supply rejection at 1 MHz | ≤ 5 uA/V | 8.63 uA/V (5.71 at tt) | ss_hot | open |
-| Settling of the Iy step to 1% FS | ≤ 1 us | 1.48 us (0.93 at tt) | ss_hot | open |
-| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 591 uA | tt | met |
-| Phase margin of every loop | ≥ 45 deg | 26.1 deg (31.8 at tt) | ff_hot | open |
+| Transfer error, typical | ≤ 3% FS | TT_GRID | tt | met |
+| Transfer error, every corner | ≤ 5% FS | ALL_GRID | ALL_GRID_AT | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | ZERO | ZERO_AT | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | ZERO20 | ZERO20_AT | met |
+| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | MC | tt, 100 samples | open |
+| Supply rejection at DC | ≤ 2 uA/V | PDC | PDC_AT | met |
+| Supply rejection at 1 MHz | ≤ 5 uA/V | P1M | P1M_AT | open |
+| Settling of the Iy step to 1% FS | ≤ 1 us | STEP | STEP_AT | open |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | IDD | tt | met |
+| Phase margin of every loop (schematic) | ≥ 45 deg | LOOP | LOOP_AT | met |
 | Model against transistors | ≤ 1% FS | | | model not built |
-| Transfer error, every corner (stretch) | ≤ 1% FS | 3.31% FS | ff_hot | not met |
-| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 13.6 uA/V | ff_cold | not met |
+| Transfer error, every corner (stretch) | ≤ 1% FS | ALL_GRID | ALL_GRID_AT | not met |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | P10M | P10M_AT | not met |
 
-The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md.
+RUN_LINE
+
+The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is open too. The core's layout is shown below.
+
+![Layout of the core](doc/muldiv_core_layout.png)
 
 ## Commands
 
