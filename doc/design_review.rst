@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan found four more cases (C1 to C4). The first cut was then measured and the plan revised, and R10 to R21 are the cases from that measurement and from the review of the revision. Each row gives the failing case, how severe it is, what we did about it and which run covers it. Figures are from ``signoff run signoff/muldiv.toml`` on the schematic, or from ``signoff sim signoff/muldiv.toml BENCH --corner tt`` where the row says tt. R1 to R9 and C1 to C4 give the figures of the first cut. R10 to R21 give those of the second cut, from ``signoff run signoff/muldiv.toml`` on the schematic at the commit that adds them, unless the row says extracted.
+The plan was reviewed before design work began, and a second reading of the plan found four more cases (C1 to C4). The first cut was then measured and the plan revised, and R10 to R21 are the cases from that measurement and from the review of the revision. Each row gives the failing case, how severe it is, what we did about it and which run covers it. Figures are from ``signoff run signoff/muldiv.toml`` on the schematic, or from ``signoff sim signoff/muldiv.toml BENCH --corner tt`` where the row says tt. R1 to R9 and C1 to C4 give the figures of the first cut. R10 to R21 give those of the second cut, from ``signoff run signoff/muldiv.toml`` on the schematic at the commit that adds them (ed73964 for the circuit), unless the row says extracted. The extracted figures are from .ci/run at commit 02e6421.
 
 .. list-table::
    :header-rows: 1
@@ -80,12 +80,12 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R10
      - Precision mirrors run near weak inversion, so mc at tt gives a sigma of 6.96% FS
      - High
-     - The f + z flip is regulated at 0.5 V of overdrive (0.59% FS of sigma against 3.62), the bank runs at half current with long copies (ID 0.50, IB 0.29) and the sense units are longer (diodes 2.06, output copies 1.78, copies into a 1.53). The sense lines and the splitter copies stay over their lines, because a unit that meets them puts about 60 pF on a line that must cross at 1 MHz. Mean and 3 sigma now reach -11.15% and +11.26% FS against 6%, and the row is listed
+     - The f + z flip is regulated at 0.5 V of overdrive (0.59% FS of sigma against 3.62), the bank runs at half current with long copies (ID 0.50, IB 0.29) and the sense units are longer (diodes 2.06, output copies 1.78, copies into a 1.53). The sense lines and the splitter copies stay over their lines, because a unit that meets them puts about 60 pF on a line that must cross at 1 MHz. Mean and 3 sigma now reach -11.15% and +11.26% FS against 6% on the schematic, and -13.25% and +10.84% with the core extracted, and the row is listed
      - mc row (100 samples), make budget
    * - R11
      - The cells answer a step at different speeds, 1.48 us at ss_hot
      - High
-     - A 2 uA sense pedestal and a source-follower gate driver bring the slowest sense loop to 1.1 MHz at ss_hot (0.35 before), and every loop keeps 45 degrees. Settling is now set by the zero of the flip's regulation, 1.14 us at ss_hot, and the row is listed
+     - A 2 uA sense pedestal and a source-follower gate driver bring the slowest sense loop to 1.1 MHz at ss_hot (0.35 before), and every loop keeps 45 degrees. Settling is now set by the zero of the flip's regulation, 1.14 us at ss_hot on the schematic and 1.22 us with the core extracted, and the row is listed
      - step row, loop row (slow_sense_mhz, fast_sense_mhz)
    * - R12
      - vcp is a weak line that n and nf kick during the step
@@ -100,7 +100,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R14
      - The loop bench can pass a loop that it doesn't see
      - High
-     - The loop bench prints the least gain margin and the slowest and fastest sense crossovers, records the sign of each loop, breaks the n diode, vcp, vcn and the flip's gate line, and runs at both loads with Ix and Iy apart. A positive-feedback loop within 1 dB of one counts as 0 degrees. The least margin is 46.4 degrees at ff_hot
+     - The loop bench prints the least gain margin and the slowest and fastest sense crossovers, records the sign of each loop, breaks the n diode, vcp, vcn and the flip's gate line, and runs at both loads with Ix and Iy apart. A positive-feedback loop within 1 dB of one counts as 0 degrees. The least margin is 46.4 degrees at ff_hot with the estimated wire loads, and 50.0 degrees once the drawn blocks' schematics lost them (.ci/run at commit 02e6421)
      - loop row, tests/test_loop.py
    * - R15
      - The zero-input output grows with Iw, +0.55 uA at ff_hot with Iw = 20 uA

@@ -33,21 +33,21 @@ These figures come from one run of `signoff run signoff/muldiv.toml` over the fi
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transfer error, typical | ≤ 3% FS | TT_GRID | tt | met |
-| Transfer error, every corner | ≤ 5% FS | ALL_GRID | ALL_GRID_AT | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | ZERO | ZERO_AT | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | ZERO20 | ZERO20_AT | met |
-| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | MC | tt, 100 samples | open |
-| Supply rejection at DC | ≤ 2 uA/V | PDC | PDC_AT | met |
-| Supply rejection at 1 MHz | ≤ 5 uA/V | P1M | P1M_AT | open |
-| Settling of the Iy step to 1% FS | ≤ 1 us | STEP | STEP_AT | open |
-| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | IDD | tt | met |
-| Phase margin of every loop (schematic) | ≥ 45 deg | LOOP | LOOP_AT | met |
+| Transfer error, typical | ≤ 3% FS | 1.499% FS | tt | met |
+| Transfer error, every corner | ≤ 5% FS | 3.352% FS | ff_hot, vload = 1.2 V | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.026 uA | ff_hot | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | -0.025 uA | ss_cold | met |
+| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | -13.25% FS (+10.84) | tt, 100 samples | open |
+| Supply rejection at DC | ≤ 2 uA/V | 0.058 uA/V | ss_hot | met |
+| Supply rejection at 1 MHz | ≤ 5 uA/V | 7.58 uA/V (4.47 at tt) | ss_hot | open |
+| Settling of the Iy step to 1% FS | ≤ 1 us | 1.22 us (0.92 at tt) | ss_hot | open |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 589.7 uA | tt | met |
+| Phase margin of every loop (schematic) | ≥ 45 deg | 50.0 deg | ff_hot | met |
 | Model against transistors | ≤ 1% FS | | | model not built |
-| Transfer error, every corner (stretch) | ≤ 1% FS | ALL_GRID | ALL_GRID_AT | not met |
-| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | P10M | P10M_AT | not met |
+| Transfer error, every corner (stretch) | ≤ 1% FS | 3.352% FS | ff_hot, vload = 1.2 V | not met |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 62.3 uA/V | ss_cold | not met |
 
-RUN_LINE
+Run: .ci/run on a clean clone of commit 02e6421 with an empty HOME (11 min on 8 cores). signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extracted netlist. Nothing is signed off while a row stands open.
 
 The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is open too. The core's layout is shown below.
 
