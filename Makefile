@@ -20,7 +20,7 @@ $(VENV)/ready: requirements.txt
 
 # The grid takes about three minutes at tt, so the points written so far are
 # printed every 15 s
-typical: $(VENV)/ready
+typical: $(VENV)/ready layout
 	mkdir -p build
 	@echo "grid at tt: 3 x 64 DC points at each of 2 loads"
 	@signoff sim $(CONFIG) grid --corner tt > $(GRID_LOG) 2>&1 & job=$$!; \
@@ -33,23 +33,23 @@ typical: $(VENV)/ready
 	@awk -F'err_pct=' '/^grid tt/ { if ($$2 + 0 > worst) worst = $$2 + 0; found = 1 } \
 	  END { if (!found) { print "no grid figure"; exit 1 } printf "worst grid error at tt: %.3f %% FS\n", worst }' $(GRID_LOG)
 
-squarer: $(VENV)/ready
+squarer: $(VENV)/ready layout
 	signoff sim $(CONFIG) squarer --corner tt
 
-corners: $(VENV)/ready
+corners: $(VENV)/ready layout
 	signoff sim $(CONFIG) grid zero psrr step idd loop squarer
 
 # the crossings of signoff/crossings.toml, run once and recorded in doc/notes.md
 crossings: $(VENV)/ready layout
 	signoff sim signoff/crossings.toml grid zero step --at vload=0.5,1.2 --out build/crossings
 
-mismatch: $(VENV)/ready
+mismatch: $(VENV)/ready layout
 	signoff sim $(CONFIG) mc --samples 100
 
 # Vth sensitivity of every device at the mc point, beside the 100-sample mc row.
 # The mc row is expected to miss here, and a failed run leaves no values for
 # the report, which then fails.
-budget: $(VENV)/ready
+budget: $(VENV)/ready layout
 	signoff sim $(CONFIG) budget --corner tt --out build/budget
 	-signoff sim $(CONFIG) mc --samples 100 --out build/mismatch
 	$(PYTHON) -m muldiv.budget report build/budget/spec/budget/tt/budget_groups.txt build/mismatch/spec/values.csv
