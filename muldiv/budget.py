@@ -193,7 +193,11 @@ def measure():
     with open(netlist) as file:
         leaves = file.read()
     upper = upper_levels(includes, leaves)
-    text = "\n".join([leaves] + [open(path).read() for path in upper])
+    texts = [leaves]
+    for path in upper:
+        with open(path) as file:
+            texts.append(file.read())
+    text = "\n".join(texts)
     found = devices(text, bench)
 
     # One operating point first, whose node voltages start every perturbed
