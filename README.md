@@ -47,7 +47,7 @@ These figures come from one run of `signoff run signoff/muldiv.toml` over the fi
 | Transfer error, every corner (stretch) | ≤ 1% FS | 3.352% FS | ff_hot, vload = 1.2 V | not met |
 | Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 62.3 uA/V | ss_cold | not met |
 
-Run: .ci/run on a clean clone of commit 02e6421 with an empty HOME (11 min on 8 cores). signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extracted netlist. Nothing is signed off while a row stands open.
+Run: .ci/run on a clean clone of commit 21f3220 with an empty HOME (12 min on 8 cores), which gave the same figures as the run at 02e6421. signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extracted netlist. Nothing is signed off while a row stands open.
 
 The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is open too. The core's layout is shown below.
 
