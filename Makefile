@@ -11,7 +11,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GRID_LOG := build/typical.log
 GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
-.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract
+MODEL := build/muldiv.osdi
+
+.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract model
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -54,6 +56,14 @@ budget: $(VENV)/ready layout
 	-signoff sim $(CONFIG) mc --samples 100 --out build/mismatch
 	$(PYTHON) -m muldiv.budget report build/budget/spec/budget/tt/budget_groups.txt build/mismatch/spec/values.csv
 
+$(MODEL): model/muldiv.va
+	mkdir -p build
+	openvaf model/muldiv.va -o $@
+
+# fit from the block runs and comparison with the transistors, at every corner
+model: $(VENV)/ready layout $(MODEL)
+	signoff sim $(CONFIG) model -j 5 --out build/model
+
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
@@ -64,10 +74,10 @@ layout:
 extract: layout
 	signoff extract signoff/muldiv_core.toml muldiv_core
 
-pytest: $(VENV)/ready
+pytest: $(VENV)/ready $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout $(MODEL)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
