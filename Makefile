@@ -74,10 +74,10 @@ layout:
 extract: layout
 	signoff extract signoff/muldiv_core.toml muldiv_core
 
-pytest: $(VENV)/ready $(MODEL)
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready layout $(MODEL)
+signoff: $(VENV)/ready layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff

@@ -46,7 +46,6 @@ HARMONICS = 20
 
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 MODEL_SOURCE = "model/muldiv.va"
-MODEL_BINARY = "build/muldiv.osdi"
 
 NFET = "msky130_fd_pr__nfet_g5v0d10v5"
 PFET = "msky130_fd_pr__pfet_g5v0d10v5"
@@ -449,12 +448,14 @@ def model_card(p):
 
 # Runs
 
-def check_binary():
-    if not os.path.isfile(MODEL_BINARY):
-        raise ValueError(f"no {MODEL_BINARY}; run make model")
-    if os.path.getmtime(MODEL_BINARY) < os.path.getmtime(MODEL_SOURCE):
-        raise ValueError(f"{MODEL_BINARY} is older than {MODEL_SOURCE}; run make model")
-    return os.path.abspath(MODEL_BINARY)
+def compile_model(folder):
+    """The run's own build of the model, so that it always matches the source."""
+    binary = os.path.join(folder, "muldiv.osdi")
+    result = subprocess.run(["openvaf", os.path.abspath(MODEL_SOURCE), "-o", binary],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise ValueError(f"openvaf failed on {MODEL_SOURCE}: {result.stderr.strip()}")
+    return binary
 
 
 def run_deck(folder, name, text):
@@ -469,8 +470,8 @@ def measure():
     header = existing_file("SIGNOFF_HEADER")
     netlist = existing_file("SIGNOFF_NETLIST")
     vdd = setting("SIGNOFF_VDD")
-    binary = check_binary()
     os.makedirs(folder, exist_ok=True)
+    binary = compile_model(folder)
     blocks = [header, netlist]
     values = dict(vdd=vdd, ibias=f"{IBIAS:.6g}")
 
