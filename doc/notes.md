@@ -163,3 +163,36 @@ layout/muldiv_core.tcl draws the core in Magic from the kit's own device generat
 | ff, 3.6 V, 125 C, passives high | 3.35 | 0.026 / 0.003 | 1.25 |
 | ss, 3.0 V, 125 C, passives low | 2.49 | 0.019 / -0.003 | 1.24 |
 | tt, 3.6 V, -40 C | 0.88 | -0.022 / -0.024 | 0.83 |
+
+## Model
+
+model/muldiv.va is fitted by the model bench (muldiv/model.py) at each corner from four block fixtures: the squarer cell on the Iw bank with u swept at Iw = 10, 15 and 20 uA and its output held at the voltages of nf and n, the splitter with four copies of the core's splitter devices, the subtractor with the output mirror fed by ideal f + z and g + h currents, and an AC run of the squarer for the output pole. The whole circuit, with the extracted core, and the model then run at Ix = Iy = 7.5 uA and Iw = 10 uA at both loads. `signoff sim signoff/muldiv.toml model -j 5` at commit 2c201af gave:
+
+| Corner | Transistors, uA | Model, uA | Agreement, % FS | Model surface error, % FS | Model line error, % FS | Model line THD, % |
+|---|---|---|---|---|---|---|
+| tt | 5.583 | 5.549 | 0.34 | 1.54 | 0.36 | 0.31 |
+| ss_cold | 5.653 | 5.613 | 0.25 | 0.81 | 0.27 | 0.15 |
+| ss_hot | 5.477 | 5.467 | 0.36 | 3.53 | 0.98 | 0.44 |
+| ff_cold | 5.633 | 5.585 | 0.31 | 0.86 | 0.16 | 0.20 |
+| ff_hot | 5.451 | 5.432 | 0.40 | 3.32 | 1.18 | 0.51 |
+
+The transistor and model currents are at vload = 0.5 V, and the agreement is the worse of the two loads. The model's surface error at ff_hot (3.32% FS over a 0.5 uA grid and 11 levels of Iw) is close to the transistor grid's 3.35% there. The model still reads 0.2 to 0.4% FS low at every corner, more at vload = 1.2 V, and we have not traced that part further.
+
+**Splitter ratio as a slope.** The first fit took each splitter copy as a plain ratio. The copies compress, from 1.000 at 1.5 uA to 0.992 at 15 uA at tt, so the slope read x at the mc point 0.5% low and the agreement was 0.61% FS at tt. Each copy is now r·I·(1 − s·I), which gave 0.34.
+
+**Lost u⁴ term.** The squarer polynomial was first fitted in amperes, where its columns span 18 decades, and the least-squares cutoff dropped the u⁴ column (a4 came out near 1e-20). Fitting in units of Iw cut the residual from 0.026 to 0.008 uA. With the term missing the agreement at tt had read 0.19%, only because the splitter error above cancelled it.
+
+**Leak at node a.** The squarer fixture began as a copy of benches/squarer.sp, which has 100 Mohm from a to vdd. That puts about 17 nA into a that the 0 V meter does not see, and every cell output came out about 0.1% below the whole circuit's. The fixture now feeds a only through the meter.
+
+**Bench reading slips.** The kit's PMOS reports a positive [id] in these runs, so the n diode's current first came out negative. A `let iout` before `v(iout)` made ngspice read the vector and not the node, so gout was fitted on currents. Both were found by the fit's residual check and fixed in the control lines.
+
+## Planted circuit faults
+
+Two [[fault]] entries in signoff/muldiv.toml apply a patch to a copy of the project and rerun one row at every corner. They were run once by hand on copies, with `signoff sim` at every corner.
+
+| Patch | Slip | Row | Figure on the copy |
+|---|---|---|---|
+| tests/faults/squarer_short_md.patch | MD drawn at L = 10 um in the squarer schematic, while the drawn core keeps 20 um | model_agreement | 19.1 to 20.9% FS (β at Iw = 10 uA fitted as 0.63) |
+| tests/faults/outmirror_cascode_on_vbn.patch | the 2 Im sink's cascode gate on vbn instead of vcn | zero_output | 0.85 to 1.38 uA at every corner and load |
+
+The first shows that a schematic which has drifted from the layout is caught by the model, because the model is fitted from the schematic blocks and the whole circuit runs the extracted core.
