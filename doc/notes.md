@@ -188,7 +188,7 @@ The transistor and model currents are at vload = 0.5 V, and the agreement is the
 
 ## Planted circuit faults
 
-Two [[fault]] entries in signoff/muldiv.toml apply a patch to a copy of the project and rerun one row at every corner. They were run once by hand on copies, with `signoff sim` at every corner.
+Two [[fault]] entries in signoff/muldiv.toml apply a patch to a copy of the project and rerun one row at every corner. Before they were wired in, each patch was applied to a copy of the project and its row run with `signoff sim` at every corner.
 
 | Patch | Slip | Row | Figure on the copy |
 |---|---|---|---|
