@@ -44,7 +44,8 @@ module muldiv_model(vdd, vss, ix, iy, iw, ibias, iout);
     parameter real rgh = 1.0;
     parameter real im = 2e-6;
 
-    // output mirror, Iout = rout I(n) - isink - gout (V(iout) - 0.5)
+    // output mirror, Iout = rout I(n) - isink - gout (I(n)/10 uA)^2 (V(iout) - 0.5),
+    // with gout the output conductance at 10 uA in n
     parameter real rout = 2.0;
     parameter real isink = 4e-6;
     parameter real gout = 0.0;
@@ -100,6 +101,6 @@ module muldiv_model(vdd, vss, ix, iy, iw, ibias, iout);
         // output pole, with lag in volts standing for microamps
         I(lag, vss) <+ V(lag, vss) - target * 1e6;
         I(lag, vss) <+ ddt(tau * V(lag, vss));
-        I(vdd, iout) <+ V(lag, vss) * 1e-6 - gout * (V(iout, vss) - 0.5);
+        I(vdd, iout) <+ V(lag, vss) * 1e-6 - gout * (in / 10e-6) * (in / 10e-6) * (V(iout, vss) - 0.5);
     end
 endmodule

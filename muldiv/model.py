@@ -31,6 +31,9 @@ FLIP_LEVELS = (50e-6, 70e-6, 90e-6, 110e-6)
 FLIP_SPAN = 20e-6
 FLIP_STEP = 1e-6
 
+# the output conductance is given at this current in n
+CONDUCTANCE_CURRENT = 10e-6
+
 # the n diode is off below this current, and the fit leaves those points out
 DIODE_ON = 0.5e-6
 
@@ -294,8 +297,10 @@ def fit_subtractor(table):
     basis = np.column_stack([fz[on], -gh[on], np.ones(np.count_nonzero(on))])
     (rflip, rgh, im), *_ = np.linalg.lstsq(basis, ipn[on], rcond=None)
 
-    # iout = rout ipn - isink - gout (vout - 0.5)
-    basis = np.column_stack([ipn[on], -np.ones(np.count_nonzero(on)), -(vout[on] - LOADS[0])])
+    # iout = rout ipn - isink - gout (ipn / 10 uA)^2 (vout - 0.5), because the
+    # output's conductance grows with its current as its headroom shrinks
+    conductance = -(ipn[on] / CONDUCTANCE_CURRENT) ** 2 * (vout[on] - LOADS[0])
+    basis = np.column_stack([ipn[on], -np.ones(np.count_nonzero(on)), conductance])
     (rout, isink, gout), *_ = np.linalg.lstsq(basis, iout[on], rcond=None)
 
     # node voltages where n carries the standing current and half scale
@@ -307,7 +312,7 @@ def fit_subtractor(table):
     parameters = dict(rflip=rflip, rgh=rgh, im=im, rout=rout, isink=isink, gout=gout,
                       vnf=held[0], vn=held[1])
     residual = max(np.max(np.abs(ipn[on] - (rflip * fz[on] - rgh * gh[on] + im))),
-                   np.max(np.abs(iout[on] - (rout * ipn[on] - isink - gout * (vout[on] - LOADS[0])))))
+                   np.max(np.abs(iout[on] - basis @ np.array([rout, isink, gout]))))
     return parameters, float(residual)
 
 
@@ -411,7 +416,8 @@ def model_output(p, ix, iy, iw, vout=LOADS[0]):
     h = cell(p["ryh"] * y, p["vn"])
     z = cell(0.0, p["vnf"])
     ipn = max(p["rflip"] * (f + z) - p["rgh"] * (g + h) + p["im"], 0.0)
-    return p["rout"] * ipn - p["isink"] - p["gout"] * (vout - LOADS[0])
+    conductance = p["gout"] * (ipn / CONDUCTANCE_CURRENT) ** 2
+    return p["rout"] * ipn - p["isink"] - conductance * (vout - LOADS[0])
 
 
 def surface_error_pct(table):

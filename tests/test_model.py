@@ -70,7 +70,8 @@ def subtractor_table(rflip=1.002, rgh=0.999, im=2e-6, rout=2.01, isink=4e-6, gou
                 ipn = max(rflip * level - rgh * gh + im, 0.0)
                 vout = load + 1e3 * ipn
                 vn = 2.2 - 0.02 * ipn * 1e6
-                rows.append((gh, level, ipn, rout * ipn - isink - gout * (vout - 0.5), vn, 2.12, vout))
+                iout = rout * ipn - isink - gout * (ipn / 10e-6) ** 2 * (vout - 0.5)
+                rows.append((gh, level, ipn, iout, vn, 2.12, vout))
     data = np.array(rows)
     names = ("i-sweep", "fz", "ipn", "iout", "vn", "vnf", "vout")
     return {name: data[:, index] for index, name in enumerate(names)}
