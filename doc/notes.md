@@ -166,17 +166,21 @@ layout/muldiv_core.tcl draws the core in Magic from the kit's own device generat
 
 ## Model
 
-model/muldiv.va is fitted by the model bench (muldiv/model.py) at each corner from four block fixtures: the squarer cell on the Iw bank with u swept at Iw = 10, 15 and 20 uA and its output held at the voltages of nf and n, the splitter with four copies of the core's splitter devices, the subtractor with the output mirror fed by ideal f + z and g + h currents, and an AC run of the squarer for the output pole. The whole circuit, with the extracted core, and the model then run at Ix = Iy = 7.5 uA and Iw = 10 uA at both loads. `signoff sim signoff/muldiv.toml model -j 5` at commit 2c201af gave:
+model/muldiv.va is fitted by the model bench (muldiv/model.py) at each corner from four block fixtures: the squarer cell on the Iw bank with u swept at Iw = 10, 15 and 20 uA and its output held at the voltages of nf and n, the splitter with four copies of the core's splitter devices, the subtractor with the output mirror fed by ideal f + z and g + h currents, and an AC run of the squarer for the output pole. The whole circuit, with the extracted core, and the model then run at Ix = Iy = 7.5 uA and Iw = 10 uA at both loads. `signoff sim signoff/muldiv.toml model -j 5` gave, with the fit of the commit that records this table:
 
 | Corner | Transistors, uA | Model, uA | Agreement, % FS | Model surface error, % FS | Model line error, % FS | Model line THD, % |
 |---|---|---|---|---|---|---|
-| tt | 5.583 | 5.549 | 0.34 | 1.54 | 0.36 | 0.31 |
-| ss_cold | 5.653 | 5.613 | 0.25 | 0.81 | 0.27 | 0.15 |
-| ss_hot | 5.477 | 5.467 | 0.36 | 3.53 | 0.98 | 0.44 |
-| ff_cold | 5.633 | 5.585 | 0.31 | 0.86 | 0.16 | 0.20 |
-| ff_hot | 5.451 | 5.432 | 0.40 | 3.32 | 1.18 | 0.51 |
+| tt | 5.583 | 5.528 | 0.26 | 1.60 | 0.44 | 0.42 |
+| ss_cold | 5.653 | 5.603 | 0.22 | 0.83 | 0.26 | 0.20 |
+| ss_hot | 5.477 | 5.431 | 0.23 | 3.56 | 1.08 | 0.60 |
+| ff_cold | 5.633 | 5.573 | 0.27 | 0.89 | 0.22 | 0.26 |
+| ff_hot | 5.451 | 5.395 | 0.27 | 3.41 | 1.28 | 0.69 |
 
-The transistor and model currents are at vload = 0.5 V, and the agreement is the worse of the two loads. The model's surface error at ff_hot (3.32% FS over a 0.5 uA grid and 11 levels of Iw) is close to the transistor grid's 3.35% there. The model still reads 0.2 to 0.4% FS low at every corner, more at vload = 1.2 V, and we have not traced that part further.
+The transistor and model currents are at vload = 0.5 V, and the agreement is the worse of the two loads. The model's surface error at ff_hot (3.41% FS over a 0.5 uA grid and 11 levels of Iw) is close to the transistor grid's 3.35% there. The line records take Ix as a 15 uA rectified 50 Hz sine with Iy = Iw = 10 uA, and the THD is that of the output unfolded into a sine.
+
+The model reads 0.05 uA (0.2% FS) low at every corner. At tt we compared each block against the whole circuit on the schematic: the four cell outputs agree within 0.006 uA each, but their small errors add to 0.015 uA at n, and the output mirror's linear ratio reads 0.013 uA low at 4.8 uA in n. Neither was chased further, because the row has five times that margin.
+
+**Output conductance as a constant.** The first fit took gout as one conductance over the whole output range. The output mirror loses headroom as its current grows, and its conductance at 40 uA is about 30 times that at 12 uA, so the constant fitted at 43 nA per 0.7 V where the whole circuit moves 2 nA at the mc point. The conductance now grows as the square of the current in n, which brought the agreement at vload = 1.2 V from 0.34 to 0.26% FS at tt.
 
 **Splitter ratio as a slope.** The first fit took each splitter copy as a plain ratio. The copies compress, from 1.000 at 1.5 uA to 0.992 at 15 uA at tt, so the slope read x at the mc point 0.5% low and the agreement was 0.61% FS at tt. Each copy is now r·I·(1 − s·I), which gave 0.34.
 
