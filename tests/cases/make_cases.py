@@ -15,6 +15,19 @@ IW_STEP = 10e-6
 TAU_RISE = 100e-9
 TAU_FALL = 60e-9
 
+# Power-up and out-of-range records, 1% FS band of 0.225 uA
+RECOVERY_SAMPLE = 20e-9
+RAMP = (1e-6, 11e-6)
+POWERUP_FINAL = 5.6e-6
+POWERUP_STEP = 2e-6
+POWERUP_TAU = 300e-9
+POWERUP_OFFSET = 0.05e-6
+RAMP_PEAK = 30e-6
+IN_RANGE = 22.5e-6
+EXCURSION_TAU = 500e-9
+BIAS_TAU = 1e-6
+LOST_PEAK = 25e-6
+
 # Squarer sweep with a known u^2 excess of 1% and I0 = 0.99 Iw
 SQUARER_EXCESS = 0.01
 SQUARER_BETA = 0.99
@@ -80,6 +93,76 @@ def step_text():
     return table_text(["time", "iout", "iy"], step_record(TAU_RISE, TAU_FALL))
 
 
+def recovery_time(stop):
+    return np.arange(0, stop + RECOVERY_SAMPLE / 2, RECOVERY_SAMPLE)
+
+
+def relax(time, start, initial, final, tau):
+    # Exponential from initial to final beginning at start, final before it
+    after = time >= start
+    values = np.full_like(time, final)
+    values[after] = final + (initial - final) * np.exp(-(time[after] - start) / tau)
+    return values, after
+
+
+def powerup_record(tau=POWERUP_TAU, ringing=0.0, stop=26e-6):
+    time = recovery_time(stop)
+    supply = np.interp(time, [0, RAMP[0], RAMP[1], stop], [0, 0, 3.3, 3.3])
+    iout = np.where(time > RAMP[0], RAMP_PEAK * np.sin(np.pi * (time - RAMP[0]) / (RAMP[1] - RAMP[0])), 0.0)
+    settling, after = relax(time, RAMP[1], POWERUP_FINAL + POWERUP_STEP, POWERUP_FINAL, tau)
+    iout[after] = settling[after] + ringing * np.sin(2 * np.pi * 1e6 * (time[after] - RAMP[1]))
+    reference = np.full_like(time, POWERUP_FINAL - POWERUP_OFFSET)
+    return time, iout, supply, reference
+
+
+def powerup_text(ringing=0.0):
+    return table_text(["time", "iout", "supply", "reference"], powerup_record(ringing=ringing))
+
+
+def iwrange_text():
+    # Iw to 0 and to 5 uA, each with its held output and the output step on return
+    time = recovery_time(34e-6)
+    iw = np.full_like(time, 10e-6)
+    iout = np.full_like(time, IN_RANGE)
+    for leave, back, level, held, step in ((2e-6, 6e-6, 0.0, 1e-6, 30e-6), (18e-6, 22e-6, 5e-6, 30e-6, 15e-6)):
+        iw = iw + np.interp(time, [leave, leave + 10e-9, back, back + 10e-9], [0, level - 10e-6, level - 10e-6, 0])
+        iout[(time > leave) & (time <= back)] = held
+        returning, after = relax(time, back, IN_RANGE + step, IN_RANGE, EXCURSION_TAU)
+        iout[after & (time > back)] = returning[after & (time > back)]
+    return table_text(["time", "iout", "iw_source"], [time, iout, iw])
+
+
+def overrange_text():
+    # Ix and then Iy from 15 to 30 uA, the second return undershooting
+    time = recovery_time(18e-6)
+    ix = 15e-6 + np.interp(time, [0, 2e-6, 2.01e-6, 5e-6, 5.01e-6, 18e-6], [0, 0, 15e-6, 15e-6, 0, 0])
+    iy = 15e-6 + np.interp(time, [0, 10e-6, 10.01e-6, 13e-6, 13.01e-6, 18e-6], [0, 0, 15e-6, 15e-6, 0, 0])
+    iout = np.full_like(time, IN_RANGE)
+    for leave, back, step in ((2e-6, 5e-6, 1e-6), (10e-6, 13e-6, -2e-6)):
+        iout[(time > leave) & (time <= back)] = 43e-6
+        returning, after = relax(time, back, IN_RANGE + step, IN_RANGE, EXCURSION_TAU)
+        iout[after & (time > back)] = returning[after & (time > back)]
+    return table_text(["time", "iout", "ix_source", "iy_source"], [time, iout, ix, iy])
+
+
+def nobias_record(stop=38e-6):
+    time = recovery_time(stop)
+    supply = np.interp(time, [0, RAMP[0], RAMP[1], stop], [0, 0, 3.3, 3.3])
+    arrival, loss = 15e-6, 30e-6
+    ibias = np.interp(time, [0, arrival, arrival + 10e-9, loss, loss + 10e-9, stop], [0, 0, 10e-6, 10e-6, 0, 0])
+    iout = np.where(time > RAMP[1], 0.1e-6, 0.0)
+    arriving, after = relax(time, arrival, 0.0, IN_RANGE, BIAS_TAU)
+    iout[after] = arriving[after]
+    lost = time > loss
+    iout[lost] = LOST_PEAK * np.exp(-(time[lost] - loss) / 2e-6)
+    reference = np.full_like(time, IN_RANGE)
+    return time, iout, supply, ibias, reference
+
+
+def nobias_text():
+    return table_text(["time", "iout", "supply", "ibias_source", "reference"], nobias_record())
+
+
 def squarer_record(iw, excess=SQUARER_EXCESS, beta=SQUARER_BETA):
     i0 = beta * iw
     u = np.arange(61) * iw / 20
@@ -105,6 +188,12 @@ def main():
         "step.txt": step_text(),
         "squarer.txt": squarer_text(),
         "squarer_truncated.txt": truncated(squarer_text(), 100),
+        "powerup.txt": powerup_text(),
+        "powerup_ringing.txt": powerup_text(ringing=1e-6),
+        "iwrange.txt": iwrange_text(),
+        "iwrange_truncated.txt": truncated(iwrange_text(), 1000),
+        "overrange.txt": overrange_text(),
+        "nobias.txt": nobias_text(),
     }
     for name, text in files.items():
         (HERE / name).write_text(text)

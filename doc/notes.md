@@ -200,3 +200,44 @@ Two [[fault]] entries in signoff/muldiv.toml apply a patch to a copy of the proj
 | tests/faults/outmirror_cascode_on_vbn.patch | the 2 Im sink's cascode gate on vbn instead of vcn | zero_output | 0.85 to 1.38 uA at every corner and load |
 
 The first shows that a schematic which has drifted from the layout is caught by the model, because the model is fitted from the schematic blocks and the whole circuit runs the extracted core.
+
+## Power-up and inputs out of range
+
+Four testbenches show what the block does outside its ranges. benches/powerup.sp ramps vdd from 0 to the corner's value in 10 us with Ix = Iy = 7.5 uA, Iw = 10 uA and ibias present. benches/iwrange.sp takes Iw from 10 uA to 0 and later to 5 uA for 4 us each, at Ix = Iy = 15 uA. benches/overrange.sp takes Ix and then Iy from 15 to 30 uA for 3 us each, at Iw = 10 uA. benches/nobias.sp ramps vdd with ibias missing, lets ibias arrive 4 us after the rail is up and removes it again 15 us later. muldiv/recovery.py reads each table and measures the largest |Iout| in each phase and the time until Iout is back within 1% FS (0.225 uA) for good. A recovery is measured against the level before the excursion (or the operating point at the same inputs), so an output that returns to some other level fails the script instead of giving a figure.
+
+Every input pin in these benches has a diode to an upstream rail at the corner's vdd. While vdd or ibias is missing the input cascodes are off and nothing sinks the input currents, so an ideal source alone drove the pins to 138 V (ix) and 108 V (iw) in the first power-up run. A real upstream source runs out of compliance at its own rail, which the diode stands for.
+
+The figures below come from `signoff sim signoff/muldiv.toml powerup iwrange overrange nobias -j 2`, with the core extracted, and each is the worse of the two loads. Peaks are in uA and times in us.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Power-up settling | 10 | 0.11 | 1.61 | 0.74 | 0.18 | 0.32 |
+| Power-up, end less operating point | ±0.225 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| Power-up, final output (5.625 ideal) | 4.5 to 6.75 | 5.58 | 5.65 | 5.48 | 5.63 | 5.45 |
+| Peak during the ramp (stretch) | 46.1 | 218 | 138 | 355 | 144 | 358 |
+| Iw at 0, peak | 46.1 | 35.0 | 33.0 | 34.3 | 35.4 | 36.6 |
+| Iw at 0, peak after return | 46.1 | 61.3 | 60.3 | 61.3 | 60.8 | 59.6 |
+| Iw at 0, recovery | 10 | 5.44 | 4.91 | 6.23 | 4.80 | 6.10 |
+| Iw at 5 uA, peak | 46.1 | 37.8 | 37.5 | 37.8 | 37.9 | 38.2 |
+| Iw at 5 uA, peak after return | 46.1 | 44.1 | 42.1 | 43.1 | 44.6 | 45.2 |
+| Iw at 5 uA, recovery | 10 | 4.35 | 3.89 | 5.03 | 3.80 | 4.94 |
+| Ix at 30 uA, peak | 46.1 | 43.2 | 43.3 | 42.6 | 43.2 | 42.1 |
+| Ix at 30 uA, peak after return | 46.1 | 43.3 | 43.4 | 42.8 | 43.3 | 42.3 |
+| Ix at 30 uA, recovery | 10 | 0.73 | 0.34 | 0.98 | 0.57 | 0.88 |
+| Iy at 30 uA (peak, after return, recovery) | as Ix | 43.2, 43.3, 0.73 | 43.3, 43.4, 0.33 | 42.6, 42.8, 0.98 | 43.2, 43.3, 0.57 | 42.1, 42.3, 0.88 |
+| ibias missing, output | 0.4 | 0.010 | 0.009 | 0.009 | 0.010 | 0.010 |
+| ibias arriving, peak | 46.1 | 114 | 130 | 82 | 146 | 93 |
+| ibias arriving, recovery | 10 | 9.23 | 9.61 | 10.01 | 8.46 | 8.94 |
+| ibias lost, peak in 8 us | 46.1 | 25.8 | 26.1 | 25.8 | 25.4 | 24.8 |
+
+Every loop starts and no state stays. The power-up transient ends within 1 nA of the operating point at every corner, and an input at twice its range still multiplies (43 uA against 45 ideal) and recovers within 1 us. With ibias missing the output stays at 10 nA, and the operating point with ibias at 0 gives 5 pA.
+
+**Peak after Iw returns from 0.** Iout reaches about 61 uA some 1.5 us after Iw comes back. The IS sinks hang on the iw line and return within 0.3 us, but IB and ID come from the PMOS line pw, a plain diode of two stacked W = 58, L = 16 um units that carries the gates of every bank copy (an estimated 50 pF). At Iw = 0 it drifts to 2.17 V against 1.87 V, and on return it settles with a time constant near 1.5 us, so for that time each cell's I0 is low and the gain Ix·Iy/I0 is high. The plain diode was chosen because Iw never falls below 10 uA in range (see First cut), and the same lag sets the 44 to 45 uA after Iw returns from 5 uA. A driven pw line (a follower and level shift as on the sense lines) or a floor on the bank's current while Iw is out of range would remove the peak.
+
+**Peak when ibias arrives late.** Iout reaches 82 to 146 uA. ibias first charges its own line, which holds the gates of the pedestal sinks and every other vbn device (an estimated 20 pF), for some 2 us. vcn then turns on the input cascodes, and the input pins, parked at the clamp, fall within 0.5 us, while pw still starts from 3.29 V and takes about 3 us to come within 0.1 V of its level. The cells run with full Ix and Iy on too little I0, so node n swings from 0.5 to 3.3 V. The same pw lag is the main cause, and a driven pw line would help here too. The recovery of 10.01 us at ss_hot includes the 2 us of the ibias line.
+
+**Rail ramp.** Below 3.0 V the output is not meant to be used, so its row is a stretch row. At vload = 1.2 V the load forward-biases the drain junction of the output cascode into the unpowered n-well, and the pin sinks 218 uA at tt and 358 uA at ff_hot while vdd is 0. The current-loop input must tolerate that, or its source must come up with vdd. At vload = 0.5 V the largest output during the ramp is 51 to 114 uA, near vdd = 2.6 V at tt.
+
+**ibias lost in operation.** The ibias line holds its charge, so the bias fades slowly. An earlier 40 us version of the bench, with ibias removed 2 us into normal operation at tt, still gave 9.6 uA 38 us after the loss, with vcn at 0.71 V and the iw pin climbing to the clamp. The 8 us window of the row shows a bounded peak of 26 uA, not where the output ends up.
+
+The transients use a fixed 5 ns step. At tt one run takes about 22 s (powerup), 24 s (iwrange), 13 s (overrange) and 27 s (nobias) on a shared machine.
