@@ -13,7 +13,7 @@ GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
 MODEL := build/muldiv.osdi
 
-.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract model
+.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract model datasheet
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -63,6 +63,18 @@ $(MODEL): model/muldiv.va
 # fit from the block runs and comparison with the transistors, at every corner
 model: $(VENV)/ready layout $(MODEL)
 	signoff sim $(CONFIG) model -j 5 --out build/model
+
+# doc/datasheet.md and its plots from the last signoff run, which make signoff
+# makes. signoff sim empties the folder given with --out, so the nodes bench
+# gets its own.
+RUN := build/signoff/muldiv
+NODES_OUT := build/datasheet/nodes
+datasheet: $(VENV)/ready
+	@test -f $(RUN)/report.json -a -f $(RUN)/spec/values.csv || \
+	  { echo "no signoff run in $(RUN): run make signoff first"; exit 1; }
+	signoff sim $(CONFIG) nodes --corner ss_hot -j 2 --out $(NODES_OUT)/ss_hot
+	signoff sim $(CONFIG) nodes --corner tt -j 2 --out $(NODES_OUT)/tt
+	$(PYTHON) -m muldiv.datasheet --config $(CONFIG) --run $(RUN) --nodes $(NODES_OUT) --doc doc
 
 layout:
 	mkdir -p build/layout

@@ -1,5 +1,6 @@
 # Generates the synthetic ngspice tables in this folder: python3 tests/cases/make_cases.py
 
+import json
 from pathlib import Path
 
 import numpy as np
@@ -178,6 +179,193 @@ def squarer_text():
     return "".join(blocks)
 
 
+# A small signoff run for the datasheet: two corners, a few rows, four mismatch samples
+DATASHEET = HERE / "datasheet"
+MC_SAMPLES = (1.0, -2.0, 0.5, 3.0)
+
+DATASHEET_LIMITS = """\
+kind = "models"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 3.0
+temp = 125
+
+[[spec]]
+name = "transfer_typical"
+figure = "grid.err_pct"
+max = 3.0
+unit = "%FS"
+about = "Transfer error, typical corner"
+corners = ["tt"]
+at = {vload = [0.5]}
+
+[[spec]]
+name = "transfer"
+figure = "grid.err_pct"
+max = 5.0
+unit = "%FS"
+about = "Transfer error, every corner"
+at = {vload = [0.5]}
+
+[[spec]]
+name = "mismatch"
+figure = "mc.err_pct"
+min = -6.0
+max = 6.0
+unit = "%FS"
+about = "Mismatch, mean and 3 sigma"
+samples = 4
+statistic = "3sigma"
+
+[[spec]]
+name = "psrr_1mhz"
+figure = "psrr.ac1m_ua_per_v"
+max = 5.0
+unit = "uA/V"
+about = "Supply rejection at 1 MHz"
+at = {vload = [0.5, 1.2]}
+
+[[spec]]
+name = "settling"
+figure = "step.settle_us"
+max = 1.0
+unit = "us"
+about = "Settling to 1% FS"
+at = {vload = [0.5]}
+
+[[spec]]
+name = "supply_current"
+figure = "idd.idd_ua"
+max = 600.0
+unit = "uA"
+about = "Supply current"
+corners = ["tt"]
+
+[[spec]]
+name = "model_agreement"
+figure = "model.agree_pct"
+max = 1.0
+unit = "%FS"
+about = "Model against transistors"
+
+[[spec]]
+name = "psrr_10mhz"
+figure = "psrr.ac10m_ua_per_v"
+max = 5.0
+unit = "uA/V"
+about = "Supply rejection at 10 MHz (stretch)"
+stretch = true
+at = {vload = [0.5, 1.2]}
+"""
+
+DATASHEET_CONFIG = """\
+include = "tests/cases/datasheet/limits.toml"
+
+[[spec]]
+name = "zero_output_iw20"
+figure = "zero.iout20_ua"
+min = -0.4
+max = 0.4
+unit = "uA"
+about = "Output at Ix = 0, Iw = 20 uA"
+"""
+
+DATASHEET_PENDING = """\
+muldiv:spec:psrr_1mhz   7.5 uA/V against 5 at ss_hot
+muldiv:spec:model_*     the model is not built yet
+datasheet               not built yet
+"""
+
+
+def mc_spread(samples=MC_SAMPLES):
+    values = np.array(samples)
+    mean, sigma = values.mean(), values.std(ddof=1)
+    return mean - 3 * sigma, mean + 3 * sigma
+
+
+def datasheet_values():
+    low, high = mc_spread()
+    # Worst values sit first in some rows and last in others
+    rows = [
+        ("transfer_typical", "tt vload=0.5", "1.25", "%FS"),
+        ("transfer", "tt vload=0.5", "1.25", "%FS"),
+        ("transfer", "ss_hot vload=0.5", "3.5", "%FS"),
+        ("mismatch", "tt, 3sigma of 4 samples", repr(float(low)), "%FS"),
+        ("mismatch", "tt, 3sigma of 4 samples", repr(float(high)), "%FS"),
+        ("psrr_1mhz", "ss_hot vload=0.5", "7.5", "uA/V"),
+        ("psrr_1mhz", "ss_hot vload=1.2", "7.25", "uA/V"),
+        ("psrr_1mhz", "tt vload=0.5", "4.5", "uA/V"),
+        ("psrr_1mhz", "tt vload=1.2", "4.25", "uA/V"),
+        ("settling", "tt vload=0.5", "0.75", "us"),
+        ("settling", "ss_hot vload=0.5", "0.875", "us"),
+        ("supply_current", "tt", "589.5", "uA"),
+        ("psrr_10mhz", "tt vload=0.5", "40", "uA/V"),
+        ("psrr_10mhz", "ss_hot vload=1.2", "60", "uA/V"),
+        ("zero_output_iw20", "tt", "0.125", "uA"),
+        ("zero_output_iw20", "ss_hot", "-0.25", "uA"),
+    ]
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f'{row},"{where}",{value},{unit},schematic' if "," in where else f"{row},{where},{value},{unit},schematic"
+              for row, where, value, unit in rows]
+    return "\n".join(lines) + "\n"
+
+
+def datasheet_report():
+    items = [
+        {"name": "transfer_typical", "status": "pass", "text": "1.25 %FS (at most 3) at tt vload=0.5"},
+        {"name": "transfer", "status": "pass", "text": "3.5 %FS (at most 5) at ss_hot vload=0.5"},
+        {"name": "mismatch", "status": "fail", "text": "outside"},
+        {"name": "psrr_1mhz", "status": "fail", "text": "7.5 uA/V (at most 5) at ss_hot vload=0.5"},
+        {"name": "settling", "status": "pass", "text": "0.875 us (at most 1) at ss_hot vload=0.5"},
+        {"name": "supply_current", "status": "pass", "text": "589.5 uA (at most 600) at tt"},
+        {"name": "model_agreement", "status": "fail", "text": "there is no [[bench]] named model yet"},
+        {"name": "zero_output_iw20", "status": "pass", "text": "-0.25 uA at ss_hot"},
+    ]
+    report = {"verdict": "OPEN", "inputs": {"tests/cases/datasheet/none.sp": "0" * 64},
+              "checks": {"spec": {"status": "open", "items": items}}}
+    return json.dumps(report, indent=1) + "\n"
+
+
+def nodes_text():
+    lines = ["node,net,about,driver,point,c_pf,g_us,tau_ns"]
+    for point, tau in (("iy_low", 102.0), ("idd", 72.0)):
+        lines.append(f"n,xdut.n,subtractor node n,diode XPN0,{point},2.4,{2.4e3 / tau:.4f},{tau}")
+    for point, tau in (("iy_low", 9.0), ("idd", 10.5)):
+        lines.append(f"hy,xdut.hy,iy PMOS gate line,follower XFPY,{point},1.5,{1.5e3 / tau:.4f},{tau}")
+    return "\n".join(lines) + "\n"
+
+
+def branches_text(total=600.0):
+    return f"branch,idd_ua\nsplitter,250.0\noutput mirror,350.0\ntotal,{total}\n"
+
+
+def datasheet_files():
+    values = datasheet_values()
+    lines = values.splitlines(keepends=True)
+    return {
+        "limits.toml": DATASHEET_LIMITS,
+        "muldiv.toml": DATASHEET_CONFIG,
+        "pending": DATASHEET_PENDING,
+        "values.csv": values,
+        "values_missing_row.csv": "".join(line for line in lines if not line.startswith("settling,")),
+        "values_truncated.csv": truncated(values, 6),
+        "values_garbled.csv": values.replace("0.875,us", "0.875us,us"),
+        "report.json": datasheet_report(),
+        "nodes.csv": nodes_text(),
+        "nodes_truncated.csv": truncated(nodes_text(), 3),
+        "branches.csv": branches_text(),
+    }
+
+
 def main():
     grid = grid_text()
     files = {
@@ -197,6 +385,9 @@ def main():
     }
     for name, text in files.items():
         (HERE / name).write_text(text)
+    DATASHEET.mkdir(exist_ok=True)
+    for name, text in datasheet_files().items():
+        (DATASHEET / name).write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,356 @@
+import json
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from PIL import Image
+
+import make_cases
+from muldiv import datasheet, nodes
+
+CONFIG = "tests/cases/datasheet/muldiv.toml"
+
+
+@pytest.fixture
+def folder(cases):
+    return cases / "datasheet"
+
+
+@pytest.fixture
+def config(monkeypatch, repo):
+    monkeypatch.chdir(repo)
+    return datasheet.load_config(CONFIG)
+
+
+@pytest.fixture
+def report(folder):
+    return json.loads((folder / "report.json").read_text())
+
+
+@pytest.fixture
+def results(config, folder, report):
+    values = datasheet.read_values(str(folder / "values.csv"))
+    return {result["row"]["name"]: result
+            for result in datasheet.row_results(config, values, datasheet.read_pending(str(folder / "pending")),
+                                                report)}
+
+
+# Configuration and values
+
+def test_rows_of_the_specification_come_first(config):
+    names = [row["name"] for row in config["rows"]]
+    assert names[0] == "transfer_typical" and names[-1] == "zero_output_iw20"
+    assert config["rows"][-1]["source"] == "own"
+    assert config["name"] == "muldiv"
+    assert config["corners"] == ["tt", "ss_hot"]
+
+
+def test_worst_is_the_least_margin_in_either_order(results):
+    assert (results["transfer"]["value"], results["transfer"]["where"]) == (3.5, "ss_hot vload=0.5")
+    assert (results["psrr_1mhz"]["value"], results["psrr_1mhz"]["where"]) == (7.5, "ss_hot vload=0.5")
+    assert results["zero_output_iw20"]["value"] == -0.25
+    assert results["zero_output_iw20"]["margin"] == pytest.approx(0.15)
+    assert results["settling"]["margin"] == pytest.approx(0.125)
+
+
+def test_two_sided_margin():
+    row = {"min": -0.4, "max": 0.4}
+    assert datasheet.margin(row, -0.25) == pytest.approx(0.15)
+    assert datasheet.margin(row, 0.3) == pytest.approx(0.1)
+    assert datasheet.margin({"max": 1.0}, 1.5) == pytest.approx(-0.5)
+    assert datasheet.margin({"min": 45.0}, 50.0) == pytest.approx(5.0)
+
+
+def test_statuses_and_reasons(results):
+    assert results["transfer"]["status"] == "met"
+    assert results["mismatch"]["status"] == "not met"
+    assert results["psrr_1mhz"]["status"] == "not met, pending"
+    assert results["psrr_1mhz"]["reason"] == "7.5 uA/V against 5 at ss_hot"
+    assert results["psrr_10mhz"]["status"] == "not met (stretch)"
+    assert results["model_agreement"]["status"] == "not measured"
+    assert results["model_agreement"]["reason"] == "the model is not built yet"
+
+
+def test_unmet_rows_are_stated_with_their_figure(results):
+    lines = datasheet.unmet_lines(list(results.values()))
+    assert len(lines) == 4
+    assert any("7.5 uA/V at ss_hot, vload = 0.5 V" in line and "Pending: 7.5 uA/V" in line for line in lines)
+    assert any("is not measured, because there is no [[bench]] named model yet" in line for line in lines)
+
+
+def test_missing_row_fails(config, folder, report):
+    values = datasheet.read_values(str(folder / "values_missing_row.csv"))
+    with pytest.raises(ValueError, match="no value of row settling"):
+        datasheet.row_results(config, values, [], report)
+
+
+def test_row_unknown_to_the_configuration_fails(config, folder, report, tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text((folder / "values.csv").read_text() + "power_up,tt,1.0,us,schematic\n")
+    with pytest.raises(ValueError, match="power_up"):
+        datasheet.row_results(config, datasheet.read_values(str(path)), [], report)
+
+
+def test_report_that_disagrees_fails(config, folder, report):
+    # A swapped sign would turn a met row into a missed one
+    report["checks"]["spec"]["items"][1]["status"] = "fail"
+    values = datasheet.read_values(str(folder / "values.csv"))
+    with pytest.raises(ValueError, match="report says fail"):
+        datasheet.row_results(config, values, [], report)
+
+
+def test_truncated_values_fail(folder):
+    with pytest.raises(ValueError, match="cut off"):
+        datasheet.read_values(str(folder / "values_truncated.csv"))
+
+
+def test_garbled_value_fails(folder):
+    with pytest.raises(ValueError, match="not a number"):
+        datasheet.read_values(str(folder / "values_garbled.csv"))
+
+
+def test_missing_values_name_make_signoff(tmp_path):
+    with pytest.raises(datasheet.Missing, match="make signoff"):
+        datasheet.read_values(str(tmp_path / "values.csv"))
+
+
+def test_pending_entry_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("muldiv:spec:settling   too slow\nmuldiv:spec:mismatch\n")
+    with pytest.raises(ValueError, match=":2:"):
+        datasheet.read_pending(str(path))
+
+
+def test_pending_patterns(folder):
+    entries = datasheet.read_pending(str(folder / "pending"))
+    assert datasheet.pending_reason(entries, "muldiv", "model_agreement") == "the model is not built yet"
+    assert datasheet.pending_reason(entries, "muldiv", "settling") is None
+    assert datasheet.pending_reason(entries, "crossings", "psrr_1mhz") is None
+
+
+# Text
+
+def test_limits_in_words():
+    assert datasheet.limit_text({"min": -0.4, "max": 0.4, "unit": "uA"}) == "within ±0.4 uA"
+    assert datasheet.limit_text({"min": 0.1, "max": 0.4, "unit": "uA"}) == "0.1 to 0.4 uA"
+    assert datasheet.limit_text({"max": 3.0, "unit": "%FS"}) == "≤ 3 % FS"
+    assert datasheet.limit_text({"min": 45.0, "unit": "deg"}) == "≥ 45 deg"
+
+
+def test_places():
+    assert datasheet.parse_where("ss_hot vload=0.5") == ("ss_hot", {"vload": "0.5"})
+    assert datasheet.parse_where("tt, 3sigma of 100 samples") == ("tt", {})
+    assert datasheet.where_text("ff_hot vload=1.2") == "ff_hot, vload = 1.2 V"
+    with pytest.raises(ValueError):
+        datasheet.parse_where("vload=0.5")
+    with pytest.raises(ValueError):
+        datasheet.parse_where("tt vload")
+
+
+def test_results_table_has_a_line_per_row(results):
+    lines = datasheet.results_table(list(results.values()))
+    assert len(lines) == 2 + len(results)
+    assert "| Mismatch, mean and 3 sigma | within ±6 % FS |" in "\n".join(lines)
+    assert any(line.startswith("| Output at Ix = 0, Iw = 20 uA (our own row) |") for line in lines)
+
+
+def test_out_of_range_rows_must_exist(config):
+    assert datasheet.out_of_range_lines(config, ())[0].startswith("No row")
+    lines = datasheet.out_of_range_lines(config, (("zero_output_iw20", "Iw = 20 uA", "a reason"),))
+    assert lines[-1] == "| Output at Ix = 0, Iw = 20 uA (our own row) | Iw = 20 uA | within ±0.4 uA | a reason |"
+    with pytest.raises(ValueError, match="power_up"):
+        datasheet.out_of_range_lines(config, (("power_up", "a ramp", "a reason"),))
+
+
+# Nodes bench tables
+
+def test_nodes_take_the_slower_point(folder):
+    found = datasheet.read_nodes(str(folder / "nodes.csv"))
+    assert (found["n"]["point"], found["n"]["tau_ns"]) == ("iy_low", 102.0)
+    assert (found["hy"]["point"], found["hy"]["tau_ns"]) == ("idd", 10.5)
+
+
+def test_truncated_nodes_fail(folder):
+    with pytest.raises(ValueError, match="cut off"):
+        datasheet.read_nodes(str(folder / "nodes_truncated.csv"))
+
+
+def test_branches_without_total_fail(folder, tmp_path):
+    assert datasheet.read_branches(str(folder / "branches.csv"))["total"] == 600.0
+    path = tmp_path / "branches.csv"
+    path.write_text("branch,idd_ua\nsplitter,250.0\n")
+    with pytest.raises(ValueError, match="no total"):
+        datasheet.read_branches(str(path))
+
+
+def test_spread_must_match_the_run(results):
+    datasheet.check_spread(list(make_cases.MC_SAMPLES), results["mismatch"])
+    with pytest.raises(ValueError, match="3 sigma"):
+        datasheet.check_spread(list(make_cases.MC_SAMPLES[:3]), results["mismatch"])
+
+
+# Whole datasheet from a small run
+
+def write_run(root, folder):
+    run = root / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(folder / "values.csv", run / "spec" / "values.csv")
+    shutil.copy(folder / "report.json", run / "report.json")
+    (run / "netlists").mkdir()
+    (run / "netlists" / "muldiv_core.spice").write_text("")
+    (run / "netlists" / "muldiv_bias.schematic.spice").write_text("")
+
+    tables = {"grid": ("grid.txt", make_cases.grid_text()), "step": ("step.txt", make_cases.step_text()),
+              "psrr": ("psrr_ac.txt", make_cases.psrr_ac_text())}
+    for bench, (name, text) in tables.items():
+        for corner in ("tt", "ss_hot"):
+            for load in ("0.5", "1.2"):
+                place = run / "spec" / bench / f"{corner}_vload_{load}"
+                place.mkdir(parents=True)
+                (place / name).write_text(text)
+    for index, value in enumerate(make_cases.MC_SAMPLES, start=1):
+        place = run / "spec" / "mc" / f"tt_sample_{index}"
+        place.mkdir(parents=True)
+        (place / "run.log").write_text(f"No. of Data Rows : 1\nerr_pct = {value!r}\n")
+
+    for corner in datasheet.NODE_CORNERS:
+        place = root / "nodes" / corner / "spec" / "nodes" / corner
+        place.mkdir(parents=True)
+        shutil.copy(folder / "nodes.csv", place / "nodes.csv")
+        shutil.copy(folder / "branches.csv", place / "branches.csv")
+
+    doc = root / "doc"
+    doc.mkdir()
+    Image.new("RGB", (4, 4)).save(doc / datasheet.LAYOUT_PNG)
+    return run, root / "nodes", doc
+
+
+def test_whole_datasheet(config, folder, tmp_path):
+    run, nodes_root, doc = write_run(tmp_path, folder)
+    results = datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc))
+    assert len(results) == len(config["rows"])
+
+    text = (doc / "datasheet.md").read_text()
+    assert text.startswith("<!-- Generated by make datasheet")
+    assert "muldiv_core extracted from the layout" in text
+    assert "match none of the last" in text
+    assert "| Total, from the supply source | 600.0 | 600.0 |" in text
+    for name in ("transfer_error.png", "step_response.png", "supply_rejection.png", "mismatch.png"):
+        assert f"]({name})" in text
+        assert 0 < (doc / name).stat().st_size < 100_000
+
+
+def test_missing_mismatch_sample_fails(config, folder, tmp_path):
+    run, nodes_root, doc = write_run(tmp_path, folder)
+    (run / "spec" / "mc" / "tt_sample_2" / "run.log").write_text("No. of Data Rows : 1\n")
+    with pytest.raises(ValueError, match="0 values of err_pct"):
+        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc))
+
+
+def test_truncated_grid_fails(config, folder, cases, tmp_path):
+    run, nodes_root, doc = write_run(tmp_path, folder)
+    shutil.copy(cases / "grid_truncated.txt", run / "spec" / "grid" / "ss_hot_vload_0.5" / "grid.txt")
+    with pytest.raises(ValueError, match="cut off"):
+        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc))
+
+
+def test_missing_run_fails(config, folder, tmp_path):
+    with pytest.raises(datasheet.Missing, match="make signoff"):
+        datasheet.generate(CONFIG, str(tmp_path / "run"), str(tmp_path), str(folder / "pending"), str(tmp_path))
+
+
+def test_command_fails_on_a_missing_run(repo, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "muldiv.datasheet", "--run", str(tmp_path / "none"),
+                             "--doc", str(tmp_path)], cwd=repo, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "make signoff" in result.stderr
+
+
+# Nodes bench
+
+DIODE = {**{name: 0.0 for name in nodes.MOS_QUANTITIES},
+         "cgg": 10.0, "cgd": -1.0, "cdg": -2.0, "cdd": 3.0, "css": 4.0, "cgs": -5.0, "csg": -6.0,
+         "cgso": 0.5, "cgdo": 0.25, "cgbo": 0.125, "capbd": 2.0, "capbs": 8.0,
+         "gm": 100e-6, "gds": 1e-6, "gmbs": 20e-6, "id": 5e-6}
+
+
+def test_capacitance_of_a_gate_and_of_a_diode():
+    assert nodes.mos_capacitance(DIODE, ["g"]) == pytest.approx(10.0 + 0.5 + 0.25 + 0.125)
+    assert nodes.mos_capacitance(DIODE, ["g", "d"]) == pytest.approx(10.0 - 1.0 - 2.0 + 3.0 + 0.5 + 0.125 + 2.0)
+    # a source tied to its own bulk shorts that junction, and the drain's still counts
+    assert nodes.mos_capacitance(DIODE, ["s", "b"]) == pytest.approx(4.0 + 0.5 + 0.125 + 2.0)
+
+
+def test_conductance_of_diodes_followers_and_resistors():
+    follower = nodes.Element("xdut.xf", "nfet", (("d", "vdd"), ("g", "x"), ("s", "y"), ("b", "y")))
+    assert nodes.driver_conductance(follower, DIODE, "y") == pytest.approx(100e-6)
+    body = nodes.Element("xdut.xf", "nfet", (("d", "vdd"), ("g", "x"), ("s", "y"), ("b", "0")))
+    assert nodes.driver_conductance(body, DIODE, "y") == pytest.approx(120e-6)
+    resistor = nodes.Element("xdut.xr", "poly", (("1", "y"), ("2", "z"), ("b", "vdd")))
+    assert nodes.driver_conductance(resistor, {"rhead": 1e3, "rbody": 9e3}, "y") == pytest.approx(1e-4)
+    capacitor = nodes.Element("xdut.xc", "mim", (("1", "y"), ("2", "vdd")))
+    with pytest.raises(ValueError):
+        nodes.driver_conductance(capacitor, {"c": 1e-12}, "y")
+
+
+def test_supply_branches_of_both_device_types():
+    found = [nodes.Element("xdut.xsplit.xfx", "nfet", (("d", "vdd"), ("g", "a"), ("s", "b"), ("b", "b"))),
+             nodes.Element("xdut.xout.xpo1", "pfet", (("d", "c"), ("g", "d"), ("s", "vdd"), ("b", "vdd"))),
+             nodes.Element("xdut.xbias.xbn1", "nfet", (("d", "e"), ("g", "e"), ("s", "0"), ("b", "0")))]
+    values = {"xdut.xsplit.xfx": {"id": 10e-6}, "xdut.xout.xpo1": {"id": 4e-6}, "xdut.xbias.xbn1": {"id": 3e-6}}
+    branches = nodes.supply_branches(found, values)
+    assert branches["splitter"] == pytest.approx(10e-6)
+    assert branches["output mirror"] == pytest.approx(4e-6)
+    assert branches["bias"] == 0
+
+
+def test_elements_walk_the_hierarchy():
+    text = """\
+.subckt cell vdd vss a
+XM1 a a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+XC1 a vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Cw a vss 10f
+.ends cell
+.subckt muldiv vdd vss ix iy iw ibias iout
+Xf vdd vss ix cell
+.ends muldiv
+"""
+    found = nodes.elements(text, "Xdut vdd 0 ix iy iw ibias iout muldiv\n")
+    assert [(element.path, element.kind) for element in found] == [
+        ("xdut.xf.xm1", "nfet"), ("xdut.xf.xc1", "mim"), ("xdut.xf.cw", "cap")]
+    assert found[0].on("ix") == ["d", "g"]
+    assert nodes.vectors(found[2]) == {"c": "@c.xdut.xf.cw[capacitance]"}
+
+
+def test_values_file(tmp_path):
+    path = tmp_path / "values.txt"
+    good = "nodes_point iy_low\n@m.x[gm] = 1e-05\nsupply_total = 5e-04\nnodes_point idd\n@m.x[gm] = 2e-05\n"
+    path.write_text(good)
+    printed = nodes.read_values(str(path))
+    assert printed["idd"]["@m.x[gm]"] == pytest.approx(2e-5)
+    assert nodes.supply_current(printed["iy_low"]) == pytest.approx(5e-4)
+
+    path.write_text(good[:-3])
+    with pytest.raises(ValueError, match="cut off"):
+        nodes.read_values(str(path))
+    path.write_text(good.replace("@m.x[gm] = 2e-05", "ut.x[gm] = 2e-05"))
+    with pytest.raises(ValueError, match="not a printed value"):
+        nodes.read_values(str(path))
+    path.write_text(good.split("nodes_point idd")[0])
+    with pytest.raises(ValueError, match="no values at idd"):
+        nodes.read_values(str(path))
+
+
+def test_node_time_constant_needs_its_driver():
+    found = [nodes.Element("xdut.xm", "nfet", (("d", "a"), ("g", "a"), ("s", "0"), ("b", "0")))]
+    values = {"xdut.xm": DIODE}
+    capacitance, conductance = nodes.node_figures("a", ["xdut.xm"], found, values)
+    assert capacitance == pytest.approx(nodes.mos_capacitance(DIODE, ["d", "g"]))
+    assert conductance == pytest.approx(100e-6)
+    with pytest.raises(ValueError, match="no device xdut.xn"):
+        nodes.node_figures("a", ["xdut.xn"], found, values)
+    with pytest.raises(ValueError, match="no device is connected"):
+        nodes.node_figures("b", ["xdut.xm"], found, values)
+    assert np.isfinite(capacitance / conductance)
