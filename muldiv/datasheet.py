@@ -606,7 +606,7 @@ def document(config, report, results, made, nodes, branches, run_words, netlist)
         "The run does not record its commit, so the commit named is the newest one whose circuits and benches "
         "match the hashes that the run recorded. "
         f"That run simulated {netlist}. signoff labels a row \"on the schematic\" when not every block is drawn, "
-        "so every row here carries that label although the core was extracted. "
+        "so its own table marks every row that way although the core was extracted. "
         "The loop bench edits the blocks' schematic text, so its row is from the schematic alone. "
         "The worst figure is the one with the least margin over every corner, load and sample of the row, "
         "and a negative margin means the row is not met.",
