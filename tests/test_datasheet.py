@@ -41,7 +41,7 @@ def results(config, folder, report):
 
 def test_rows_of_the_specification_come_first(config):
     names = [row["name"] for row in config["rows"]]
-    assert names[0] == "transfer_typical" and names[-1] == "zero_output_iw20"
+    assert names[0] == "transfer_typical" and names[-2:] == ["zero_output_iw20", "powerup_settling"]
     assert config["rows"][-1]["source"] == "own"
     assert config["name"] == "muldiv"
     assert config["corners"] == ["tt", "ss_hot"]
@@ -156,12 +156,25 @@ def test_results_table_has_a_line_per_row(results):
     assert any(line.startswith("| Output at Ix = 0, Iw = 20 uA (our own row) |") for line in lines)
 
 
-def test_out_of_range_rows_must_exist(config):
-    assert datasheet.out_of_range_lines(config, ())[0].startswith("No row")
-    lines = datasheet.out_of_range_lines(config, (("zero_output_iw20", "Iw = 20 uA", "a reason"),))
-    assert lines[-1] == "| Output at Ix = 0, Iw = 20 uA (our own row) | Iw = 20 uA | within ±0.4 uA | a reason |"
-    with pytest.raises(ValueError, match="power_up"):
-        datasheet.out_of_range_lines(config, (("power_up", "a ramp", "a reason"),))
+def test_out_of_range_rows_carry_their_reasons(config):
+    lines = datasheet.out_of_range_lines(config)
+    assert lines[-1] == ("| Settling after vdd ramps from 0 (our own row) | Settling after vdd ramps from 0 "
+                         "| ≤ 10 us | ten times the settling row |")
+    with pytest.raises(ValueError, match="no row of the benches"):
+        datasheet.out_of_range_lines(config, ("nobench",))
+    rows = [dict(row) for row in config["rows"]]
+    for row in rows:
+        row.pop("reason", None)
+    with pytest.raises(ValueError, match="lacks the about or reason"):
+        datasheet.out_of_range_lines({**config, "rows": rows})
+
+
+def test_model_figures_must_all_be_printed(tmp_path):
+    place = tmp_path / "spec" / "model" / "tt"
+    place.mkdir(parents=True)
+    (place / "command.log").write_text("agree_pct = 0.25\n")
+    with pytest.raises(datasheet.Missing, match="model_iout_ua"):
+        datasheet.model_lines(str(tmp_path), ["tt"])
 
 
 # Nodes bench tables
@@ -214,6 +227,11 @@ def write_run(root, folder):
         place = run / "spec" / "mc" / f"tt_sample_{index}"
         place.mkdir(parents=True)
         (place / "run.log").write_text(f"No. of Data Rows : 1\nerr_pct = {value!r}\n")
+
+    for corner in ("tt", "ss_hot"):
+        place = run / "spec" / "model" / corner
+        place.mkdir(parents=True)
+        (place / "command.log").write_text("".join(f"{name} = 0.5\n" for name, _ in datasheet.MODEL_FIGURES))
 
     for corner in datasheet.NODE_CORNERS:
         place = root / "nodes" / corner / "spec" / "nodes" / corner

@@ -277,6 +277,14 @@ min = -0.4
 max = 0.4
 unit = "uA"
 about = "Output at Ix = 0, Iw = 20 uA"
+
+[[spec]]
+name = "powerup_settling"
+figure = "powerup.settle_us"
+max = 10.0
+unit = "us"
+about = "Settling after vdd ramps from 0"
+reason = "ten times the settling row"
 """
 
 DATASHEET_PENDING = """\
@@ -312,6 +320,8 @@ def datasheet_values():
         ("psrr_10mhz", "ss_hot vload=1.2", "60", "uA/V"),
         ("zero_output_iw20", "tt", "0.125", "uA"),
         ("zero_output_iw20", "ss_hot", "-0.25", "uA"),
+        ("powerup_settling", "tt", "0.5", "us"),
+        ("powerup_settling", "ss_hot", "1.5", "us"),
     ]
     lines = ["row,where,value,unit,netlist"]
     lines += [f'{row},"{where}",{value},{unit},schematic' if "," in where else f"{row},{where},{value},{unit},schematic"
@@ -329,6 +339,7 @@ def datasheet_report():
         {"name": "supply_current", "status": "pass", "text": "589.5 uA (at most 600) at tt"},
         {"name": "model_agreement", "status": "fail", "text": "there is no [[bench]] named model yet"},
         {"name": "zero_output_iw20", "status": "pass", "text": "-0.25 uA at ss_hot"},
+        {"name": "powerup_settling", "status": "pass", "text": "1.5 us (at most 10) at ss_hot"},
     ]
     report = {"verdict": "OPEN", "inputs": {"tests/cases/datasheet/none.sp": "0" * 64},
               "checks": {"spec": {"status": "open", "items": items}}}
