@@ -39,7 +39,7 @@ squarer: $(VENV)/ready layout
 	signoff sim $(CONFIG) squarer --corner tt
 
 corners: $(VENV)/ready layout
-	signoff sim $(CONFIG) grid zero psrr step idd loop squarer
+	signoff sim $(CONFIG) grid zero psrr step idd loop squarer powerup iwrange overrange nobias
 
 # the crossings of signoff/crossings.toml, run once and recorded in doc/notes.md
 crossings: $(VENV)/ready layout
