@@ -61,10 +61,12 @@ On a fresh machine the first `make typical` or `make test` creates a Python envi
 |---|---|
 | `make typical` | the DC grid of Ix and Iy from 1 to 15 uA at Iw = 10, 15 and 20 uA at tt, and the worst error in % FS (about three minutes, with the points done printed every 15 s) |
 | `make test` | pytest on the measurement code, then the layout and `signoff run` on every configuration in signoff/ |
-| `make corners` | grid, zero, psrr, step, idd, loop and the squarer bench at every corner |
+| `make corners` | grid, zero, psrr, step, idd, loop, the squarer bench and the four out-of-range benches at every corner |
 | `make mismatch` | the fixed-seed mismatch run of 100 samples |
 | `make budget` | each device's share of mismatch at the mc point, summed into the groups of the mismatch budget, beside the 100-sample mc row |
 | `make crossings` | grid, zero and step at the crossings of signoff/crossings.toml |
+| `make model` | model/muldiv.va built by OpenVAF into build/muldiv.osdi, then the model bench at every corner: the fit from block runs, the comparison with the transistors and the model's own records |
+| `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/muldiv.toml` (run `make signoff` first), with the node time constants and supply branches from the nodes bench at ss_hot and tt |
 | `make layout` | the core drawn by layout/muldiv_core.tcl into build/layout/muldiv_core.gds |
 | `make extract` | the core extracted by `signoff extract` (capacitance only) into build/extracted/muldiv_core.spice |
 | `make squarer` | one squarer on the Iw bank, swept over u at tt |
@@ -73,4 +75,4 @@ On a fresh machine the first `make typical` or `make test` creates a Python envi
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with its venv module, and `signoff`, the sign-off command of this design flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds every unmet row with its figure and every part of the specification not built yet.
+The project needs ngspice, OpenVAF, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with its venv module (the Makefile installs numpy, pytest, matplotlib and pillow into .venv), and `signoff`, the sign-off command of this design flow. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which holds every unmet row with its figure and every part of the specification not built yet.
