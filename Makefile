@@ -48,13 +48,22 @@ crossings: $(VENV)/ready layout
 mismatch: $(VENV)/ready layout
 	signoff sim $(CONFIG) mc --samples 100
 
-# Vth sensitivity of every device at the mc point, beside the 100-sample mc row.
-# The mc row is expected to miss here, and a failed run leaves no values for
-# the report, which then fails.
-budget: $(VENV)/ready layout
-	signoff sim $(CONFIG) budget --corner tt --out build/budget
-	-signoff sim $(CONFIG) mc --samples 100 --out build/mismatch
-	$(PYTHON) -m muldiv.budget report build/budget/spec/budget/tt/budget_groups.txt build/mismatch/spec/values.csv
+# Vth sensitivity of every device at the mc point, beside the 100-sample mc row,
+# then the systematic lines from the model's block fits beside the grid at the
+# budget's corners. The mc row, the grid's stretch row and its typical row at
+# ff_hot are expected to miss here, and a run that leaves no values makes its
+# report fail.
+BUDGET := build/budget
+BUDGET_CORNERS := tt,ff_hot
+JOBS ?=
+
+budget: $(VENV)/ready layout $(MODEL)
+	signoff sim $(CONFIG) budget --corner $(BUDGET_CORNERS) $(JOBS) --out $(BUDGET)/blocks
+	-signoff sim $(CONFIG) mc --samples 100 $(JOBS) --out $(BUDGET)/mismatch
+	signoff sim $(CONFIG) model --corner $(BUDGET_CORNERS) $(JOBS) --out $(BUDGET)/model
+	-signoff sim $(CONFIG) grid --corner $(BUDGET_CORNERS) --at vload=0.5,1.2 $(JOBS) --out $(BUDGET)/grid
+	$(PYTHON) -m muldiv.budget report $(BUDGET)/blocks/spec/budget/tt/budget_groups.txt $(BUDGET)/mismatch/spec/values.csv
+	$(PYTHON) -m muldiv.systematic report $(BUDGET)/model $(BUDGET)/blocks $(BUDGET)/grid $(BUDGET_CORNERS)
 
 $(MODEL): model/muldiv.va
 	mkdir -p build

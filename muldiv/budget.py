@@ -228,7 +228,10 @@ def measure():
     figures = [(f"sigma_{key}_pct", value) for key, value in shares.items()] + [("sigma_rss_pct", total)]
     with open(os.path.join(folder, GROUP_TABLE), "w") as file:
         file.writelines(f"{name} {value:.6g}\n" for name, value in figures)
-    return figures
+
+    # input pins for the systematic lines, imported here because muldiv.model imports this module
+    from muldiv.systematic import pin_figures
+    return figures + pin_figures(folder, header, netlist, vdd)
 
 
 # Report of make budget, from its two runs
