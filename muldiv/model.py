@@ -399,7 +399,11 @@ def interpolate(values, iw):
 
 
 def model_output(p, ix, iy, iw, vout=LOADS[0]):
-    """Static output of the model, the same equations as model/muldiv.va."""
+    """Static output of the model, the same equations as model/muldiv.va, on numbers or arrays.
+
+    The budget may add the copies' currents at zero input as oxf, oxg, oyf and oyh,
+    which the model leaves out.
+    """
     beta = interpolate((p["beta10"], p["beta15"], p["beta20"]), iw)
     slope = interpolate((p["slope10"], p["slope15"], p["slope20"]), iw)
     c2 = interpolate((p["c2_10"], p["c2_15"], p["c2_20"]), iw)
@@ -409,13 +413,14 @@ def model_output(p, ix, iy, iw, vout=LOADS[0]):
         ic = beta * iw - slope * u + c2 / iw * u ** 2 + c4 / iw ** 3 * u ** 4
         return p["ksense"] * (ic + p["ipedestal"]) * (1 - p["lambda"] * (held - p["vn"]))
 
+    offset = {name: p.get(name, 0.0) for name in ("oxf", "oxg", "oyf", "oyh")}
     x = ix * (1 - p["sx"] * ix)
     y = iy * (1 - p["sy"] * iy)
-    f = cell(p["rxf"] * x + p["ryf"] * y, p["vnf"])
-    g = cell(p["rxg"] * x, p["vn"])
-    h = cell(p["ryh"] * y, p["vn"])
-    z = cell(0.0, p["vnf"])
-    ipn = max(p["rflip"] * (f + z) - p["rgh"] * (g + h) + p["im"], 0.0)
+    f = cell(p["rxf"] * x + p["ryf"] * y + offset["oxf"] + offset["oyf"], p["vnf"])
+    g = cell(p["rxg"] * x + offset["oxg"], p["vn"])
+    h = cell(p["ryh"] * y + offset["oyh"], p["vn"])
+    z = cell(0.0 * ix, p["vnf"])
+    ipn = np.maximum(p["rflip"] * (f + z) - p["rgh"] * (g + h) + p["im"], 0.0)
     conductance = p["gout"] * (ipn / CONDUCTANCE_CURRENT) ** 2
     return p["rout"] * ipn - p["isink"] - conductance * (vout - LOADS[0])
 

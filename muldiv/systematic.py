@@ -228,28 +228,6 @@ def switched(fitted, names):
     return p
 
 
-def output(p, ix, iy, iw, vout):
-    """model.model_output on arrays, with the copies' zero-input currents of p added to u."""
-    beta = model.interpolate((p["beta10"], p["beta15"], p["beta20"]), iw)
-    slope = model.interpolate((p["slope10"], p["slope15"], p["slope20"]), iw)
-    c2 = model.interpolate((p["c2_10"], p["c2_15"], p["c2_20"]), iw)
-    c4 = model.interpolate((p["c4_10"], p["c4_15"], p["c4_20"]), iw)
-
-    def cell(u, held):
-        ic = beta * iw - slope * u + c2 / iw * u ** 2 + c4 / iw ** 3 * u ** 4
-        return p["ksense"] * (ic + p["ipedestal"]) * (1 - p["lambda"] * (held - p["vn"]))
-
-    offset = {name: p.get(name, 0.0) for name in OFFSETS}
-    x = ix * (1 - p["sx"] * ix)
-    y = iy * (1 - p["sy"] * iy)
-    f = cell(p["rxf"] * x + p["ryf"] * y + offset["oxf"] + offset["oyf"], p["vnf"])
-    g = cell(p["rxg"] * x + offset["oxg"], p["vn"])
-    h = cell(p["ryh"] * y + offset["oyh"], p["vn"])
-    z = cell(0.0 * ix, p["vnf"])
-    ipn = np.maximum(p["rflip"] * (f + z) - p["rgh"] * (g + h) + p["im"], 0.0)
-    return p["rout"] * ipn - p["isink"] - p["gout"] * (vout - LOADS[0])
-
-
 def pin_losses(pins, ix, iy, iw):
     """Source currents less what each 100 Mohm source resistor takes at its pin's voltage."""
     lost = []
@@ -269,9 +247,9 @@ def line_output(fitted, names, points, pins=None):
             raise ValueError("the source line needs the pin voltages")
         ix, iy, iw = pin_losses(pins, ix, iy, iw)
     p = switched(fitted, names)
-    iout = output(p, ix, iy, iw, vload)
+    iout = model.model_output(p, ix, iy, iw, vload)
     for _ in range(PIN_PASSES):
-        iout = output(p, ix, iy, iw, vload + LOAD_OHMS * iout)
+        iout = model.model_output(p, ix, iy, iw, vload + LOAD_OHMS * iout)
     return iout
 
 

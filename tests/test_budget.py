@@ -168,13 +168,13 @@ def test_ideal_set_gives_the_product():
     assert np.max(np.abs(errors)) < 1e-15
 
 
-def test_output_is_the_model_equations():
+def test_model_equations_take_arrays():
     known = fitted(rxf=0.99, rxg=1.01, ryf=0.98, ryh=1.02, sx=300.0, sy=-200.0, beta15=0.98, slope20=0.51,
                    c2_10=0.06, c4_20=3e-4, ksense=4.01, **{"lambda": 0.01}, rflip=1.002, rgh=0.999,
                    rout=2.01, isink=4.03e-6, gout=1e-7)
     for ix, iy, iw, vout in ((7.5e-6, 7.5e-6, 10e-6, 0.5), (15e-6, 1e-6, 12e-6, 1.2), (0.0, 15e-6, 20e-6, 0.9)):
         expected = model.model_output(known, ix, iy, iw, vout)
-        assert systematic.output(known, np.array([ix]), np.array([iy]), np.array([iw]), vout)[0] == \
+        assert model.model_output(known, np.array([ix]), np.array([iy]), np.array([iw]), vout)[0] == \
             pytest.approx(expected, abs=1e-15)
 
 
@@ -225,10 +225,11 @@ def test_source_line_by_hand():
 
 
 def test_gout_line_by_hand():
-    # the pin sits at vload + 1 kohm Iout, and gout is referred to 0.5 V
-    gout = 1e-7
-    expected = gout * (1.2 - 0.5 + 1e3 * FULL_SCALE) / (1 + gout * 1e3)
-    assert line("gout", fitted(gout=gout)) == pytest.approx(expected / FULL_SCALE * 100, rel=1e-9)
+    # the pin sits at vload + 1 kohm Iout, gout is referred to 0.5 V and to 10 uA in n,
+    # and n carries (Iout + 2 Im) / 2 = 13.25 uA at full scale
+    conductance = 1e-7 * (13.25e-6 / 10e-6) ** 2
+    expected = conductance * (1.2 - 0.5 + 1e3 * FULL_SCALE) / (1 + conductance * 1e3)
+    assert line("gout", fitted(gout=1e-7)) == pytest.approx(expected / FULL_SCALE * 100, rel=1e-9)
 
 
 def test_corner_lines_add_and_leave_a_gap():
