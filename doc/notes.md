@@ -294,17 +294,17 @@ Three rows of the out-of-range benches miss: the peak after Iw returns from 0 (5
 | Attempt | Change to muldiv_iwbank | iwrange, tt | nobias, tt |
 |---|---|---|---|
 | 0 | none | overshoot 61.31 uA, recovery 5.44 us, Iw at 5 uA overshoot 44.09 uA | peak 113.7 uA, recovery 9.23 us |
-| 1 | pull-down on pw, enabled by a shortfall detector | overshoot 64.23 uA | peak 92.57 uA, recovery 6.32 us |
+| 1 | pull-down on pw, enabled by a shortfall detector | overshoot 64.23 uA (the bench's deck run with ngspice directly) | peak 92.57 uA, recovery 6.32 us |
 | 2 | as 1, with a floor on the iw line of 3.4 uA at Iw = 0 | overshoot 60.42 uA, recovery 1.47 us, Iw at 5 uA overshoot 41.61 uA | peak 92.57 uA, recovery 6.35 us |
 | 3 | as 2, with the floor at 7.0 uA | overshoot 37.47 uA, recovery 3.73 us, Iw at 5 uA overshoot 32.92 uA | peak 92.9 uA, recovery 6.45 us |
 
-The pull-down of attempt 1 is a PMOS (W = 4, L = 1 um) from pw to vss. Its gate is the node between a 1/20 copy of the pw diode and a cascoded NMOS copy of the iw line at 0.85 of that, so it conducts only while the line carries less than 85% of Iw and is off in range, with no current into the node that the diode compares. It brings pw back within about 0.6 us of Iw's return (0.25 us after ibias has turned vcn on), against some 3 us for the plain diode.
+The pull-down of attempt 1 is a PMOS (W = 4, L = 1 um) from pw to vss. Its gate is the node between a 1/20 copy of the pw diode and a cascoded NMOS copy of the iw line at 0.85 of that, so it conducts only while the line carries less than 85% of Iw and is off in range, with no current into the node that the diode compares. It brings pw back within about 0.7 us of Iw's return, and within 0.25 us of vcn when ibias arrives, where the plain diode settles with a time constant near 1.5 us.
 
 The floor of attempts 2 and 3 compares a 1/20 (then 1/10) copy of the iw line with a reference from vcn and mirrors the shortfall into iw through a PMOS, so IS, IB and ID all keep a current while the pin has none. It costs twice the reference (0.7 and 1.9 uA at tt).
 
 ### Why the faster line did not help
 
-The 61 uA hump of today is the lag of pw, as expected, but with pw back in 0.6 us a spike of 64 uA at tt remains. While Iw is 0 every cell loses IS, IB and ID. The z cell's f node drifts to vdd, and on return its shunt XMS stays off until MB's excess of about 2.5 uA has discharged Cf (0.6 V/us, so 2 us), and meanwhile the z cell carries IC = IS − IB (56 uA out of the cell against 48). The g and h cells, which sit at the edge of their range at a low I0, come back about 0.3 us after the z cell (12 against 52 uA at 6.8 us). The difference f + z − g − h overshoots whatever the speed of pw.
+The 61 uA hump of today is the lag of pw, as expected, but with pw back in 0.7 us a spike of 64 uA at tt remains. While Iw is 0 every cell loses IS, IB and ID. The z cell's f node drifts to vdd, and on return its shunt XMS stays off until MB's excess of about 2.5 uA has discharged Cf (0.6 V/us, so 2 us), and meanwhile the z cell carries IC = IS − IB (56 uA out of the cell against 48). The g and h cells, which sit at the edge of their range at a low I0, come back about 0.3 us after the z cell (12 against 52 uA at 6.8 us). The difference f + z − g − h overshoots whatever the speed of pw.
 
 The floor keeps the cells alive. At 3.4 uA the g and h cells still leave their range and the overshoot stays at 60 uA. At 7.0 uA the row is met with room at every corner and load.
 
@@ -320,4 +320,4 @@ These are the worse of the two loads (`signoff sim signoff/muldiv.toml iwrange -
 
 ### ibias arriving late
 
-No change to the bank brings the arrival peak under 46.1 uA. With attempt 3 (`signoff sim signoff/muldiv.toml nobias -j 2`, worse load) the recovery is met at every corner, from 5.99 us (ss_hot) to 8.36 us (ff_hot), but the peak is 120.7 to 121.5 uA at ss_cold, 115.8 at ff_cold, 92.9 at tt and 73 to 74 uA when hot. Without ibias the whole core is unbiased, and the ramp of vdd couples every f node to vdd through Cf. When ibias arrives, pw is back within 0.25 us of vcn, but the z cell's f node is still at vdd, so z carries IS − IB again, while the f and g cells, whose a nodes are driven hard by the input pins coming down from their clamps, have their f nodes pulled to about 1 V and their sense currents at zero. At 18.1 us in the tt run, z gives 33 uA while f, g and h give nothing, and the output reaches 84 uA. The bank cannot keep the cells biased while ibias is missing, so this row needs a change in the squarer (for example, holding each f node near its working level while the cell is unbiased), which we have not tried.
+No change to the bank brings the arrival peak under 46.1 uA. With attempt 3 (`signoff sim signoff/muldiv.toml nobias -j 2`, worse load) the recovery is met at every corner, from 5.99 us (ss_hot) to 8.36 us (ff_hot), but the peak is 120.7 to 121.5 uA at ss_cold, 115.8 at ff_cold, 92.9 at tt and 73 to 74 uA when hot. Without ibias the whole core is unbiased, and the ramp of vdd couples every f node to vdd through Cf. When ibias arrives, pw is back within 0.25 us of vcn, but the z cell's f node is still at vdd, so z carries IS − IB again, while the f and g cells, whose a nodes are driven hard by the input pins coming down from their clamps, have their f nodes pulled to about 1 V and their sense currents at zero. At 18.1 us in the attempt 1 run at tt, z gives 33 uA while f, g and h give nothing, and the output reaches 84 uA. The bank cannot keep the cells biased while ibias is missing, so this row needs a change in the squarer (for example, holding each f node near its working level while the cell is unbiased), which we have not tried.
