@@ -79,7 +79,7 @@ Larger sense units were also tried. W = 80, L = 10 um went unstable (0 degrees a
 
 ### Squarer and Iw bank
 
-The bank now runs at half current, IB = Iw/2 and ID = Iw, with IS = 2 Iw. Its PMOS copies are long stacks of two W = 58, L = 16 um devices with no cascode (about 1,860 um² a unit, near 0.49 V of overdrive at ss_hot with Iw = 20 uA), because a copy with more overdrive does not fit under vcp. MB and MD keep β at 0.993 by their W/L. The loop devices are single W = 6, L = 20 um units (MA and MC two each, MD one, MB three). Stacks of two W = 7, L = 11.2 um units raised the one-cell square-law error from 1.37 to 1.99% FS at tt, because the lower device of a stack carries little of dIout/dVth and the short units sit in another model bin. Single units of W = 5, L = 16 gave 1.34%, W = 4, L = 12.8 gave 1.24% and W = 6, L = 20 gives 1.15% FS.
+The bank now runs at half current, IB = Iw/2 and ID = Iw, with IS = 2 Iw. Its PMOS copies are long stacks of two W = 58, L = 16 um devices with no cascode (about 1,860 um² a unit, with 0.72 V of VSG over Vth on the upper device at ss_hot with Iw = 20 uA, from an operating point of the model bench's squarer fixture), because a copy with more overdrive does not fit under vcp. MB and MD keep β at 0.993 by their W/L. The loop devices are single W = 6, L = 20 um units (MA and MC two each, MD one, MB three). Stacks of two W = 7, L = 11.2 um units raised the one-cell square-law error from 1.37 to 1.99% FS at tt, because the lower device of a stack carries little of dIout/dVth and the short units sit in another model bin. Single units of W = 5, L = 16 gave 1.34%, W = 4, L = 12.8 gave 1.24% and W = 6, L = 20 gives 1.15% FS.
 
 Each sense line carries a pedestal Ip = 2 uA, drawn at x by XNP and removed at a by XNA, so the sense diode never runs below Ip + I0/16 and the slowest sense loop crosses at 1.1 MHz at ss_hot against 0.35 MHz before. The k·Ip that reaches the subtractor is the same in all four cells and cancels. The squarer bench subtracts the pedestal sink's own current from its reading of IC.
 
@@ -232,9 +232,9 @@ The figures below come from `signoff sim signoff/muldiv.toml powerup iwrange ove
 
 Every loop starts and no state stays. The power-up transient ends within 1 nA of the operating point at every corner, and an input at twice its range still multiplies (43 uA against 45 ideal) and recovers within 1 us. With ibias missing the output stays at 10 nA, and the operating point with ibias at 0 gives 5 pA.
 
-**Peak after Iw returns from 0.** Iout reaches about 61 uA some 1.5 us after Iw comes back. The IS sinks hang on the iw line and return within 0.3 us, but IB and ID come from the PMOS line pw, a plain diode of two stacked W = 58, L = 16 um units that carries the gates of every bank copy (an estimated 50 pF). At Iw = 0 it drifts to 2.17 V against 1.87 V, and on return it settles with a time constant near 1.5 us, so for that time each cell's I0 is low and the gain Ix·Iy/I0 is high. The plain diode was chosen because Iw never falls below 10 uA in range (see First cut), and the same lag sets the 44 to 45 uA after Iw returns from 5 uA. A driven pw line (a follower and level shift as on the sense lines) or a floor on the bank's current while Iw is out of range would remove the peak.
+**Peak after Iw returns from 0.** Iout reaches about 61 uA some 1.5 us after Iw comes back. The IS sinks hang on the iw line and return within 0.3 us, but IB and ID come from the PMOS line pw, a plain diode of two stacked W = 58, L = 16 um units that carries the gates of every bank copy (an estimated 50 pF). At Iw = 0 it drifts to 2.17 V against 1.87 V, and on return it settles with a time constant near 1.5 us, so for that time each cell's I0 is low and the gain Ix·Iy/I0 is high. The plain diode was chosen because Iw never falls below 10 uA in range (see First cut), and the same lag sets the 44 to 45 uA after Iw returns from 5 uA. The attempts in Iw line recovery below show that a faster pw line alone does not remove the peak, because the cells themselves restart from a dead state.
 
-**Peak when ibias arrives late.** Iout reaches 82 to 146 uA. ibias first charges its own line, which holds the gates of the pedestal sinks and every other vbn device (an estimated 20 pF), for some 2 us. vcn then turns on the input cascodes, and the input pins, parked at the clamp, fall within 0.5 us, while pw still starts from 3.29 V and takes about 3 us to come within 0.1 V of its level. The cells run with full Ix and Iy on too little I0, so node n swings from 0.5 to 3.3 V. The same pw lag is the main cause, and a driven pw line would help here too. The recovery of 10.01 us at ss_hot includes the 2 us of the ibias line.
+**Peak when ibias arrives late.** Iout reaches 82 to 146 uA. ibias first charges its own line, which holds the gates of the pedestal sinks and every other vbn device (an estimated 20 pF), for some 2 us. vcn then turns on the input cascodes, and the input pins, parked at the clamp, fall within 0.5 us, while pw still starts from 3.29 V and takes about 3 us to come within 0.1 V of its level. The cells run with full Ix and Iy on too little I0, so node n swings from 0.5 to 3.3 V. The pw lag is one cause, and Iw line recovery below shows the other, the cells restarting with their f nodes at vdd. The recovery of 10.01 us at ss_hot includes the 2 us of the ibias line.
 
 **Rail ramp.** Below 3.0 V the output is not meant to be used, so its row is a stretch row. At vload = 1.2 V the load forward-biases the drain junction of the output cascode into the unpowered n-well, and the pin sinks 218 uA at tt and 358 uA at ff_hot while vdd is 0. The current-loop input must tolerate that, or its source must come up with vdd. At vload = 0.5 V the largest output during the ramp is 51 to 114 uA, near vdd = 2.6 V at tt.
 
