@@ -445,7 +445,7 @@ def out_of_range_lines(config, benches=OUT_OF_RANGE):
     for row in rows:
         if not row.get("reason") or not row.get("about"):
             raise ValueError(f"row {row['name']} lacks the about or reason of its limit")
-        lines.append(f"| {row_label(row)} | {row['about']} | {limit_text(row)} | {row['reason']} |")
+        lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | {row['reason']} |")
     return lines
 
 

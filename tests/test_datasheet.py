@@ -158,8 +158,7 @@ def test_results_table_has_a_line_per_row(results):
 
 def test_out_of_range_rows_carry_their_reasons(config):
     lines = datasheet.out_of_range_lines(config)
-    assert lines[-1] == ("| Settling after vdd ramps from 0 (our own row) | Settling after vdd ramps from 0 "
-                         "| ≤ 10 us | ten times the settling row |")
+    assert lines[-1] == "| powerup_settling | Settling after vdd ramps from 0 | ≤ 10 us | ten times the settling row |"
     with pytest.raises(ValueError, match="no row of the benches"):
         datasheet.out_of_range_lines(config, ("nobench",))
     rows = [dict(row) for row in config["rows"]]
