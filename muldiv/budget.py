@@ -230,8 +230,8 @@ def measure():
         file.writelines(f"{name} {value:.6g}\n" for name, value in figures)
 
     # input pins for the systematic lines, imported here because muldiv.model imports this module
-    from muldiv.systematic import pin_figures
-    return figures + pin_figures(folder, header, netlist, vdd)
+    from muldiv.systematic import pin_figures, well_figures
+    return figures + pin_figures(folder, header, netlist, vdd) + well_figures(folder, header, netlist, vdd)
 
 
 # Report of make budget, from its two runs

@@ -87,6 +87,21 @@ Xbank vdd 0 iw bf bg bh bz cf cg ch cz sf sg sh sz vcp vcn muldiv_iwbank
 """
 
 
+# The p-well of MB and MC is tied to s and sits over deep n-well on vdd. Its leakage
+# at the corner comes from the kit's diode alone, because that diode stops the
+# operating point of the whole cell, and the cell runs again with the current fed
+# into s. The well is taken as large as the whole squarer cell, so the line is a bound.
+WELL_AREA_UM2 = 184.93 * 180.91
+WELL_PERIMETER_UM = 2 * (184.93 + 180.91)
+WELL_TABLE = "well_squarer.txt"
+
+WELL_DIODE = """\
+Vr dnw 0 {vdd}
+Vm pw 0 0
+Xd pw dnw sky130_fd_pr__model__parasitic__diode_pw2dn area={area:.6g} perim={perimeter:.6g}
+"""
+
+
 # Pin fixture, run by the budget bench at each corner
 
 def pin_control(table):
@@ -113,6 +128,77 @@ def pin_figures(folder, header, netlist, vdd):
     simulate(folder, path, "pins.log")
     pins = read_pins(os.path.join(folder, PIN_TABLE))
     return [(f"pin_{node}_v", float(pins[node][1][-1])) for node, _, _, _ in PINS]
+
+
+def well_leakage(folder, header, vdd):
+    """Reverse current of the bounding p-well at the corner's vdd and temperature."""
+    body = WELL_DIODE.format(vdd=vdd, area=WELL_AREA_UM2, perimeter=WELL_PERIMETER_UM)
+    text = model.deck("budget: p-well to deep n-well junction", [header], body,
+                      ["op", "print i(Vm) > well_diode.txt"])
+    path = os.path.join(folder, "well_diode.sp")
+    with open(path, "w") as file:
+        file.write(text)
+    simulate(folder, path, "well_diode.log")
+    with open(os.path.join(folder, "well_diode.txt")) as file:
+        found = [line.split("=")[1] for line in file if line.strip().lower().startswith("i(vm)")]
+    if len(found) != 1:
+        raise ValueError(f"{folder}/well_diode.txt: no current of the junction")
+    current = float(found[0])
+    if not np.isfinite(current) or current < 0:
+        raise ValueError(f"junction current {current} is not a reverse leakage")
+    return current
+
+
+def well_figures(folder, header, netlist, vdd):
+    """The squarer at each Iw with and without the junction's current into s."""
+    leak = well_leakage(folder, header, vdd)
+    # out near the voltage of n; only the change with the leak is used
+    held = 2.0
+    for current in (0.0, leak):
+        body = model.SQUARER.format(vdd=vdd, ibias=f"{model.IBIAS:.6g}") + f"Iwell vdd sf dc {current:.6g}\n"
+        control = [line.replace(f"wrdata {WELL_TABLE}", f"let leak = u*0 + {current:.6g}\n"
+                                f"wrdata {WELL_TABLE} leak") if line.startswith("wrdata") else line
+                   for line in model.squarer_control(WELL_TABLE, (held,))]
+        if current > 0:
+            control = [line for line in control if not line.startswith("shell rm")]
+        name = "well_squarer_base" if current == 0 else "well_squarer_leak"
+        text = model.deck("budget: squarer with the p-well junction's current", [header, netlist], body, control)
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as file:
+            file.write(text)
+        simulate(folder, path, f"{name}.log")
+    return [("well_leak_na", leak * 1e9)]
+
+
+def well_changes(path):
+    """Change of each cell output with the junction's current, as {iw: (u, change)}."""
+    table = read_table(path)
+    leak, u, iw, out = (column(table, name) for name in ("leak", "u", "iw", "out"))
+    changes = {}
+    for level in model.IW_LEVELS:
+        base = (np.abs(iw - level) < 1e-9) & (leak == 0)
+        leaked = (np.abs(iw - level) < 1e-9) & (leak > 0)
+        if np.count_nonzero(base) != model.SQUARER_STEPS + 1 or np.count_nonzero(leaked) != np.count_nonzero(base):
+            raise ValueError(f"{path}: the runs at Iw = {level * 1e6:g} uA are incomplete")
+        changes[level] = (u[base], out[leaked] - out[base])
+    return changes
+
+
+def well_errors(fitted, changes, points):
+    """Output change at each grid point from the four cells' changes."""
+    ix, iy, iw = points[:3]
+    errors = np.zeros(len(ix))
+    for level, (u, change) in changes.items():
+        rows = np.abs(iw - level) < 1e-9
+
+        def cell(value):
+            return np.interp(value, u, change)
+
+        difference = (cell(ix[rows] + iy[rows]) + cell(0 * ix[rows])) - (cell(ix[rows]) + cell(iy[rows]))
+        errors[rows] = fitted["rout"] * difference
+    if not np.all(np.isin(np.round(iw, 9), np.round(model.IW_LEVELS, 9))):
+        raise ValueError("a grid point lies between the Iw levels of the junction runs")
+    return errors
 
 
 def read_pins(path):
@@ -266,13 +352,17 @@ def worst_pct(errors):
 
 # Lines at one corner
 
-def corner_lines(fitted, pins, points, grid_pct):
+def corner_lines(fitted, pins, points, grid_pct, wells=None):
     """Figures of every line and group, their sum, and the checks against the grid's points."""
     figures, group_errors = {}, {}
     for group, _, switches, lines in GROUPS:
         for key, _, names, reference in lines:
             figures[key] = worst_pct(line_errors(fitted, names, points, pins, reference))
         group_errors[group] = line_errors(fitted, switches, points, pins)
+        if group == "source_leakage" and wells is not None:
+            junctions = well_errors(fitted, wells, points)
+            figures["wells"] = worst_pct(junctions)
+            group_errors[group] = group_errors[group] + junctions
         figures[group] = worst_pct(group_errors[group])
     figures["sum"] = sum(figures[group] for group, _, _, _ in GROUPS)
     figures["grid"] = grid_pct
@@ -305,6 +395,8 @@ def report_lines(corner, figures, sources):
     for group, label, _, parts in GROUPS:
         lines.append(row(label, figures[group], ALLOCATION[group][share]))
         lines += [row(part, figures[key], indent="  ") for key, part, _, _ in parts]
+        if group == "source_leakage" and "wells" in figures:
+            lines.append(row("p-well junctions into s, bounded", figures["wells"], indent="  "))
     allocated = sum(values[share] for values in ALLOCATION.values())
     lines.append(row("sum of the lines", figures["sum"], allocated))
     lines.append(f"{'grid error, worst of both loads':<44} {TOTAL[share]:8.2f} {figures['grid']:8.3f}")
@@ -332,8 +424,9 @@ def report(model_folder, pin_folder, grid_folder, corners):
         # values.csv is rounded to four digits, and the tables behind it must agree
         if abs(worst_pct(points[4] - points[0] * points[1] / points[2]) - grid_pct) > 5e-4 * max(grid_pct, 1):
             raise ValueError(f"{values}: {grid_pct} at {corner} is not the worst point of its grid tables")
-        figures = corner_lines(fitted, read_pins(pin_table), points, grid_pct)
-        sources = (("blocks", parameters), ("pins", pin_table), ("grid", values))
+        well_table = os.path.join(pin_folder, "spec", "budget", corner, WELL_TABLE)
+        figures = corner_lines(fitted, read_pins(pin_table), points, grid_pct, well_changes(well_table))
+        sources = (("blocks", parameters), ("pins", pin_table), ("wells", well_table), ("grid", values))
         printed += report_lines(corner, figures, sources) + [""]
     for line in printed[:-1]:
         print(line)

@@ -281,6 +281,7 @@ def write_runs(root, corner="tt", gain=1.01, grid_pct=None, parameters=None):
     pins = root / "blocks" / "spec" / "budget" / corner
     pins.mkdir(parents=True)
     (pins / "pins.txt").write_text(pins_text())
+    well_table(pins / systematic.WELL_TABLE, lambda u: 0.0)
     values = ["row,where,value,unit,netlist"]
     for load in systematic.LOADS:
         folder = root / "grid" / "spec" / "grid" / f"{corner}_vload_{load:g}"
@@ -355,3 +356,38 @@ def test_offsets_read_at_zero_input(tmp_path):
     path = tmp_path / "splitter.txt"
     path.write_text(splitter_text(offset=28e-9))
     assert systematic.copy_offsets(path) == pytest.approx({name: 28e-9 for name in systematic.OFFSETS})
+
+
+# p-well junctions
+
+def well_table(path, change, drop=0):
+    rows = []
+    for leak in (0.0, 20e-9):
+        for level in model.IW_LEVELS:
+            for u in np.linspace(0, 3 * level, model.SQUARER_STEPS + 1):
+                rows.append((leak, u, level, 40e-6 + (change(u) if leak else 0.0)))
+    rows = rows[:len(rows) - drop]
+    lines = [" leak u iw out"] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_well_line_cancels_a_linear_change(tmp_path):
+    changes = systematic.well_changes(well_table(tmp_path / "well.txt", lambda u: 1e-9 + 0.01 * u))
+    errors = systematic.well_errors(fitted(), changes, grid_points())
+    assert np.max(np.abs(errors)) < 1e-18
+
+
+def test_well_line_of_a_square_change(tmp_path):
+    # a u^2 change of each cell gives 2 a x y at n, doubled by the output mirror
+    changes = systematic.well_changes(well_table(tmp_path / "well.txt", lambda u: 1e3 * u ** 2))
+    points = grid_points()
+    errors = systematic.well_errors(fitted(), changes, points)
+    expected = 2.0 * 2 * 1e3 * points[0] * points[1]
+    # the runs sample u in steps of Iw/20, and the grid's inputs fall between them
+    assert np.max(np.abs(errors - expected)) < 1e-3 * np.max(expected)
+
+
+def test_well_line_needs_whole_runs(tmp_path):
+    with pytest.raises(ValueError, match="incomplete"):
+        systematic.well_changes(well_table(tmp_path / "well.txt", lambda u: 0.0, drop=3))
