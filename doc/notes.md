@@ -250,40 +250,43 @@ A few definitions need a word. The square-law group is split in two. The law lin
 
 The grid error beside the lines is row transfer of a grid run made inside `make budget` (`signoff sim signoff/muldiv.toml grid --corner tt,ff_hot --at vload=0.5,1.2`), read from that run's values.csv. The report checks it against the worst point of the run's grid tables. Below the sum, the report adds the signed errors of the fitted lines (the first three groups) at each point and compares them with the grid point by point.
 
-These lines were printed by `make budget JOBS="-j 2"` on a clean clone of commit 9b39b1c, with the core extracted for the grid.
+These lines were printed by `make budget JOBS="-j 8"` on a clean clone of commit COMMIT, with the core extracted for the grid.
 
 | Line | tt | Allocation, typical | ff_hot | Allocation, every corner |
 |---|---|---|---|---|
 | Square-law deviation | 1.87 | 1.2 | 2.19 | 2.4 |
 | Law, against I0·(1 − u/(4·I0))² | 1.20 | | 2.26 | |
 | I0 against Iw | 0.68 | | 0.09 | |
-| Channel-length modulation | 0.30 | 0.3 | 0.50 | 0.6 |
+| Channel-length modulation | 0.23 | 0.3 | 0.37 | 0.6 |
 | Cell outputs at nf and n (lambda) | 0.11 | | 0.17 | |
-| Output mirror gout | 0.20 | | 0.34 | |
-| Systematic mirror ratio | 1.20 | 0.5 | 1.78 | 0.8 |
+| Output mirror gout | 0.19 | | 0.32 | |
+| Systematic mirror ratio | 1.18 | 0.5 | 1.77 | 0.8 |
 | k, ksense against 4 | 0.02 | | 0.02 | |
 | Flip, rflip and rgh | 0.01 | | 0.04 | |
-| 1:2, rout against 2 | 0.46 | | 1.10 | |
-| Im removal, rout·Im − Isink | 0.05 | | 0.10 | |
+| 1:2, rout against 2 | 0.62 | | 1.35 | |
+| Im removal, rout·Im − Isink | 0.18 | | 0.32 | |
 | Splitter copies | 1.58 | | 2.72 | |
 | Source impedance and leakage | 0.08 | 0.1 | 0.27 | 0.3 |
 | 100 MOhm sources at the pins | 0.14 | | 0.11 | |
 | Copies at zero input | 0.06 | | 0.38 | |
-| Sum of the four groups | 3.45 | 2.1 | 4.73 | 4.1 |
+| p-well junctions into s, bounded | 0.00 | | 0.00 | |
+| Sum of the four groups | 3.36 | 2.1 | 4.59 | 4.1 |
 | Grid error | 1.499 | 3.0 | 3.352 | 5.0 |
-| Gap, grid less the sum | −1.95 | 0.9 | −1.38 | 0.9 |
-| Fitted lines added point by point | 1.73 | | 3.61 | |
-| Grid less the added lines, worst point | 0.34 | | 0.54 | |
+| Gap, grid less the sum | −1.86 | 0.9 | −1.24 | 0.9 |
+| Fitted lines added point by point | 1.66 | | 3.48 | |
+| Grid less the added lines, worst point | 0.26 | | 0.44 | |
+
+The p-well line takes the kit's p-well to deep n-well diode alone (its model stops the operating point inside the cell, see First cut), as large as the whole squarer cell, 33,455 um², reverse biased by the corner's vdd. At ff_hot it leaks 21.5 nA into s, and the squarer run again with that current fed into s moves each cell output by at most 0.08 nA, because s is held by the shunt and the current only changes the shunt's share. The line is below 0.001% FS at both corners.
 
 ### What the lines say
 
-**The lines do not add up to the grid.** Their sum is over the grid error by 1.95% FS at tt and 1.38% FS at ff_hot, far outside a margin of 0.9. The lines peak at different points and with opposite signs. At Ix = Iy = 15 uA and Iw = 10 uA at ff_hot, the law line is +1.53, the 1:2 line +1.10 and the splitter line −2.72% FS, and the grid has −0.46. At Iw = 20 uA the law line is −2.26, the splitter line −1.36 and gout −0.33% FS, and the grid has its worst, −3.35. The law line changes sign between Iw = 10 and 20 uA because the u⁴ term at u = 3·I0 outweighs a u² coefficient that is 4.9% below 1/(16·I0) at Iw = 10 uA and 6.1% below at 20 uA (ff_hot). Point by point, the fitted lines add up to within 0.34% FS (tt) and 0.54% FS (ff_hot) of the grid, so each line agrees with the transistors. It is the table's worst-case addition that overstates the error, by about 1.4 to 2% FS.
+**The lines do not add up to the grid.** Their sum is over the grid error by 1.86% FS at tt and 1.24% FS at ff_hot, far outside a margin of 0.9. The lines peak at different points and with opposite signs. At Ix = Iy = 15 uA, Iw = 10 uA and vload = 1.2 V at ff_hot, the law line is +1.53, the 1:2 line +1.35, the Im removal −0.32, gout −0.32 and the splitter line −2.72% FS, and the grid has −0.46. At Iw = 20 uA the law line is −2.26, the splitter line −1.36 and the 1:2 line +0.68% FS, and the grid has its worst, −3.35. The law line changes sign between Iw = 10 and 20 uA because the u⁴ term at u = 3·I0 outweighs a u² coefficient that is 4.9% below 1/(16·I0) at Iw = 10 uA and 6.1% below at 20 uA (ff_hot). Point by point, the fitted lines add up to within 0.26% FS (tt) and 0.44% FS (ff_hot) of the grid, so each line agrees with the transistors. It is the table's worst-case addition that overstates the error, by about 1.2 to 1.9% FS.
 
-**The splitter copies compress.** With the copies held at the mid-scale voltage of node a, x/Ix falls from 1.0007 at 2 uA to 0.992 at 15 uA at tt (sx = 722 /A, and 1482 /A at ff_hot). That line alone is 1.58% FS at tt and 2.72% FS at ff_hot, three times the allocation of the whole mirror group, which the architecture gives to k, 1:2 and the Im removal only. The 1:2 mirror (rout = 2.009 at tt, 2.022 at ff_hot) is over the group's 0.8 on its own at ff_hot. The two partly cancel the law line at Iw = 10 uA, which is why the grid stays inside its rows.
+**The splitter copies compress.** With the copies held at the mid-scale voltage of node a, x/Ix falls from 1.0007 at 2 uA to 0.992 at 15 uA at tt (sx = 722 /A, and 1482 /A at ff_hot). That line alone is 1.58% FS at tt and 2.72% FS at ff_hot, three times the allocation of the whole mirror group, which the architecture gives to k, 1:2 and the Im removal only. The 1:2 mirror (rout = 2.012 at tt and 2.027 at ff_hot with the current-dependent conductance) is over the group's 0.8 on its own at ff_hot. The two partly cancel the law line at Iw = 10 uA, which is why the grid stays inside its rows.
 
-**The gout line is not what the grid shows.** The subtractor fixture's fit gives gout = 62 nA/V at tt and 106 nA/V at ff_hot, so the line moves every point by 0.20 and 0.34% FS between the loads. The grid's own change of Iout from vload = 0.5 to 1.2 V is −4 nA/V at tt and −7 nA/V at ff_hot on average, and the change of its worst error is 0.017 and 0.036% FS. In the fixture itself dIout/dV grows with the current, from a median of −3 nA/V below 10 uA to −194 nA/V above 35 uA at tt, and the sweep reaches iout = 40 uA, nearly twice the grid's largest output. A single gout fitted over that range overstates the load dependence over the grid, so most of the channel-length line (0.20 of 0.30 at tt, 0.34 of 0.50 at ff_hot) is the fit's and not the circuit's.
+**The gout line peaks where the grid does.** The first budget run took gout as one conductance (62 nA/V at tt) over the whole output range, so it overstated the load dependence at low outputs, where the grid moves by only a few nA/V. The model now lets the conductance grow as the square of the current in n. At full scale (Ix = Iy = 15 uA, Iw = 10 uA) the grid moves by −29 nA at tt and −68 nA at ff_hot from vload = 0.5 to 1.2 V, against 43 and 72 nA in the line, so the line holds where it peaks.
 
-**Source impedance and leakage are also inside the fits.** The splitter and squarer fixtures feed their inputs through the same 100 MOhm, and the splitter fit has no constant term, so its ratios take up part of the copies' zero-input current (4.7 nA at tt, 28 nA at ff_hot). The point-by-point check therefore leaves this group out, and the sum counts it twice, by up to 0.27% FS at ff_hot. The zero-input current alone gives 0.38% FS at ff_hot, over the group's 0.3, but the pin losses (1.66 V on ix and iy and 0.86 V on iw at tt, 1.36 and 0.73 V at ff_hot) have the opposite sign. The p-well to deep n-well junctions are capacitors in our netlists, so their leakage at 125 C is in no line.
+**Source impedance and leakage are also inside the fits.** The splitter and squarer fixtures feed their inputs through the same 100 MOhm, and the splitter fit has no constant term, so its ratios take up part of the copies' zero-input current (4.7 nA at tt, 28 nA at ff_hot). The point-by-point check therefore leaves this group out, and the sum counts it twice, by up to 0.27% FS at ff_hot. The zero-input current alone gives 0.38% FS at ff_hot, over the group's 0.3, but the pin losses (1.66 V on ix and iy and 0.86 V on iw at tt, 1.36 and 0.73 V at ff_hot) have the opposite sign. The p-well to deep n-well junctions are capacitors in our netlists, so their leakage has its own bounded line above.
 
 The square-law law line is exactly at its typical allocation (1.20 against 1.2) and inside the corner one (2.26 against 2.4). The β of 0.993 at tt adds 0.68% FS of gain, which the allocation table has no line for.
 
