@@ -284,6 +284,8 @@ The p-well line takes the kit's p-well to deep n-well diode alone (its model sto
 
 **The splitter copies compress.** With the copies held at the mid-scale voltage of node a, x/Ix falls from 1.0007 at 2 uA to 0.992 at 15 uA at tt (sx = 722 /A, and 1482 /A at ff_hot). That line alone is 1.58% FS at tt and 2.72% FS at ff_hot, three times the allocation of the whole mirror group, which the architecture gives to k, 1:2 and the Im removal only. The 1:2 mirror (rout = 2.012 at tt and 2.027 at ff_hot with the current-dependent conductance) is over the group's 0.8 on its own at ff_hot. The two partly cancel the law line at Iw = 10 uA, which is why the grid stays inside its rows.
 
+**Why the splitter compresses.** An operating point of the model bench's splitter fixture at tt shows the cause. The PMOS diode XPX0 has its drain at px, one VGS of the follower XFPX above hx, so its VSD is what is left of its VSG after that VGS: 0.28 V at Ix = 1 uA and 0.50 V at 15 uA. The copies sit under cascodes on vcp, with 0.49 V and 0.38 V across them at the same currents. The drain voltages of the diode and its copies move 0.33 V apart over the range, and channel-length modulation turns that into the compression. A fix must hold XPX0's drain at the copies' source voltage over the whole range, for example with a cascode on vcp in the diode's branch and a level shift in the follower that drives hx, and it changes the hx and hy loops, so it needs the loop bench again. We have not tried it.
+
 **The gout line peaks where the grid does.** The first budget run took gout as one conductance (62 nA/V at tt) over the whole output range, so it overstated the load dependence at low outputs, where the grid moves by only a few nA/V. The model now lets the conductance grow as the square of the current in n. At full scale (Ix = Iy = 15 uA, Iw = 10 uA) the grid moves by −29 nA at tt and −68 nA at ff_hot from vload = 0.5 to 1.2 V, against 43 and 72 nA in the line, so the line holds where it peaks.
 
 **Source impedance and leakage are also inside the fits.** The splitter and squarer fixtures feed their inputs through the same 100 MOhm, and the splitter fit has no constant term, so its ratios take up part of the copies' zero-input current (4.7 nA at tt, 28 nA at ff_hot). The point-by-point check therefore leaves this group out, and the sum counts it twice, by up to 0.27% FS at ff_hot. The zero-input current alone gives 0.38% FS at ff_hot, over the group's 0.3, but the pin losses (1.66 V on ix and iy and 0.86 V on iw at tt, 1.36 and 0.73 V at ff_hot) have the opposite sign. The p-well to deep n-well junctions are capacitors in our netlists, so their leakage has its own bounded line above.
