@@ -115,7 +115,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R17
      - The sources into a and c can't run at 0.5 V of overdrive at ss_hot with Iw = 20 uA
      - High
-     - The bank copies have no cascode and run near 0.49 V there, matched by area (about 1,860 um² a unit). The splitter copies keep their first size, because larger ones left saturation or cost the hx and hy loops their margin. The thinnest device is the copy into a, 0.055 V above saturation
+     - The bank copies have no cascode and run with about 0.72 V of VSG over Vth on the upper device of each stack there, matched by area (about 1,860 um² a unit). The splitter copies keep their first size, because larger ones left saturation or cost the hx and hy loops their margin. The thinnest device is the copy into a, 0.055 V above saturation
      - grid row at ss_hot (2.06% FS)
    * - R18
      - Resistor degeneration can't narrow the sense loop's range
@@ -137,3 +137,18 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Medium
      - Every cell keeps its output cascode's well on vdd, and nf follows vdd. The drawn cells are one cell placed four times, so every well sees the same wiring
      - psrr_1mhz row on the extracted core
+   * - R22
+     - With Iw at 0 or ibias late, every cell loses its bias and the four restart unequally, so the output overshoots to 60 to 146 uA
+     - Medium
+     - Not fixed. Three attempts on the Iw bank (a pull-down on pw, a floor of 3.4 and of 7 uA on the iw line) either left the peak or leaked 4 to 6.6 nA into Iw when hot. Holding each cell's f node while it is unbiased is the next step
+     - iw0_overshoot, nobias_arrival_peak and nobias_recovery rows (pending)
+   * - R23
+     - The splitter copies compress by 0.8% over the input range, which the budget's mirror line does not hold
+     - Medium
+     - Not fixed. The diode XPX0 and its copies sit at drain voltages that move 0.33 V apart over the range. The error partly cancels the square-law line at Iw = 10 uA, and the transfer rows hold
+     - make budget (splitter line), transfer rows
+   * - R24
+     - A block schematic that drifts from the drawn core is simulated nowhere, because the whole circuit runs the extracted core
+     - Medium
+     - The model is fitted from the schematic blocks and compared with the whole circuit on the extracted core, so such a drift moves model_agreement
+     - fault squarer_short_md.patch (model_agreement row)
