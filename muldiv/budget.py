@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from muldiv.loop import (OPERATING_POINT, existing_file, instances, logical_lines, read_nodesets, setting,
+from muldiv.loop import (OPERATING_POINT, command_files, instances, logical_lines, read_nodesets, setting,
                          simulate, subcircuit_spans)
 from muldiv.table import run
 
@@ -182,11 +182,8 @@ def upper_levels(includes, leaves):
 
 
 def measure():
-    folder = os.path.abspath(setting("SIGNOFF_DIR"))
-    header = existing_file("SIGNOFF_HEADER")
-    netlist = existing_file("SIGNOFF_NETLIST")
+    folder, header, netlist = command_files()
     vdd = setting("SIGNOFF_VDD")
-    os.makedirs(folder, exist_ok=True)
 
     _, includes, bench = bench_parts("benches/mc.sp")
     bench = bench.replace("{vdd}", vdd)

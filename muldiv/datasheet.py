@@ -420,7 +420,7 @@ def unmet_lines(results):
         return ["Every row is met."]
     lines = []
     for result in unmet:
-        row, unit = result["row"], unit_text(result["unit"])
+        row = result["row"]
         if result["value"] is None:
             sentence = f"- {row.get('about', row['name'])} (row {row['name']}) is not measured, because {result['text']}."
             if result["reason"]:

@@ -546,6 +546,15 @@ def existing_file(name):
     return path
 
 
+def command_files():
+    """Run folder, header and netlist that signoff gives a command bench, the folder made."""
+    folder = os.path.abspath(setting("SIGNOFF_DIR"))
+    header = existing_file("SIGNOFF_HEADER")
+    netlist = existing_file("SIGNOFF_NETLIST")
+    os.makedirs(folder, exist_ok=True)
+    return folder, header, netlist
+
+
 def write_margins(path, rows, sources=SOURCES):
     def number(value, digits):
         return f"{value:.{digits}g}" if value is not None else "none"
@@ -561,13 +570,10 @@ def write_margins(path, rows, sources=SOURCES):
 
 
 def measure():
-    folder = os.path.abspath(setting("SIGNOFF_DIR"))
-    header = existing_file("SIGNOFF_HEADER")
-    netlist = existing_file("SIGNOFF_NETLIST")
+    folder, header, netlist = command_files()
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
     temperature = setting("SIGNOFF_TEMP")
-    os.makedirs(folder, exist_ok=True)
 
     # ngspice appends to the tables, so old ones must go first
     for name in (OPERATING_POINT, VOLTAGE_TABLE, CURRENT_TABLE, MARGIN_TABLE):

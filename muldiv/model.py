@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from muldiv.budget import upper_levels
-from muldiv.loop import existing_file, setting, simulate
+from muldiv.loop import command_files, setting, simulate
 from muldiv.table import column, read_table, run
 
 FULL_SCALE = 22.5e-6
@@ -477,11 +477,8 @@ def run_deck(folder, name, text):
 
 
 def measure():
-    folder = os.path.abspath(setting("SIGNOFF_DIR"))
-    header = existing_file("SIGNOFF_HEADER")
-    netlist = existing_file("SIGNOFF_NETLIST")
+    folder, header, netlist = command_files()
     vdd = setting("SIGNOFF_VDD")
-    os.makedirs(folder, exist_ok=True)
     binary = compile_model(folder)
     blocks = [header, netlist]
     values = dict(vdd=vdd, ibias=f"{IBIAS:.6g}")

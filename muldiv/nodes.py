@@ -6,7 +6,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from muldiv.loop import existing_file, instances, logical_lines, setting, simulate, subcircuit_spans
+from muldiv.loop import command_files, instances, logical_lines, setting, simulate, subcircuit_spans
 from muldiv.table import run
 
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
@@ -324,13 +324,10 @@ def write_tables(folder, nodes, branches, total):
 
 
 def measure():
-    folder = os.path.abspath(setting("SIGNOFF_DIR"))
-    header = existing_file("SIGNOFF_HEADER")
-    netlist = existing_file("SIGNOFF_NETLIST")
+    folder, header, netlist = command_files()
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
     temperature = setting("SIGNOFF_TEMP")
-    os.makedirs(folder, exist_ok=True)
     for name in (LOG, VALUES, NODE_TABLE, BRANCH_TABLE):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
