@@ -1,9 +1,4 @@
-"""Mismatch budget at the mc point, from the Vth sensitivity of every device.
-
-Each device's Vth is moved by 1 mV in turn, and the change of Iout times the
-kit's sigma of Vth for that device gives its share. Groups add as a
-root-sum-square, and so do the groups themselves.
-"""
+"""Mismatch budget at the mc point, from the Vth sensitivity of every device."""
 
 import csv
 import os
@@ -39,6 +34,9 @@ GROUPS = (
 TOTAL_TARGET = 1.3
 
 SENSITIVITY_LOG = "budget.log"
+# the results go to their own file, because ngspice's notes on stderr can land
+# inside a printed line of the log
+SENSITIVITY_TABLE = "budget_values.txt"
 GROUP_TABLE = "budget_groups.txt"
 RESULT = re.compile(r"^\s*budget_(base|\d+)\s*=\s*(\S+)\s*$")
 
@@ -78,9 +76,10 @@ def control_lines(devices):
         ".control",
         "set num_threads=1",
         "set numdgt=12",
+        f"shell rm -f {SENSITIVITY_TABLE}",
         "op",
         "let budget_base = i(vsense)",
-        "print budget_base",
+        f"print budget_base >> {SENSITIVITY_TABLE}",
         "destroy all",
     ]
     for index, (path, kind, _, _) in enumerate(devices):
@@ -90,7 +89,7 @@ def control_lines(devices):
             f"alter {name} = $&start + {STEP_V:g}",
             "op",
             f"let budget_{index} = i(vsense)",
-            f"print budget_{index}",
+            f"print budget_{index} >> {SENSITIVITY_TABLE}",
             f"alter {name} = $&start",
             "destroy all",
         ]
@@ -216,7 +215,7 @@ def measure():
         file.write("\n".join(lines + read_nodesets(path) + control_lines(found)) + "\n")
     simulate(folder, deck, SENSITIVITY_LOG)
 
-    sigma = device_sigma_pct(found, read_results(os.path.join(folder, SENSITIVITY_LOG), len(found)))
+    sigma = device_sigma_pct(found, read_results(os.path.join(folder, SENSITIVITY_TABLE), len(found)))
     with open(os.path.join(folder, "budget_devices.txt"), "w") as file:
         for (path, kind, width, length), value in sorted(zip(found, sigma), key=lambda item: -item[1]):
             file.write(f"{path:<32} {kind} w={width:g} l={length:g} sigma_pct={value:.4f}\n")

@@ -1,11 +1,4 @@
-"""Phase and gain margins of the feedback loops of muldiv.
-
-Each loop is broken at a gate line by a series voltage source and a shunt
-current source, both zero in the circuit itself. One AC run with each source
-gives the loop gain by Middlebrook's double injection, at every operating
-point. The bench prints the least phase margin, the least gain margin and
-the crossovers of the slowest and fastest sense loops.
-"""
+"""Phase and gain margins of the feedback loops of muldiv, by double injection."""
 
 import math
 import os

@@ -1,10 +1,4 @@
-"""Fit of the Verilog-A model from block runs, and its agreement with the transistors.
-
-Each block runs alone in a fixture at the corner that signoff sets, the fitted
-parameters go into a .model card of model/muldiv.va, and the whole circuit and
-the model are then run at the mc point. agree_pct is their difference in % of
-full scale.
-"""
+"""Fit of the Verilog-A model from block runs, and its agreement with the transistors."""
 
 import os
 import subprocess

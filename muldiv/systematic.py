@@ -1,8 +1,4 @@
-"""Systematic lines of the error budget, from the block fits of muldiv/model.py at one corner.
-
-Each line switches one deviation of the fitted blocks on, keeps every other part ideal, and
-takes the worst error of the static equations over the grid bench's points at both loads.
-"""
+"""Systematic lines of the error budget, from the block fits of muldiv/model.py."""
 
 import csv
 import os
