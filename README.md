@@ -29,7 +29,7 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 
 ## Results
 
-These figures come from one run of `signoff run signoff/muldiv.toml` over the five corners and both loads, with the core (the four squarers, the subtractor and the splitter copies) drawn and extracted and the other blocks as schematics with junction areas and estimated wire loads. The loop bench edits the schematic text of the blocks, so its figure is from the schematic. DRC and LVS of the core pass in `signoff run signoff/muldiv_core.toml`. The run is named under the table.
+These figures come from one run of `signoff run signoff/muldiv.toml` over the five corners and both loads, with the core (the four squarers, the subtractor and the splitter copies) drawn and extracted and the other blocks as schematics with junction areas and estimated wire loads. The loop bench edits the blocks' schematic text, so its row is from the schematic alone. The model row compares the Verilog-A model, fitted from block runs at each corner, with the whole circuit on the extracted core. doc/datasheet.md, made by `make datasheet` from the same run, gives every row with its margin, the main curves, the node time constants, the supply current by branch, the out-of-range behaviour with the reasons for its limits, and the model's own records.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -39,17 +39,21 @@ These figures come from one run of `signoff run signoff/muldiv.toml` over the fi
 | Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | -0.025 uA | ss_cold | met |
 | Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | -13.25% FS (+10.84) | tt, 100 samples | open |
 | Supply rejection at DC | ≤ 2 uA/V | 0.058 uA/V | ss_hot | met |
-| Supply rejection at 1 MHz | ≤ 5 uA/V | 7.58 uA/V (4.47 at tt) | ss_hot | open |
-| Settling of the Iy step to 1% FS | ≤ 1 us | 1.22 us (0.92 at tt) | ss_hot | open |
+| Supply rejection at 1 MHz | ≤ 5 uA/V | 7.58 uA/V | ss_hot | open |
+| Settling of the Iy step to 1% FS | ≤ 1 us | 1.22 us | ss_hot | open |
 | Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 589.7 uA | tt | met |
 | Phase margin of every loop (schematic) | ≥ 45 deg | 50.0 deg | ff_hot | met |
-| Model against transistors | ≤ 1% FS | | | model not built |
+| Model against transistors | ≤ 1% FS | 0.274% FS | ff_hot | met |
+| Power-up, settling after vdd ramps in 10 us (our own row) | ≤ 10 us | 1.61 us | ss_cold | met |
+| Peak after Iw returns from 0 (our own row) | ≤ 46.1 uA | 61.3 uA | ss_hot | open |
+| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 145.7 uA | ff_cold | open |
+| Recovery after ibias arrives (our own row) | ≤ 10 us | 10.01 us | ss_hot | open |
 | Transfer error, every corner (stretch) | ≤ 1% FS | 3.352% FS | ff_hot, vload = 1.2 V | not met |
 | Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 62.3 uA/V | ss_cold | not met |
 
-Run: .ci/run on a clean clone of commit 21f3220 with an empty HOME (12 min on 8 cores), which gave the same figures as the run at 02e6421. signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extracted netlist. Nothing is signed off while a row stands open.
+The other 15 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (358 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). Run: .ci/run on a clean clone of commit 56127f9 with an empty HOME (16 min on 8 cores). signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extraction.
 
-The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is open too. The core's layout is shown below.
+The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is open too. The core's layout is shown below.
 
 ![Layout of the core](doc/muldiv_core_layout.png)
 
@@ -63,7 +67,7 @@ On a fresh machine the first `make typical` or `make test` creates a Python envi
 | `make test` | pytest on the measurement code, then the layout and `signoff run` on every configuration in signoff/ |
 | `make corners` | grid, zero, psrr, step, idd, loop, the squarer bench and the four out-of-range benches at every corner |
 | `make mismatch` | the fixed-seed mismatch run of 100 samples |
-| `make budget` | each device's share of mismatch at the mc point, summed into the groups of the mismatch budget, beside the 100-sample mc row |
+| `make budget` | each device's share of mismatch at the mc point, summed into the groups of the mismatch budget, beside the 100-sample mc row, then the systematic lines from the model's block fits at tt and ff_hot, beside the grid error there (about 12 minutes) |
 | `make crossings` | grid, zero and step at the crossings of signoff/crossings.toml |
 | `make model` | model/muldiv.va built by OpenVAF into build/muldiv.osdi, then the model bench at every corner: the fit from block runs, the comparison with the transistors and the model's own records |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/muldiv.toml` (run `make signoff` first), with the node time constants and supply branches from the nodes bench at ss_hot and tt |
