@@ -67,7 +67,7 @@ On a fresh machine the first `make typical` or `make test` creates a Python envi
 | `make test` | pytest on the measurement code, then the layout and `signoff run` on every configuration in signoff/ |
 | `make corners` | grid, zero, psrr, step, idd, loop, the squarer bench and the four out-of-range benches at every corner |
 | `make mismatch` | the fixed-seed mismatch run of 100 samples |
-| `make budget` | each device's share of mismatch at the mc point, summed into the groups of the mismatch budget, beside the 100-sample mc row, then the systematic lines from the model's block fits at tt and ff_hot, beside the grid error there (about 12 minutes) |
+| `make budget` | each device's share of mismatch at the mc point, summed into the groups of the mismatch budget, beside the 100-sample mc row, then the systematic lines from the model's block fits at tt and ff_hot, beside the grid error there (about 7 minutes on 8 cores) |
 | `make crossings` | grid, zero and step at the crossings of signoff/crossings.toml |
 | `make model` | model/muldiv.va built by OpenVAF into build/muldiv.osdi, then the model bench at every corner: the fit from block runs, the comparison with the transistors and the model's own records |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/muldiv.toml` (run `make signoff` first), with the node time constants and supply branches from the nodes bench at ss_hot and tt |

@@ -250,7 +250,7 @@ A few definitions need a word. The square-law group is split in two. The law lin
 
 The grid error beside the lines is row transfer of a grid run made inside `make budget` (`signoff sim signoff/muldiv.toml grid --corner tt,ff_hot --at vload=0.5,1.2`), read from that run's values.csv. The report checks it against the worst point of the run's grid tables. Below the sum, the report adds the signed errors of the fitted lines (the first three groups) at each point and compares them with the grid point by point.
 
-These lines were printed by `make budget JOBS="-j 8"` on a clean clone of commit COMMIT, with the core extracted for the grid.
+These lines were printed by `make budget JOBS="-j 8"` on a clean clone of commit 9854d25 with an empty HOME (7 minutes on 8 cores), with the core extracted for the grid.
 
 | Line | tt | Allocation, typical | ff_hot | Allocation, every corner |
 |---|---|---|---|---|
