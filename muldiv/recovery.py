@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from muldiv.settle import window_samples
+from muldiv.settle import band_entry, final_level, window_samples
 from muldiv.table import column, input_path, read_table, run
 
 BAND = 0.225e-6
@@ -26,18 +26,6 @@ def check_time(time):
         raise ValueError("time column must be increasing")
 
 
-def level(time, values, start, stop, band=BAND):
-    # Mean over the last 5% of the span, which must lie within the band
-    if stop <= start:
-        raise ValueError(f"empty span from {start:.4g} to {stop:.4g} s")
-    window = stop - WINDOW_FRACTION * (stop - start)
-    points, samples = window_samples(time, values, window, stop)
-    mean = np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (stop - window)
-    if np.any(np.abs(samples - mean) > band):
-        raise ValueError(f"iout has not settled by {stop:.4g} s")
-    return float(mean)
-
-
 def peak(time, values, start, stop):
     _, samples = window_samples(time, values, start, stop)
     return float(np.max(np.abs(samples)))
@@ -46,22 +34,13 @@ def peak(time, values, start, stop):
 def time_in_band(time, values, start, stop, target, band=BAND):
     # Time after start at which values enter the band around target for good
     points, samples = window_samples(time, values, start, stop)
-    error = samples - target
     tail = points >= stop - WINDOW_FRACTION * (stop - start)
-    if np.any(np.abs(error[tail]) > band):
+    if np.any(np.abs(samples[tail] - target) > band):
         raise ValueError(
             f"iout is {samples[-1] * 1e6:.4g} uA at {stop:.4g} s, "
             f"not within {band * 1e6:.3g} uA of {target * 1e6:.4g} uA"
         )
-
-    outside = np.flatnonzero(np.abs(error) > band)
-    if not len(outside):
-        return 0.0
-    last = outside[-1]
-    limit = np.sign(error[last]) * band
-    fraction = (error[last] - limit) / (error[last] - error[last + 1])
-    leaves = points[last] + fraction * (points[last + 1] - points[last])
-    return float(leaves - start)
+    return band_entry(points, samples, target, band) - start
 
 
 def excursions(time, source):
@@ -97,7 +76,7 @@ def excursion_figures(time, iout, sources):
     for (start, last, back, held, tag), stop in zip(found, stops):
         if start < previous:
             raise ValueError(f"excursions of the inputs overlap at {start:.4g} s")
-        before = level(time, iout, previous, start)
+        before = final_level(time, iout, previous, start)
         name = f"{tag}{int(round(held * 1e6))}"
         figures += [
             (f"{name}_peak_ua", peak(time, iout, start, last) * 1e6),
@@ -120,7 +99,7 @@ def supply_up(time, supply):
 
 def powerup_figures(time, iout, supply, reference):
     ramp_end = supply_up(time, supply)
-    final = level(time, iout, ramp_end, time[-1])
+    final = final_level(time, iout, ramp_end, time[-1])
     return [
         ("ramp_peak_ua", peak(time, iout, time[0], ramp_end) * 1e6),
         ("settle_us", time_in_band(time, iout, ramp_end, time[-1], final) * 1e6),

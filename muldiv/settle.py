@@ -43,26 +43,34 @@ def window_samples(time, values, start, stop):
     return points, np.interp(points, time, values)
 
 
-def settling_time(time, iout, edge, stop, band=BAND):
-    if stop <= edge:
-        raise ValueError(f"no record left after the edge at {edge:.4g} s")
-    window = stop - WINDOW_FRACTION * (stop - edge)
-    points, values = window_samples(time, iout, window, stop)
-    final = np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - window)
-    if np.any(np.abs(values - final) > band):
+def final_level(time, values, start, stop, band=BAND):
+    # Mean over the last 5% of the span, which must lie within the band
+    if stop <= start:
+        raise ValueError(f"no record left after {start:.4g} s")
+    window = stop - WINDOW_FRACTION * (stop - start)
+    points, samples = window_samples(time, values, window, stop)
+    mean = np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)) / (stop - window)
+    if np.any(np.abs(samples - mean) > band):
         raise ValueError(f"iout has not settled by {stop:.4g} s")
+    return float(mean)
 
-    points, values = window_samples(time, iout, edge, stop)
-    error = values - final
+
+def band_entry(points, values, target, band=BAND):
+    # Time at which values enter the band around target for good
+    error = values - target
     outside = np.flatnonzero(np.abs(error) > band)
     if not len(outside):
-        return 0.0
-
+        return float(points[0])
     last = outside[-1]
     limit = np.sign(error[last]) * band
     fraction = (error[last] - limit) / (error[last] - error[last + 1])
-    leaves = points[last] + fraction * (points[last + 1] - points[last])
-    return float(leaves - edge)
+    return float(points[last] + fraction * (points[last + 1] - points[last]))
+
+
+def settling_time(time, iout, edge, stop, band=BAND):
+    final = final_level(time, iout, edge, stop, band)
+    points, values = window_samples(time, iout, edge, stop)
+    return band_entry(points, values, final, band) - edge
 
 
 def settle_us(time, iout, iy, band=BAND):
