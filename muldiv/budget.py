@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from muldiv.loop import (OPERATING_POINT, command_files, instances, logical_lines, read_nodesets, setting,
+from muldiv.loop import (OPERATING_POINT, command_files, logical_lines, placed_lines, read_nodesets, setting,
                          simulate, subcircuit_spans)
 from muldiv.table import run
 
@@ -43,25 +43,20 @@ RESULT = re.compile(r"^\s*budget_(base|\d+)\s*=\s*(\S+)\s*$")
 
 def devices(text, bench):
     """Every kit FET under the testbench, as (path, kind, w, l)."""
-    lines = logical_lines(text)
-    spans = subcircuit_spans(lines)
     found = []
-    for cell, placements in instances(text, bench).items():
-        start, end = spans[cell]
-        for line in lines[start + 1:end]:
-            fields = line.split()
-            if not fields or fields[0][0].lower() != "x":
-                continue
-            nodes = [field for field in fields[1:] if "=" not in field]
-            match = DEVICE.match(nodes[-1].lower()) if nodes else None
-            if not match:
-                continue
-            values = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
-            if "m" in values or "mult" in values:
-                raise ValueError(f"{cell}: {fields[0]} has a multiplier, which shares one mismatch draw")
-            width, length = float(values["w"]), float(values["l"])
-            for path, _ in placements:
-                found.append((f"{path}.{fields[0].lower()}", match.group(1), width, length))
+    for cell, fields, placements in placed_lines(text, bench):
+        if fields[0][0].lower() != "x":
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        match = DEVICE.match(nodes[-1].lower()) if nodes else None
+        if not match:
+            continue
+        values = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        if "m" in values or "mult" in values:
+            raise ValueError(f"{cell}: {fields[0]} has a multiplier, which shares one mismatch draw")
+        width, length = float(values["w"]), float(values["l"])
+        for path, _ in placements:
+            found.append((f"{path}.{fields[0].lower()}", match.group(1), width, length))
     if not found:
         raise ValueError("no kit transistors under the testbench")
     return found

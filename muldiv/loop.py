@@ -232,6 +232,18 @@ def instances(text, bench):
     return found
 
 
+def placed_lines(text, bench):
+    """Each element line of every subcircuit under the testbench, with the cell's placements."""
+    lines = logical_lines(text)
+    spans = subcircuit_spans(lines)
+    for cell, placements in instances(text, bench).items():
+        start, end = spans[cell]
+        for line in lines[start + 1:end]:
+            fields = line.split()
+            if fields and not fields[0].startswith("*"):
+                yield cell, fields, placements
+
+
 def probes_for(breaks, found):
     probes = []
     for cell, node, _ in breaks:

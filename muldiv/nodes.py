@@ -6,7 +6,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from muldiv.loop import command_files, instances, logical_lines, setting, simulate, subcircuit_spans
+from muldiv.loop import command_files, placed_lines, setting, simulate
 from muldiv.table import run
 
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
@@ -111,35 +111,28 @@ class Element:
 
 def elements(text, bench):
     """Every kit device and plain capacitor under the testbench, with its nets."""
-    lines = logical_lines(text)
-    spans = subcircuit_spans(lines)
     found = []
-    for cell, placements in instances(text, bench).items():
-        start, end = spans[cell]
-        for line in lines[start + 1:end]:
-            fields = line.split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            name = fields[0].lower()
-            nodes = [field.lower() for field in fields[1:] if "=" not in field]
-            for path, nets in placements:
-                def net(node):
-                    return nets.get(node, node if node == "0" else f"{path}.{node}")
+    for cell, fields, placements in placed_lines(text, bench):
+        name = fields[0].lower()
+        nodes = [field.lower() for field in fields[1:] if "=" not in field]
+        for path, nets in placements:
+            def net(node):
+                return nets.get(node, node if node == "0" else f"{path}.{node}")
 
-                if name[0] == "x" and nodes and MOS.match(nodes[-1]):
-                    if len(nodes) != 5:
-                        raise ValueError(f"{cell}: {fields[0]} has {len(nodes) - 1} terminals, expected 4")
-                    kind = MOS.match(nodes[-1]).group(1)
-                    found.append(Element(f"{path}.{name}", kind, tuple(zip(TERMINALS, map(net, nodes[:4])))))
-                elif name[0] == "x" and nodes and nodes[-1] == MIM:
-                    found.append(Element(f"{path}.{name}", "mim", tuple(zip(("1", "2"), map(net, nodes[:2])))))
-                elif name[0] == "x" and nodes and POLY.match(nodes[-1]):
-                    kind = "poly" if POLY.match(nodes[-1]).group(1) is None else "poly_wide"
-                    found.append(Element(f"{path}.{name}", kind, tuple(zip(("1", "2", "b"), map(net, nodes[:3])))))
-                elif name[0] == "c":
-                    found.append(Element(f"{path}.{name}", "cap", tuple(zip(("1", "2"), map(net, nodes[:2])))))
-                elif name[0] == "r":
-                    found.append(Element(f"{path}.{name}", "res", tuple(zip(("1", "2"), map(net, nodes[:2])))))
+            if name[0] == "x" and nodes and MOS.match(nodes[-1]):
+                if len(nodes) != 5:
+                    raise ValueError(f"{cell}: {fields[0]} has {len(nodes) - 1} terminals, expected 4")
+                kind = MOS.match(nodes[-1]).group(1)
+                found.append(Element(f"{path}.{name}", kind, tuple(zip(TERMINALS, map(net, nodes[:4])))))
+            elif name[0] == "x" and nodes and nodes[-1] == MIM:
+                found.append(Element(f"{path}.{name}", "mim", tuple(zip(("1", "2"), map(net, nodes[:2])))))
+            elif name[0] == "x" and nodes and POLY.match(nodes[-1]):
+                kind = "poly" if POLY.match(nodes[-1]).group(1) is None else "poly_wide"
+                found.append(Element(f"{path}.{name}", kind, tuple(zip(("1", "2", "b"), map(net, nodes[:3])))))
+            elif name[0] == "c":
+                found.append(Element(f"{path}.{name}", "cap", tuple(zip(("1", "2"), map(net, nodes[:2])))))
+            elif name[0] == "r":
+                found.append(Element(f"{path}.{name}", "res", tuple(zip(("1", "2"), map(net, nodes[:2])))))
     if not found:
         raise ValueError("no devices under the testbench")
     return found
