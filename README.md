@@ -51,7 +51,7 @@ These figures come from one run of `signoff run signoff/muldiv.toml` over the fi
 | Transfer error, every corner (stretch) | ≤ 1% FS | 3.352% FS | ff_hot, vload = 1.2 V | not met |
 | Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 62.3 uA/V | ss_cold | not met |
 
-The other 15 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (358 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). Run: .ci/run on a clean clone of commit 56127f9 with an empty HOME (16 min on 8 cores). signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extraction.
+The other 15 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (358 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). Run: .ci/run on a clean clone of commit fb34ec0 with an empty HOME (14 min on 8 cores), which gave the same values as the run at 56127f9. signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extraction.
 
 The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is open too. The core's layout is shown below.
 

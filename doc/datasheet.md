@@ -21,7 +21,7 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit 56127f9, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_core extracted from the layout and every other block as a schematic. signoff labels a row "on the schematic" when not every block is drawn, so its own table marks every row that way although the core was extracted. The loop bench edits the blocks' schematic text, so its row is from the schematic alone. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
+Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit fb34ec0, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_core extracted from the layout and every other block as a schematic. signoff labels a row "on the schematic" when not every block is drawn, so its own table marks every row that way although the core was extracted. The loop bench edits the blocks' schematic text, so its row is from the schematic alone. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -75,29 +75,29 @@ Every figure in this table comes from `signoff run signoff/muldiv.toml` at commi
 
 ![Transfer error against Ix at each Iw](transfer_error.png)
 
-The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit 56127f9, with muldiv_core extracted from the layout and every other block as a schematic.
+The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit fb34ec0, with muldiv_core extracted from the layout and every other block as a schematic.
 
 ## Step response
 
 ![Step response](step_response.png)
 
-Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit 56127f9, with muldiv_core extracted from the layout and every other block as a schematic.
+Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit fb34ec0, with muldiv_core extracted from the layout and every other block as a schematic.
 
 ## Supply rejection
 
 ![Supply rejection against frequency](supply_rejection.png)
 
-The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit 56127f9, with muldiv_core extracted from the layout and every other block as a schematic.
+The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit fb34ec0, with muldiv_core extracted from the layout and every other block as a schematic.
 
 ## Mismatch
 
 ![Mismatch histogram](mismatch.png)
 
-The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit 56127f9, with muldiv_core extracted from the layout and every other block as a schematic.
+The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit fb34ec0, with muldiv_core extracted from the layout and every other block as a schematic.
 
 ## Node time constants
 
-Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit 56127f9. The flip gate line gf is the dominant pole of the flip's regulation by design, and its figure is the OTA's integrator time constant. The figure of nf is its own capacitance against the zero resistor, which holds nf resistive above the zero. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
+Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit fb34ec0. The flip gate line gf is the dominant pole of the flip's regulation by design, and its figure is the OTA's integrator time constant. The figure of nf is its own capacitance against the zero resistor, which holds nf resistive above the zero. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
 
 | Node | Set by | C (pF) | gm (uS) | C/gm (ns) | At | C/gm at tt (ns) |
 |---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ Each row below runs at every corner and both loads, with the inputs fed through 
 
 ## Model
 
-model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit 56127f9.
+model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit fb34ec0.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
