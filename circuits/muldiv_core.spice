@@ -18,5 +18,5 @@ XPYH qyh hy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100
 XCYH ah vcp qyh vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * subtractor
-Xsub vdd vss nf n vcp vcn vbn muldiv_subtractor
+Xsub vdd vss nf n vcp gr vcn vbn muldiv_subtractor
 .ends muldiv_core

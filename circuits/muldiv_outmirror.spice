@@ -2,14 +2,14 @@
 .subckt muldiv_outmirror vdd vss gn vcp vcn vbn iout
 
 * 2 units of the diode in the subtractor, repeated instances so each draws its own mismatch
-XPO1 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XPO2 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XPOC iout vcp po vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=11.6 as=23.2 pd=80.6 ps=160.6   $ two fingers on a shared drain
+XPO1 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPO2 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPOC iout vcp po vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=7.25 as=14.5 pd=50.6 ps=100.6   $ two fingers on a shared drain
 
 * 2 Im removal, two units of the Im sink, wide-swing cascode holds saturation down to iout = 0.5 V
-XNO1 no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=10 ad=7.25 as=7.25 pd=50.6 ps=50.6
-XNO2 no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=10 ad=7.25 as=7.25 pd=50.6 ps=50.6
-XNOC iout vcn no vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XNO1 no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=75 l=12 ad=21.75 as=21.75 pd=150.6 ps=150.6
+XNO2 no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=75 l=12 ad=21.75 as=21.75 pd=150.6 ps=150.6
+XNOC iout vcn no vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=7.25 as=14.5 pd=50.6 ps=100.6   $ two fingers on a shared drain
 
 * estimated route loads
 Cwpo po vdd 20f

@@ -47,35 +47,30 @@ set split_w 50
 set split_l 4
 set split_cascode_l 1
 
-# subtractor: flip units of two devices in series, cascodes, OTA, replica and bias
+# subtractor: flip units of two devices in series, cascodes, bias and feedthrough cancellation
 set flip_w 10
 set flip_l 10.5
 set flip_units 8
 set flip_cascode_w 100
 set flip_cascode_l 1
-set ota_w 10
-set ota_l 2
-set ota_mirror_l 4
-set tail_units 4
-set rep_w 20
-set rep_l 5
-set rep_cascode_l 1
+set copy_w 25
+set copy_l 4
 set nb1_w 0.5
 set nb1_l 1.4
 set nb0_w 10
 set nb0_l 12
-set pn_w 40
-set pn_l 10
+set pn_w 25
+set pn_l 6.25
 set pn_cascode_l 1
-set im_w 25
-set im_l 10
-set im_cascode_w 10
+set im_w 75
+set im_l 12
+set im_cascode_w 25
 set im_cascode_l 1
-set cz_side 87
-set cr_side 15
+set cancel_w 10
+set cancel_l 4
+set cancel_cascode_l 1
+set ck_side 13
 set cb_side 15
-set rz_w 1
-set rz_l 37
 
 # Widest finger drawn. Fingers stay in the kit's model bin of the schematic device
 # (W of 20 to 100 um for the wide ones), and taps run along the bottom and the top of
@@ -90,11 +85,12 @@ set column_w 0.6
 set column_pitch 1.1
 set upper_riser_w 0.6
 
-# Rail that each net follows. Tracks are stacked vss-side nets, vss, vdd, vdd-side
+# Rail that each net follows. Tracks are stacked vss-side nets, vss, vdd, n, vdd-side
 # nets, and columns are ordered the same way, so that the rails sit between the two
-# kinds. Nets not listed follow vss.
-set follows_vdd {x xr g f s pa p0 po out vcs gr vcp hx hy n nf pn0 qxf qxg qyf qyh
-    bf bg bh bz sf sg sh sz oa ob z pr0 vrep}
+# kinds. Nets not listed follow vss. n follows vdd and keeps a track of its own next
+# to vdd, because any coupling from n to a vss-side net reaches the output.
+set follows_vdd {x xr g f s pa p0 po out vcs gr vcp hx hy pn0 qxf qxg qyf qyh
+    bf bg bh bz sf sg sh sz}
 
 tech unlock *
 file delete -force $build_dir/cells
@@ -458,8 +454,10 @@ proc rank {net} {
         return 1
     } elseif {$net eq "vdd"} {
         return 2
-    } elseif {[lsearch $follows_vdd $net] >= 0} {
+    } elseif {$net eq "n"} {
         return 3
+    } elseif {[lsearch $follows_vdd $net] >= 0} {
+        return 4
     }
     return 0
 }
@@ -532,7 +530,7 @@ proc pack_tracks {risers columns} {
     }
     set assigned [dict create]
     set offset 0
-    foreach group {0 1 2 3} {
+    foreach group {0 1 2 3 4} {
         set nets [lmap net [dict keys $spans] {if {[rank $net] != $group} continue; set net}]
         set nets [lsort -command [list compare_span $spans] $nets]
         set ends {}
@@ -822,8 +820,8 @@ build_block muldiv_squarer [list \
 proc flip_unit {side letter} {
     global flip_w flip_l
     set middle m$side$letter
-    return [list [unit XNF$side${letter}1 $flip_w $flip_l $middle gf vss] \
-        [unit XNF$side${letter}2 $flip_w $flip_l nf$side gf $middle]]
+    return [list [unit XNF$side${letter}1 $flip_w $flip_l $middle nf vss] \
+        [unit XNF$side${letter}2 $flip_w $flip_l nf$side nf $middle]]
 }
 set letters [split abcdefghijklmnopqrstuvwxyz ""]
 set flip_rows {}
@@ -843,14 +841,15 @@ for {set row 0} {$row < 2} {incr row} {
 set flip_cascodes [list [unit XNFC0 $flip_cascode_w $flip_cascode_l nf vcf nf0] \
     [unit XNFC1 $flip_cascode_w $flip_cascode_l n vcf nf1] \
     [unit XNMC0 $im_cascode_w $im_cascode_l n vcn nm0]]
-set im_sink [list [dummy $im_w $im_l vss] [unit XNM0 $im_w $im_l nm0 vbn vss] [dummy $im_w $im_l vss]]
+set im_finger [expr {$im_w / [fingers $im_w]}]
+set im_sink [list [dummy $im_finger $im_l vss] [unit XNM0 $im_w $im_l nm0 vbn vss] \
+    [dummy $im_finger $im_l vss]]
 
-# OTA input pair between its tail units, mirror, replica sink and vcf diodes
-set ota [list [unit XOT1 $ota_w $ota_mirror_l ot vbn vss] [unit XOT2 $ota_w $ota_mirror_l ot vbn vss] \
-    [unit XOA1 $ota_w $ota_l oa nf ot] [unit XOA2 $ota_w $ota_l ob vrep ot] \
-    [unit XOT3 $ota_w $ota_mirror_l ot vbn vss] [unit XOT4 $ota_w $ota_mirror_l ot vbn vss] \
-    [unit XON1 $ota_w $ota_mirror_l oc oc vss] [unit XON2 $ota_w $ota_mirror_l gf oc vss] \
-    [unit XNR $ota_w $ota_mirror_l vrep vbn vss] \
+# cancellation diodes and copies, the rc and rb chains side by side, then the vcf diodes
+set cancel [list [dummy $cancel_w $cancel_l vss] [unit XNK0 $cancel_w $cancel_l rc rc vss] \
+    [unit XNK1 $cancel_w $cancel_l k1 rc vss] [unit XNKB1 $cancel_w $cancel_l nm0 rb vss] \
+    [unit XNKB0 $cancel_w $cancel_l rb rb vss] [dummy $cancel_w $cancel_l vss] \
+    [unit XNKC1 $cancel_w $cancel_cascode_l nf vcn k1] \
     [unit XNB1 $nb1_w $nb1_l vcf vcf vb1] [unit XNB0 $nb0_w $nb0_l vb1 vb1 vss]]
 
 # splitter copies as halves in a common-centroid line, the n diode between dummies,
@@ -859,19 +858,20 @@ set splitter [centroid {{XPXF qxf hx vdd} {XPXG qxg hx vdd} {XPYF qyf hy vdd} {X
     $split_w $split_l vdd]
 lappend splitter [dummy [expr {$pn_w / 2.0}] $pn_l vdd] [unit XPN0 $pn_w $pn_l pn0 n vdd] \
     [dummy [expr {$pn_w / 2.0}] $pn_l vdd]
-set pmos_bias [list [unit XPR0 $rep_w $rep_l pr0 vrep vdd] [unit XPB0 $rep_w $rep_l vcf vrep vdd] \
-    [unit XOP1 $ota_w $ota_l oa oa vdd] [unit XOP3 $ota_w $ota_l gf oa vdd] \
-    [unit XOP4 $ota_w $ota_l oc ob vdd] [unit XOP2 $ota_w $ota_l ob ob vdd]]
-
 lappend splitter [unit XCXF $split_w $split_cascode_l af vcp qxf] \
     [unit XCXG $split_w $split_cascode_l ag vcp qxg] \
     [unit XCYF $split_w $split_cascode_l af vcp qyf] \
     [unit XCYH $split_w $split_cascode_l ah vcp qyh] \
-    [unit XPNC0 $pn_w $pn_cascode_l n vcp pn0] \
-    [unit XPRC $rep_w $rep_cascode_l vrep vcp pr0]
+    [unit XPNC0 $pn_w $pn_cascode_l n vcp pn0]
 
-set subtractor_passives [list [list cap XCZ $cz_side z vdd] [list res XRZ $rz_w $rz_l nf z vdd n] \
-    [list cap XCR $cr_side vrep vdd] [list cap XCB $cb_side vcf vss]]
+# Copies of the gr line, then two replicas of the squarer's XPCO, held off. The
+# replicas take XPCO's size and fingers, so that drain junction and overlap match.
+set pmos_bias [list [unit XPB0 $copy_w $copy_l vcf gr vdd] [unit XPKA $copy_w $copy_l rc gr vdd] \
+    [unit XPKB $copy_w $copy_l rb gr vdd] \
+    [unit XPK1 [expr {$sense_w * $sense_k}] $sense_cascode_l rc vdd vdd] \
+    [unit XPK2 [expr {$sense_w * $sense_k}] $sense_cascode_l rc vdd vdd]]
+
+set subtractor_passives [list [list cap XCK $ck_side rc vdd] [list cap XCB $cb_side vcf vss]]
 
 # f and z on one diagonal, g and h on the other
 proc squarer_nets {a f c s out} {
@@ -885,7 +885,7 @@ set row_high [list [list Xf muldiv_squarer [squarer_nets af bf cf sf nf]] \
 set core_ports {vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn vbn}
 set columns [build_block muldiv_core [list \
     [list [list psub vss [lindex $flip_rows 0]] [list psub vss $flip_cascodes] [list psub vss $im_sink]] \
-    [list [list psub vss [lindex $flip_rows 1]] [list psub vss $ota]] \
+    [list [list psub vss [lindex $flip_rows 1]] [list psub vss $cancel]] \
     [list [list nwell vdd $splitter] [list nwell vdd $pmos_bias] [list passive "" $subtractor_passives]] \
     [list [list block "" $row_low]] \
     [list [list block "" $row_high]]] $core_ports]

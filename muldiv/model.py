@@ -95,7 +95,7 @@ Vheld held 0 {held}
 SUBTRACTOR = BIAS + """\
 Ifz vdd nf dc 70u
 Igh vdd n dc 70u
-Xsub vdd 0 nf n vcp vcn ibias muldiv_subtractor
+Xsub vdd 0 nf n vcp gr vcn ibias muldiv_subtractor
 Xout vdd 0 n vcp vcn ibias iout muldiv_outmirror
 Vsense iout pin 0
 Rload pin load 1k
