@@ -684,9 +684,9 @@ def document(config, report, results, made, nodes, branches, run_words, netlist,
         "step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal "
         "capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. "
         f"These are schematic figures, from {nodes_words(config)}. "
-        "The flip gate line gf is the dominant pole of the flip's regulation by design, and its figure "
-        "is the OTA's integrator time constant. The figure of nf is its own capacitance against the zero "
-        "resistor, which holds nf resistive above the zero. Each node's time constant is taken with every "
+        "The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, "
+        "and rc is the diode that carries the cancellation of the supply's feedthrough into nf. "
+        "Each node's time constant is taken with every "
         "other node held still, so a loop around it is not counted.",
         "",
         *node_lines(nodes),

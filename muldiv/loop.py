@@ -29,9 +29,12 @@ BREAKS = (
     ("muldiv_bias", "vcp", ("XPCR", "XPCR2", "XPCR3", "XPCR4")),
     ("muldiv_bias", "vcn", ("XNCN",)),
     ("muldiv_subtractor", "n", ("XPN0",)),
-    # the flip's regulation, broken at its gate line
-    ("muldiv_subtractor", "gf", tuple(f"XNF{side}{unit}{part}" for side in "01" for unit in "abcdefgh"
+    # the f + z flip, a diode whose loop closes through its cascode
+    ("muldiv_subtractor", "nf", tuple(f"XNF{side}{unit}{part}" for side in "01" for unit in "abcdefgh"
                                       for part in "12")),
+    # the diodes of the feedthrough cancellation and of its DC return
+    ("muldiv_subtractor", "rc", ("XNK0",)),
+    ("muldiv_subtractor", "rb", ("XNKB0",)),
 )
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 

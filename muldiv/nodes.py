@@ -12,7 +12,8 @@ from muldiv.table import run
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 
 # Slow nodes, as the net, its role, and the devices whose gm (or conductance,
-# for a resistor) sets its time constant, as paths below xdut
+# for a resistor) sets its time constant, as paths below xdut. A pair of paths
+# is a series stack with one gate, the lower device first.
 CELLS = "fghz"
 NODES = (
     ("hx", "xdut.hx", "ix PMOS gate line", "follower XFPX", ("xsplit.xfpx",)),
@@ -25,8 +26,9 @@ NODES = (
        (f"xcore.x{cell}.xma1", f"xcore.x{cell}.xma2")) for cell in CELLS),
     *((f"c_{cell}", f"xdut.c{cell}", f"node c, cell {cell}", "diode MD", (f"xcore.x{cell}.xmd",)) for cell in CELLS),
     ("n", "xdut.n", "subtractor node n", "diode XPN0", ("xcore.xsub.xpn0",)),
-    ("nf", "xdut.xcore.nf", "flip input nf", "zero resistor XRZ", ("xcore.xsub.xrz",)),
-    ("gf", "xdut.xcore.xsub.gf", "flip gate line gf", "OTA input XOA1", ("xcore.xsub.xoa1",)),
+    ("nf", "xdut.xcore.nf", "flip diode nf", "flip units XNF0",
+     tuple((f"xcore.xsub.xnf0{unit}1", f"xcore.xsub.xnf0{unit}2") for unit in "abcdefgh")),
+    ("rc", "xdut.xcore.xsub.rc", "cancellation diode rc", "diode XNK0", ("xcore.xsub.xnk0",)),
 )
 
 # Operating points as (name, Ix, Iy, Iw): both ends of the step bench's Iy,
@@ -177,6 +179,12 @@ def driver_conductance(element, own, net):
     raise ValueError(f"{element.path} is a {element.kind}, which drives no node")
 
 
+def stack_conductance(lower, upper):
+    """Transconductance of two devices in series with one gate, the upper drain held."""
+    loop = upper["gm"] + upper["gmbs"] + upper["gds"] + lower["gds"]
+    return lower["gm"] + lower["gds"] * (upper["gm"] - lower["gm"]) / loop
+
+
 def node_figures(net, drivers, found, values):
     """Capacitance to every other net, and the conductance of its drivers, in F and S."""
     capacitance, attached = 0.0, 0
@@ -196,10 +204,15 @@ def node_figures(net, drivers, found, values):
     # The poly resistor's parasitic to its well is a few fF, so it is left out
     by_path = {element.path: element for element in found}
     conductance = 0.0
-    for path in drivers:
-        if path not in by_path:
-            raise ValueError(f"{net}: no device {path}")
-        conductance += driver_conductance(by_path[path], values[path], net)
+    for driver in drivers:
+        paths = driver if isinstance(driver, tuple) else (driver,)
+        for path in paths:
+            if path not in by_path:
+                raise ValueError(f"{net}: no device {path}")
+        if len(paths) == 2:
+            conductance += stack_conductance(values[paths[0]], values[paths[1]])
+        else:
+            conductance += driver_conductance(by_path[paths[0]], values[paths[0]], net)
     if capacitance <= 0 or conductance <= 0:
         raise ValueError(f"{net}: capacitance {capacitance:.3g} F and conductance {conductance:.3g} S")
     return capacitance, conductance
@@ -344,7 +357,9 @@ def measure():
         worst = None
         for point in POINTS:
             values = element_values(found, printed[point[0]])
-            capacitance, conductance = node_figures(net, [f"xdut.{path}" for path in paths], found, values)
+            drivers = [tuple(f"xdut.{one}" for one in path) if isinstance(path, tuple) else f"xdut.{path}"
+                       for path in paths]
+            capacitance, conductance = node_figures(net, drivers, found, values)
             tau = capacitance / conductance
             rows.append([key, net, about, driver, point[0], f"{capacitance * 1e12:.4f}",
                          f"{conductance * 1e6:.4f}", f"{tau * 1e9:.4f}"])

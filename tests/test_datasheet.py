@@ -300,6 +300,15 @@ def test_capacitance_of_a_gate_and_of_a_diode():
     assert nodes.mos_capacitance(DIODE, ["s", "b"]) == pytest.approx(4.0 + 0.5 + 0.125 + 2.0)
 
 
+def test_conductance_of_a_series_stack():
+    lower = {"gm": 10e-6, "gds": 100e-6, "gmbs": 0.0}
+    upper = {"gm": 50e-6, "gds": 1e-6, "gmbs": 5e-6}
+    # 10 + 100 * (50 - 10) / (50 + 5 + 1 + 100) uS
+    assert nodes.stack_conductance(lower, upper) == pytest.approx(35.641e-6, rel=1e-4)
+    # the device in triode must be the lower one
+    assert nodes.stack_conductance(upper, lower) == pytest.approx(50e-6 + 1e-6 * (10 - 50) / 111, rel=1e-4)
+
+
 def test_conductance_of_diodes_followers_and_resistors():
     follower = nodes.Element("xdut.xf", "nfet", (("d", "vdd"), ("g", "x"), ("s", "y"), ("b", "y")))
     assert nodes.driver_conductance(follower, DIODE, "y") == pytest.approx(100e-6)

@@ -289,7 +289,9 @@ def test_hierarchy_of_the_ip(repo):
     assert [path for path, _ in found["muldiv_bias"]] == ["xdut.xbias"]
 
     probes = {probe.name: probe for probe in loop.probes_for(loop.BREAKS, found)}
-    assert len(probes) == 23
+    assert len(probes) == 25
+    assert probes["xcore.xsub.nf"].driver == "xdut.xcore.nf"
+    assert probes["xcore.xsub.rc"].driver == "xdut.xcore.xsub.rc"
     assert probes["xcore.xf.a"].driver == "xdut.xcore.af"
     assert probes["xcore.xz.f"].driver == "xdut.bz"
     assert probes["xcore.xg.g"].driver == "xdut.xcore.xg.g"
