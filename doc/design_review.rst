@@ -95,7 +95,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R13
      - The f and z output wells couple the supply into nf, 5.2 uA/V at 1 MHz
      - High
-     - nf is regulated to a vdd-referenced replica of n, and its zero goes to vdd, so nf follows the supply as n does. The 1 MHz figure is 2.84 uA/V at tt but 6.51 at ss_hot on the schematic, where the regulation passes f + z with too little bandwidth, and 4.47 and 7.58 uA/V with the core extracted. The row is listed
+     - The second cut regulated nf to a vdd-referenced replica of n, which passed f + z with too little bandwidth (7.58 uA/V at ss_hot with the core extracted). The third cut leaves nf vss-referenced under a diode flip and cancels the feedthrough of the output cascodes with a replica (R26, R30 to R33), 3.81 uA/V at worst with the core extracted
      - psrr_1mhz row
    * - R14
      - The loop bench can pass a loop that it doesn't see
@@ -105,7 +105,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R15
      - The zero-input output grows with Iw, +0.55 uA at ff_hot with Iw = 20 uA
      - Medium
-     - A row of our own holds the output at Iw = 20 uA to the same 0.4 uA. With the regulated flip it is 0.023 uA at ff_hot
+     - A row of our own holds the output at Iw = 20 uA to the same 0.4 uA. With the regulated flip it was 0.023 uA at ff_hot, and with the diode flip it is 0.158 uA there (R25)
      - zero_output_iw20 row
    * - R16
      - The worst settling is at a crossing, not a locked corner
@@ -125,8 +125,8 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R19
      - A regulated flip has no room for a second pole
      - High
-     - The flip's gate line is the dominant pole and a 12 kOhm, 15 pF zero keeps nf resistive at the crossover. The regulation keeps at least 46 degrees at every corner, at the cost of a slow doublet in the step
-     - loop row (gf probe), step row
+     - The second cut made the flip's gate line the dominant pole with a 12 kOhm, 15 pF zero at nf, at the cost of a slow doublet in the step (1.22 us at ss_hot). The third cut makes the flip a diode again, so nf is the gate line itself and nothing sits between them
+     - loop row (nf probe), step row
    * - R20
      - The supply table did not close
      - High
@@ -152,3 +152,43 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Medium
      - The model is fitted from the schematic blocks and compared with the whole circuit on the extracted core, so such a drift moves model_agreement
      - fault squarer_short_md.patch (model_agreement row)
+   * - R25
+     - A diode flip sized at 0.5 V of overdrive at its largest current brings back R15, because nf sits far below n at zero input with Iw = 20 uA
+     - Medium
+     - The flip keeps the second cut's sizing (0.5 V at mid-scale, about 1 V at 20 uA a unit). The zero-input output at Iw = 20 uA is 0.138 uA at ff_hot with the diode alone on the schematic and 0.158 uA with the cancellation and the core extracted, against 0.4
+     - zero_output_iw20 row at every corner
+   * - R26
+     - The supply reaches a vss-referenced nf through the f and z output cascodes, about twice the plan's figure
+     - High
+     - Decided on the schematic at ss_hot, ff_hot and ss_cold (doc/notes.md, Third cut). The diode flip alone settles in 0.85 us but gives 5.57 uA/V at 1 MHz at ss_hot, and the regulated flip settles in 1.17 us. The diode flip is kept with the cancellation of R30 to R33, and with the core extracted it gives 3.81 uA/V at worst (ff_hot) and settles in 0.84 us. XPCO stays at four times XPC0, and nf is routed with the vss-side nets
+     - psrr_1mhz and settling rows, the comparison in doc/notes.md
+   * - R30
+     - A replica diode at 0.5 uA is too slow to cancel at 1 MHz
+     - Medium
+     - The diode XNK0 and its copy XNK1 are W = 10 um, L = 4 um at 2 uA. The pole at rc is 20 ns at ss_hot and 15 ns at tt on the schematic (nodes bench)
+     - psrr_1mhz row at every corner
+   * - R31
+     - Injecting the cancellation at n leaves the flip's delay uncancelled and makes 10 MHz worse
+     - Medium
+     - The copy sinks from nf, ahead of the flip, through a cascode on vcn, and no PMOS stage injects into n. The rejection at 10 MHz (a stretch row) is 34.6 to 37.6 uA/V with the core extracted, against 25 to 62 uA/V with the regulated flip
+     - psrr_1mhz row, psrr_10mhz stretch row
+   * - R32
+     - Fast replica devices can't also match to a fraction of a percent
+     - Medium
+     - The cancellation runs at 2 uA in W = 10 um, L = 4 um units. Eight mismatch samples at tt on the schematic gave 1.25 to 1.45 uA/V at 1 MHz against 1.34 nominal, and a row of our own holds mean plus 3 sigma of 8 samples with the core extracted to 5 uA/V (3.45 uA/V)
+     - psrr_1mhz_mismatch row
+   * - R33
+     - The replica covers only the cascodes, not n's wiring or XNFC1's overlap
+     - Medium
+     - XCK from rc to vdd takes the rest. Its side was swept from 4 to 24 um on the extracted core and 13 um (about 0.35 pF) gave the least, 3.72 uA/V at ss_hot against 6.02 with 4 um. It is larger than the plan's 95 fF because it also cancels part of the cells' own answer
+     - psrr_1mhz row with the core extracted
+   * - R34
+     - The cancellation copy's 2 uA returned through one ibias unit in the Im sink offsets the output, because each device of the chain sits at another drain voltage
+     - Medium
+     - Found on the schematic: the zero-input output fell to -0.18 to -0.28 uA at ss_hot, ff_hot and ss_cold. The copy's DC current is now returned by a second chain of the same devices without the replicas, whose copy sits in the Im sink under the same cascode. The two copies agree within 5 nA at every corner
+     - zero_output and zero_output_iw20 rows
+   * - R35
+     - Raising Im alone does not make n faster within the supply row, because the n diode leaves saturation at full scale when hot
+     - Medium
+     - With 400 um² units the n node took 74 ns at ss_hot at Im = 5 uA, 67 ns at 8 uA and 68 ns at 10 uA (Iy = 1 uA end of the step), and 82, 93 and 100 ns at Ix = Iy = 15 uA, while the supply at tt rose to 593 and 599 uA. The n diode and the two output units are now 156 um² units (W = 25 um, L = 6.25 um) at Im = 5 uA, and n takes 35 and 44 ns, below nf (53 and 58 ns)
+     - settling row, nodes bench in make datasheet

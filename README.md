@@ -2,7 +2,7 @@
 
 bamvale-muldiv is a current-mode analog multiplier/divider hard block, Iout = Ix·Iy/Iw, for the average-current-mode PFC controller of a power-management chip. It runs on SKY130 5 V MOS (g5v0d10v5) from a 3.0 to 3.6 V rail over -40 to 125 C, with no logic and no trim. Full scale is 22.5 uA (Ix = Iy = 15 uA, Iw = 10 uA).
 
-The circuit is a quadratic-translinear divider. Three NMOS squarer cells make (x+y)²/4Iw, x²/4Iw and y²/4Iw, and a fourth cell with no input (z) carries the standing current that the others leave after subtraction. The subtractor forms f + z − g − h at a PMOS diode node n that always carries a standing current Im, and a 1:2 output mirror sources the result into iout after a matched sink removes 2·Im. The f + z side reaches n through an NMOS flip whose input node nf is regulated to a replica of n, so both sides arrive at the same drain voltage.
+The circuit is a quadratic-translinear divider. Three NMOS squarer cells make (x+y)²/4Iw, x²/4Iw and y²/4Iw, and a fourth cell with no input (z) carries the standing current that the others leave after subtraction. The subtractor forms f + z − g − h at a PMOS diode node n that always carries a standing current Im, and a 1:2 output mirror sources the result into iout after a matched sink removes 2·Im. The f + z side reaches n through a cascoded NMOS diode flip. The supply reaches the flip's input nf through the drains of the f and z output cascodes, and a replica of those cascodes on a small diode, whose copy sinks from nf, cancels that current ahead of the flip.
 
 ```
  ix ──► splitter ──x──► squarer f (x+y) ──┐

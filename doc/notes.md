@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the choices we made and each failure we met on the way, with its cause and fix. Figures come from `signoff sim signoff/muldiv.toml BENCH --corner CORNER` on the schematic, unless a note says otherwise. The first cut comes first, then the second cut, which sized the mirrors for matching and reworked the sense loop, the subtractor and the bias.
+These notes keep the choices we made and each failure we met on the way, with its cause and fix. Figures come from `signoff sim signoff/muldiv.toml BENCH --corner CORNER` on the schematic, unless a note says otherwise. The first cut comes first, then the second cut, which sized the mirrors for matching and reworked the sense loop, the subtractor and the bias, and then the third cut, which made the f + z flip a diode again and cancels its supply feedthrough.
 
 ## First cut
 
@@ -326,3 +326,73 @@ These are the worse of the two loads (`signoff sim signoff/muldiv.toml iwrange -
 ### ibias arriving late
 
 No change to the bank brings the arrival peak under 46.1 uA. With attempt 3 (`signoff sim signoff/muldiv.toml nobias -j 2`, worse load) the recovery is met at every corner, from 5.99 us (ss_hot) to 8.36 us (ff_hot), but the peak is 120.7 to 121.5 uA at ss_cold, 115.8 at ff_cold, 92.9 at tt and 73 to 74 uA when hot. Without ibias the whole core is unbiased, and the ramp of vdd couples every f node to vdd through Cf. When ibias arrives, pw is back within 0.25 us of vcn, but the z cell's f node is still at vdd, so z carries IS − IB again, while the f and g cells, whose a nodes are driven hard by the input pins coming down from their clamps, have their f nodes pulled to about 1 V and their sense currents at zero. At 18.1 us in the attempt 1 run at tt, z gives 33 uA while f, g and h give nothing, and the output reaches 84 uA. The bank cannot keep the cells biased while ibias is missing, so this row needs a change in the squarer (for example, holding each f node near its working level while the cell is unbiased), which we have not tried.
+
+## Third cut
+
+### Mismatch floor
+
+The mismatch row is out of reach for this architecture, and the locked limits now carry that with the three attempts of the second cut (Second cut, Mismatch row out of reach with these sense lines). The reason is the size of the pedestals that the subtractor removes. At the mc point (Ix = Iy = 7.5 uA, Iw = 10 uA) each cell's sense mirror carries IC + Ip, and the cell delivers k times that into the subtractor, which the output mirror doubles. That is 47, 68, 68 and 95 uA at iout for the f, g, h and z cells, 143 uA root-sum-square, against a full scale of 22.5 uA. A ratio error of ε in one cell's sense mirror moves iout by that pedestal times ε, so each sense ratio must hold about 0.1% for the row to close.
+
+The row needs a sigma near 1.6% FS, because the mean already sits at −1.2% FS. The static groups (the bank, the flip and the bias) are at about 1.2% FS together, which leaves about 1% FS for the signal-line groups (sense diodes and copies, splitter copies, loop devices), whose variance today gives 3.8% FS. Their variance must therefore fall about fourteen times, and at today's overdrive that is fourteen times the gate area on every signal node. A sense unit would be near 6,000 um² at 0.4 V of overdrive, and every sense line, node a and the splitter lines would carry fourteen times their capacitance. The drivers would then need about fourteen times their current to keep the 1 MHz crossover that settling needs, against a supply row with 10 uA to spare, or the step would take fourteen times as long.
+
+The other levers are closed too. A lower β shrinks the pedestals as β², but Ix + Iy = 30 uA at Iw = 10 uA needs β ≥ 0.75, and MC's 0.15 V of overdrive at full scale needs β near 1. An NMOS sense line (Avt of 8.2 against 12 mV·um) would need a PMOS loop, whose mobility term alone takes the typical transfer row (R1). The z cell has no input, so its sense line alone could be large and slow, which removes most of its 44% of the sense variance but still leaves a sigma near 3.4% FS, with a cell that answers the supply unlike the other three. The row therefore stays printed as unmet with its best figure, −13.25 and +10.84% FS.
+
+### Diode flip against the regulated flip
+
+The second cut's regulated flip passed f + z to n through a loop whose zero sat near 0.9 MHz, and that doublet set both the settling tail and the bandwidth with which f + z follows g + h above 1 MHz. The third cut makes the flip a wide-swing cascoded diode again (the flip units' gates on nf, the second cut's sizing), drops the OTA, its replica and the zero, and raises Im from 2 to 5 uA. vcf now comes from a 2 uA copy on gr into the same two stacked diodes.
+
+We decided between the flips on the schematic first, with `signoff sim signoff/muldiv.toml step psrr zero --corner ss_hot,ff_hot,ss_cold --schematic`. Each figure is the worse of the two loads.
+
+| Flip | Corner | Step, us | Supply rejection at 1 MHz, uA/V | At 10 MHz, uA/V | Zero at Iw = 20 uA, uA |
+|---|---|---|---|---|---|
+| Regulated (second cut, Im = 2 uA) | ss_hot | 1.172 | 4.77 | 18.5 | 0.017 |
+| | ff_hot | 1.119 | 3.37 | 17.3 | 0.023 |
+| | ss_cold | 0.888 | 3.88 | 25.8 | −0.001 |
+| Diode, Im = 5 uA | ss_hot | 0.854 | 5.57 | 14.6 | 0.006 |
+| | ff_hot | 0.705 | 4.01 | 14.0 | 0.138 |
+| | ss_cold | 0.577 | 5.41 | 15.0 | −0.010 |
+| Diode with the feedthrough cancelled, DC returned by an ibias unit | ss_hot | 0.854 | 2.49 | 13.8 | −0.246 |
+| | ff_hot | 0.705 | 1.55 | 13.4 | −0.186 |
+| | ss_cold | 0.577 | 2.23 | 14.1 | −0.284 |
+| Diode with the feedthrough cancelled, DC returned by a matched chain | ss_hot | 0.855 | 2.76 | 13.1 | −0.022 |
+| | ff_hot | 0.707 | 1.75 | 12.7 | 0.118 |
+| | ss_cold | 0.577 | 2.56 | 14.1 | −0.042 |
+
+The diode alone meets settling at every corner but misses the supply rejection at 1 MHz at ss_hot and ss_cold. Its zero-input output at Iw = 20 uA grows to 0.14 uA at ff_hot, where nf sits about 0.85 V below n (R25), against 0.4. The cancellation takes the 1 MHz figure to half, so we kept the diode flip with the cancellation. The regulated flip misses settling at both hot corners.
+
+### Cancelling the feedthrough into nf
+
+nf now follows vss, while the drains of the f and z output cascodes XPCO sit on it with their n-wells and gates on the vdd side. The supply therefore pushes C·dVdd/dt into nf through their drain junctions and gate-drain overlaps, and the flip passes it to n. Two replicas of XPCO (the same W = 200 um, L = 1 um device, held off with gate and source on vdd) push the same current into rc, a W = 10 um, L = 4 um NMOS diode at 2 uA, and the diode's copy takes it out of nf again, ahead of the flip. The copy has a cascode on vcn, and its DC current is returned at n by a second chain of the same devices without the replicas, whose copy sits in the Im sink. The diode's pole at rc is 15 ns at tt and 20 ns at ss_hot (nodes bench).
+
+**DC of the cancellation.** The first version fed the diode from a PMOS flip of an ibias unit and returned the copy's 2 uA through one more ibias unit in the Im sink. The zero-input output fell to −0.18 to −0.28 uA at the three corners (table above). An operating point at tt showed why: the copy carried 2.080 uA and the return unit 1.949 uA, because each device of the chain sat at a different drain voltage (the PMOS copy 1.2 V lower than its diode, the NMOS copy 0.5 V above its diode, the return unit 0.7 V below the ibias diode). Doubled by the output mirror, that is −0.26 uA. With the matched return chain the two currents agree within 5 nA at every corner, and the zero rows are back where the diode flip alone had them. The price is a random error of the two chains, which the mismatch row carries.
+
+**Supply rejection of the cancellation under mismatch.** A nominal run cannot see whether the replica and the copy still match, so 8 samples of the psrr bench ran at tt on the schematic (`signoff sim signoff/muldiv.toml psrr --corner tt --schematic --samples 8` with a trial row of samples). The figure at 1 MHz ranged from 1.25 to 1.45 uA/V, against 1.34 nominal, a sigma of 0.066 uA/V. The configuration now keeps this as a row of our own, psrr_1mhz_mismatch, at mean plus 3 sigma of 8 samples at tt with the core extracted.
+
+### Node n and Im
+
+On the falling edge the current in n collapses and iout clipped at −2·Im in the second cut, so Im rose from 2 to 5 uA, and the Im sink and the two units of the 2·Im removal are now W = 75 um, L = 12 um. That alone did not make n fast enough. The nodes bench on the schematic (`signoff sim signoff/muldiv.toml nodes idd --corner ss_hot,tt --schematic`) gave, with the second cut's 400 um² units in the n diode and the output mirror:
+
+| Im | n at Iy = 1 uA, ss_hot | n at Iy = 15 uA, ss_hot | Supply at tt |
+|---|---|---|---|
+| 5 uA | 74 ns | 82 ns | 584 uA |
+| 8 uA | 67 ns | 93 ns | 593 uA |
+| 10 uA | 68 ns | 100 ns | 599 uA |
+
+n stayed the slowest node (nf is 53 and 58 ns), and at full scale it got slower with more Im, because the n diode, with its drain held by the cascode on vcp, leaves saturation as its VSG grows and loses gm while its capacitance grows. About 2.5 pF of n's 3 pF is the gates of the diode and the two output units, so the fix is their area. They are now W = 25 um, L = 6.25 um (the same W/L, 156 um²) with Im at 5 uA, and n takes 35 and 44 ns at ss_hot, below nf and nodes a and c (48 ns). The step at ss_hot on the schematic went from 0.855 to 0.798 us. The output mirror's mismatch grows by the square root of the area ratio, 1.6 times, which the mismatch row (out of reach) carries.
+
+### Layout
+
+layout/muldiv_core.tcl follows the new subtractor. The OTA, the replica of n and the zero are gone, the flip units have their gates on nf, the second NMOS row holds the cancellation diodes and copies (XNK0, XNK1, XNKB1, XNKB0 side by side between dummies, so each pair is adjacent) with XNKC1 and the vcf diodes, and the PMOS row holds XPB0, XPKA and XPKB on gr beside the two replicas XPK1 and XPK2, which are drawn by the same call as the cells' XPCO so that their drain junctions and overlaps match. XCK sits beside XCB. nf now takes the vss side of every channel, and n has a rank of its own, so its track sits alone directly above vdd. In the two lowest channels, which carry no vdd, n sits directly above vss. The core is 408 x 496 um. `signoff run signoff/muldiv_core.toml` passes DRC and LVS, and the extracted wiring of n is 105 fF to vdd and 56 fF to vss, of nf 12 fF to vdd and 204 fF to vss, and of rc 79 fF to vdd.
+
+### Crossings
+
+`make crossings` ran once on the third cut, with the core extracted, at the commit that records this table. Each figure is the worse of the two loads. The step now settles within 1 us at every crossing, where every hot crossing missed with the regulated flip (1.03 to 1.25 us), so the crossings' settling row is met.
+
+| Crossing | Grid, % FS | Zero, uA (Iw = 10 / 20 uA) | Step, us |
+|---|---|---|---|
+| ff, 3.0 V, 125 C, passives low | 2.45 | 0.089 / 0.063 | 0.757 |
+| ss, 3.6 V, 125 C, passives high | 2.51 | 0.031 / 0.057 | 0.832 |
+| tt, 3.0 V, 125 C | 2.39 | 0.051 / 0.015 | 0.796 |
+| ff, 3.6 V, 125 C, passives high | 2.25 | 0.106 / 0.158 | 0.850 |
+| ss, 3.0 V, 125 C, passives low | 2.34 | 0.014 / −0.040 | 0.765 |
+| tt, 3.6 V, −40 C | 1.54 | 0.026 / 0.078 | 0.570 |
