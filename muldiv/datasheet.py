@@ -602,8 +602,9 @@ We use the quadratic-translinear identity (x+y)² − x² − y² = 2xy. A casco
 into three NMOS squarer cells, which make (x+y)²/4Iw, x²/4Iw and y²/4Iw from bias currents that an Iw \
 mirror bank scales with Iw. A fourth cell with no input carries the standing current that the others leave \
 after subtraction. The subtractor forms the difference at a PMOS diode node that always carries a standing \
-current of 2 uA, and a cascoded 1:2 output mirror sources the result into iout after a matched sink has \
-removed twice the standing current.
+current of 5 uA, and a cascoded 1:2 output mirror sources the result into iout after a matched sink has \
+removed twice the standing current. The f + z side reaches that node through a cascoded NMOS diode flip, \
+and a replica of the f and z output cascodes cancels the supply's feedthrough into the flip's input.
 """
 
 PORTS = """\

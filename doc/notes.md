@@ -396,3 +396,8 @@ layout/muldiv_core.tcl follows the new subtractor. The OTA, the replica of n and
 | ff, 3.6 V, 125 C, passives high | 2.25 | 0.106 / 0.158 | 0.850 |
 | ss, 3.0 V, 125 C, passives low | 2.34 | 0.014 / −0.040 | 0.765 |
 | tt, 3.6 V, −40 C | 1.54 | 0.026 / 0.078 | 0.570 |
+
+### Model against the third cut
+
+The model needs no new terms for the diode flip, because its subtractor fixture feeds ideal f + z and g + h currents into the real subtractor, cancellation included, and the copy's DC current cancels at n inside the fixture as in the circuit. The agreement moved from 0.27 to 0.64% FS at its worst corner (ff_cold, transistors 5.743 uA against 5.607 uA from the model), still inside the row's 1% FS. The subtractor fit's residual rose to 76 nA at ff_cold, because the 1:2 ratio of the smaller output units now curves with the current in n (the residual runs from +67 nA at 4.6 uA through −44 nA at 11.6 uA to +24 nA at 23.6 uA), which a linear rout cannot follow. That curvature explains about 20 nA of the 136 nA at the comparison point. We have not found the rest.
+
