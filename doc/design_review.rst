@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan found four more cases (C1 to C4). The first cut was then measured and the plan revised, and R10 to R21 are the cases from that measurement and from the review of the revision. Each row gives the failing case, how severe it is, what we did about it and which run covers it. Figures are from ``signoff run signoff/muldiv.toml`` on the schematic, or from ``signoff sim signoff/muldiv.toml BENCH --corner tt`` where the row says tt. R1 to R9 and C1 to C4 give the figures of the first cut. R10 to R21 give those of the second cut, from ``signoff run signoff/muldiv.toml`` on the schematic at the commit that adds them (ed73964 for the circuit), unless the row says extracted. The extracted figures are from .ci/run at commit 02e6421.
+The plan was reviewed before design work began, and a second reading of the plan found four more cases (C1 to C4). The first cut was then measured and the plan revised, and R10 to R21 are the cases from that measurement and from the review of the revision. Each row gives the failing case, how severe it is, what we did about it and which run covers it. Figures are from ``signoff run signoff/muldiv.toml`` on the schematic, or from ``signoff sim signoff/muldiv.toml BENCH --corner tt`` where the row says tt. R1 to R9 and C1 to C4 give the figures of the first cut. R10 to R21 give those of the second cut, from ``signoff run signoff/muldiv.toml`` on the schematic at the commit that adds them (ed73964 for the circuit), unless the row says extracted. The extracted figures are from .ci/run at commit 02e6421. R25, R26 and R30 to R33 come from the review of the third revision, and R34 and R35 are our own findings on the third cut. Their extracted figures are from .ci/run on a clean clone of commit 65c88c5, and their schematic figures from the runs that doc/notes.md (Third cut) names.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R30
      - A replica diode at 0.5 uA is too slow to cancel at 1 MHz
      - Medium
-     - The diode XNK0 and its copy XNK1 are W = 10 um, L = 4 um at 2 uA. The pole at rc is 20 ns at ss_hot and 15 ns at tt on the schematic (nodes bench)
+     - The diode XNK0 and its copy XNK1 are W = 10 um, L = 4 um at 2 uA. The pole at rc is 33 ns at ss_hot and 24 ns at tt on the schematic (nodes bench), slower than the plan's 10 to 20 ns because XCK (R33) sits on rc, and the row is met with it
      - psrr_1mhz row at every corner
    * - R31
      - Injecting the cancellation at n leaves the flip's delay uncancelled and makes 10 MHz worse

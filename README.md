@@ -33,27 +33,28 @@ These figures come from one run of `signoff run signoff/muldiv.toml` over the fi
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transfer error, typical | ≤ 3% FS | 1.499% FS | tt | met |
-| Transfer error, every corner | ≤ 5% FS | 3.352% FS | ff_hot, vload = 1.2 V | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.026 uA | ff_hot | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | -0.025 uA | ss_cold | met |
-| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | -13.25% FS (+10.84) | tt, 100 samples | open |
-| Supply rejection at DC | ≤ 2 uA/V | 0.058 uA/V | ss_hot | met |
-| Supply rejection at 1 MHz | ≤ 5 uA/V | 7.58 uA/V | ss_hot | open |
-| Settling of the Iy step to 1% FS | ≤ 1 us | 1.22 us | ss_hot | open |
-| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 589.7 uA | tt | met |
-| Phase margin of every loop (schematic) | ≥ 45 deg | 50.0 deg | ff_hot | met |
-| Model against transistors | ≤ 1% FS | 0.274% FS | ff_hot | met |
-| Power-up, settling after vdd ramps in 10 us (our own row) | ≤ 10 us | 1.61 us | ss_cold | met |
-| Peak after Iw returns from 0 (our own row) | ≤ 46.1 uA | 61.3 uA | ss_hot | open |
-| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 145.7 uA | ff_cold | open |
-| Recovery after ibias arrives (our own row) | ≤ 10 us | 10.01 us | ss_hot | open |
-| Transfer error, every corner (stretch) | ≤ 1% FS | 3.352% FS | ff_hot, vload = 1.2 V | not met |
-| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 62.3 uA/V | ss_cold | not met |
+| Transfer error, typical | ≤ 3% FS | 1.646% FS | tt | met |
+| Transfer error, every corner | ≤ 5% FS | 2.341% FS | ss_hot, vload = 1.2 V | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.106 uA | ff_hot | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | 0.158 uA | ff_hot | met |
+| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | +13.28% FS (−11.68) | tt, 100 samples | open, out of reach |
+| Supply rejection at DC | ≤ 2 uA/V | 0.058 uA/V | ff_hot | met |
+| Supply rejection at 1 MHz | ≤ 5 uA/V | 3.81 uA/V | ff_hot | met |
+| Supply rejection at 1 MHz, mean + 3 sigma of 8 mismatch samples (our own row) | ≤ 5 uA/V | 3.45 uA/V | tt | met |
+| Settling of the Iy step to 1% FS | ≤ 1 us | 0.841 us | ss_hot | met |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 584.8 uA | tt | met |
+| Phase margin of every loop (schematic) | ≥ 45 deg | 51.9 deg | ss_cold | met |
+| Model against transistors | ≤ 1% FS | 0.637% FS | ff_cold | met |
+| Power-up, settling after vdd ramps in 10 us (our own row) | ≤ 10 us | 0.30 us | ss_hot | met |
+| Peak after Iw returns from 0 (our own row) | ≤ 46.1 uA | 59.6 uA | ff_cold | open |
+| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 60.0 uA | ff_cold | open |
+| Recovery after ibias arrives (our own row) | ≤ 10 us | 9.92 us | ss_hot | met |
+| Transfer error, every corner (stretch) | ≤ 1% FS | 2.341% FS | ss_hot, vload = 1.2 V | not met |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 37.6 uA/V | tt | not met |
 
-The other 15 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (358 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). Run: .ci/run on a clean clone of commit fb34ec0 with an empty HOME (14 min on 8 cores), which gave the same values as the run at 56127f9. signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extraction.
+The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (337 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture (doc/notes.md, Third cut), and the locked limits record why. Run: .ci/run on a clean clone of commit 65c88c5 with an empty HOME (627 s on 8 cores). signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extraction.
 
-The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is open too. The core's layout is shown below.
+The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is met. The core's layout is shown below.
 
 ![Layout of the core](doc/muldiv_core_layout.png)
 

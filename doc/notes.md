@@ -362,11 +362,37 @@ The diode alone meets settling at every corner but misses the supply rejection a
 
 ### Cancelling the feedthrough into nf
 
-nf now follows vss, while the drains of the f and z output cascodes XPCO sit on it with their n-wells and gates on the vdd side. The supply therefore pushes C·dVdd/dt into nf through their drain junctions and gate-drain overlaps, and the flip passes it to n. Two replicas of XPCO (the same W = 200 um, L = 1 um device, held off with gate and source on vdd) push the same current into rc, a W = 10 um, L = 4 um NMOS diode at 2 uA, and the diode's copy takes it out of nf again, ahead of the flip. The copy has a cascode on vcn, and its DC current is returned at n by a second chain of the same devices without the replicas, whose copy sits in the Im sink. The diode's pole at rc is 15 ns at tt and 20 ns at ss_hot (nodes bench).
+nf now follows vss, while the drains of the f and z output cascodes XPCO sit on it with their n-wells and gates on the vdd side. The supply therefore pushes C·dVdd/dt into nf through their drain junctions and gate-drain overlaps, and the flip passes it to n. Two replicas of XPCO (the same W = 200 um, L = 1 um device, held off with gate and source on vdd) push the same current into rc, a W = 10 um, L = 4 um NMOS diode at 2 uA, and the diode's copy takes it out of nf again, ahead of the flip. The copy has a cascode on vcn, and its DC current is returned at n by a second chain of the same devices without the replicas, whose copy sits in the Im sink. The diode's pole at rc was 15 ns at tt and 20 ns at ss_hot with a 7 um XCK, and with the 13 um XCK (below) it is 24 and 33 ns (nodes bench, `make datasheet` at commit a72426f). That is slower than the 10 to 20 ns we aimed for, but the sweep of XCK already weighs the phase it costs at 1 MHz.
 
 **DC of the cancellation.** The first version fed the diode from a PMOS flip of an ibias unit and returned the copy's 2 uA through one more ibias unit in the Im sink. The zero-input output fell to −0.18 to −0.28 uA at the three corners (table above). An operating point at tt showed why: the copy carried 2.080 uA and the return unit 1.949 uA, because each device of the chain sat at a different drain voltage (the PMOS copy 1.2 V lower than its diode, the NMOS copy 0.5 V above its diode, the return unit 0.7 V below the ibias diode). Doubled by the output mirror, that is −0.26 uA. With the matched return chain the two currents agree within 5 nA at every corner, and the zero rows are back where the diode flip alone had them. The price is a random error of the two chains, which the mismatch row carries.
 
-**Supply rejection of the cancellation under mismatch.** A nominal run cannot see whether the replica and the copy still match, so 8 samples of the psrr bench ran at tt on the schematic (`signoff sim signoff/muldiv.toml psrr --corner tt --schematic --samples 8` with a trial row of samples). The figure at 1 MHz ranged from 1.25 to 1.45 uA/V, against 1.34 nominal, a sigma of 0.066 uA/V. The configuration now keeps this as a row of our own, psrr_1mhz_mismatch, at mean plus 3 sigma of 8 samples at tt with the core extracted.
+**Supply rejection of the cancellation under mismatch.** A nominal run cannot see whether the replica and the copy still match, so 8 samples of the psrr bench ran at tt on the schematic (`signoff sim signoff/muldiv.toml psrr --corner tt --schematic --samples 8` with a trial row of samples). The figure at 1 MHz ranged from 1.25 to 1.45 uA/V, against 1.34 nominal, a sigma of 0.066 uA/V. The configuration now keeps this as a row of our own, psrr_1mhz_mismatch, at mean plus 3 sigma of 8 samples at tt with the core extracted. In the CI run below it is 3.45 uA/V against 3.17 nominal.
+
+### Extracted figures and the size of XCK
+
+With the core drawn and extracted, XCK still at 7 um and the n group still at 400 um² a unit, the three corners of the comparison gave 4.95, 3.73 and 3.91 uA/V at 1 MHz (ss_hot, ff_hot, ss_cold), so the extraction added 1.2 to 2.2 uA/V to the schematic's figures. We swept XCK's side on the extracted core at vload = 0.5 V, with the smaller n group of the next section (`signoff sim signoff/muldiv.toml psrr --corner ss_hot,ss_cold,ff_hot --at vload=0.5`):
+
+| XCK side | ss_hot, uA/V | ss_cold, uA/V | ff_hot, uA/V |
+|---|---|---|---|
+| 4 um | 6.02 | 4.80 | |
+| 7 um | 5.29 | 4.05 | |
+| 10 um | 4.36 | 3.13 | 3.69 |
+| 13 um | 3.72 | 2.73 | 3.81 |
+| 16 um | 4.23 | 3.87 | 4.76 |
+| 20 um | 6.87 | 7.16 | 7.16 |
+| 24 um | 10.62 | 11.48 | 10.38 |
+
+We kept 13 um (about 0.35 pF). It is far above the 95 fF that n's wiring and XNFC1's overlap alone would need, because it also cancels part of the cells' own answer to the supply, and beyond the minimum the cancellation overshoots. The rows that the diode flip was chosen for, from .ci/run on a clean clone of commit 65c88c5 with an empty HOME, worse load:
+
+| Corner | Step, us | Supply rejection at 1 MHz, uA/V | At 10 MHz, uA/V | Zero at Iw = 10 / 20 uA, uA |
+|---|---|---|---|---|
+| tt | 0.661 | 3.17 | 37.6 | 0.023 / 0.039 |
+| ss_cold | 0.584 | 2.73 | 36.4 | −0.040 / −0.057 |
+| ss_hot | 0.841 | 3.72 | 36.1 | 0.014 / −0.040 |
+| ff_cold | 0.543 | 2.66 | 36.8 | 0.066 / 0.127 |
+| ff_hot | 0.754 | 3.81 | 34.8 | 0.106 / 0.157 |
+
+The rejection at 10 MHz, a stretch row, is worse than the schematic's 13 to 14 uA/V and better than the regulated flip's 62 uA/V.
 
 ### Node n and Im
 
@@ -399,5 +425,5 @@ layout/muldiv_core.tcl follows the new subtractor. The OTA, the replica of n and
 
 ### Model against the third cut
 
-The model needs no new terms for the diode flip, because its subtractor fixture feeds ideal f + z and g + h currents into the real subtractor, cancellation included, and the copy's DC current cancels at n inside the fixture as in the circuit. The agreement moved from 0.27 to 0.64% FS at its worst corner (ff_cold, transistors 5.743 uA against 5.607 uA from the model), still inside the row's 1% FS. The subtractor fit's residual rose to 76 nA at ff_cold, because the 1:2 ratio of the smaller output units now curves with the current in n (the residual runs from +67 nA at 4.6 uA through −44 nA at 11.6 uA to +24 nA at 23.6 uA), which a linear rout cannot follow. That curvature explains about 20 nA of the 136 nA at the comparison point. We have not found the rest.
+The model needs no new terms for the diode flip, because its subtractor fixture feeds ideal f + z and g + h currents into the real subtractor, cancellation included, and the copy's DC current cancels at n inside the fixture as in the circuit. The agreement moved from 0.27 to 0.64% FS at its worst corner (ff_cold, transistors 5.743 uA against 5.607 uA from the model), still inside the row's 1% FS. The subtractor fit's residual rose to 76 nA at ff_cold, because the 1:2 ratio of the smaller output units now curves with the current in n (the residual runs from +67 nA at 4.6 uA through −44 nA at 11.6 uA to +24 nA at 23.6 uA), which a linear rout cannot follow. That curvature explains about 20 nA of the 136 nA at the comparison point. We have not found the rest. These model figures are from the same CI run at commit 65c88c5.
 
