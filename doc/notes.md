@@ -333,9 +333,9 @@ No change to the bank brings the arrival peak under 46.1 uA. With attempt 3 (`si
 
 The mismatch row is out of reach for this architecture, and the locked limits now carry that with the three attempts of the second cut (Second cut, Mismatch row out of reach with these sense lines). The reason is the size of the pedestals that the subtractor removes. At the mc point (Ix = Iy = 7.5 uA, Iw = 10 uA) each cell's sense mirror carries IC + Ip, and the cell delivers k times that into the subtractor, which the output mirror doubles. That is 47, 68, 68 and 95 uA at iout for the f, g, h and z cells, 143 uA root-sum-square, against a full scale of 22.5 uA. A ratio error of ε in one cell's sense mirror moves iout by that pedestal times ε, so each sense ratio must hold about 0.1% for the row to close.
 
-The row needs a sigma near 1.6% FS, because the mean already sits at −1.2% FS. The static groups (the bank, the flip and the bias) are at about 1.2% FS together, which leaves about 1% FS for the signal-line groups (sense diodes and copies, splitter copies, loop devices), whose variance today gives 3.8% FS. Their variance must therefore fall about fourteen times, and at today's overdrive that is fourteen times the gate area on every signal node. A sense unit would be near 6,000 um² at 0.4 V of overdrive, and every sense line, node a and the splitter lines would carry fourteen times their capacitance. The drivers would then need about fourteen times their current to keep the 1 MHz crossover that settling needs, against a supply row with 10 uA to spare, or the step would take fourteen times as long.
+The row needs a sigma near 1.6% FS, because the second cut's mean sat at −1.2% FS. The static groups (the bank, the flip and the bias) are at about 1.2% FS together, which leaves about 1% FS for the signal-line groups (sense diodes and copies, splitter copies, loop devices), whose variance today gives 3.8% FS. Their variance must therefore fall about fourteen times, and at today's overdrive that is fourteen times the gate area on every signal node. A sense unit would be near 6,000 um² at 0.4 V of overdrive, and every sense line, node a and the splitter lines would carry fourteen times their capacitance. The drivers would then need about fourteen times their current to keep the 1 MHz crossover that settling needs, against a supply row with 10 uA to spare, or the step would take fourteen times as long.
 
-The other levers are closed too. A lower β shrinks the pedestals as β², but Ix + Iy = 30 uA at Iw = 10 uA needs β ≥ 0.75, and MC's 0.15 V of overdrive at full scale needs β near 1. An NMOS sense line (Avt of 8.2 against 12 mV·um) would need a PMOS loop, whose mobility term alone takes the typical transfer row (R1). The z cell has no input, so its sense line alone could be large and slow, which removes most of its 44% of the sense variance but still leaves a sigma near 3.4% FS, with a cell that answers the supply unlike the other three. The row therefore stays printed as unmet with its best figure, −13.25 and +10.84% FS.
+The other levers are closed too. A lower β shrinks the pedestals as β², but Ix + Iy = 30 uA at Iw = 10 uA needs β ≥ 0.75, and MC's 0.15 V of overdrive at full scale needs β near 1. An NMOS sense line (Avt of 8.2 against 12 mV·um) would need a PMOS loop, whose mobility term alone takes the typical transfer row (R1). The z cell has no input, so its sense line alone could be large and slow, which removes most of its 44% of the sense variance but still leaves a sigma near 3.4% FS, with a cell that answers the supply unlike the other three. The row therefore stays printed as unmet. The second cut gave −13.25 and +10.84% FS, and the third cut −11.68 and +13.28% FS (mean and 3 sigma, .ci/run at commit 65c88c5).
 
 ### Diode flip against the regulated flip
 
