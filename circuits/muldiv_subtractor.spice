@@ -41,7 +41,7 @@ XNF1h2 nf1 nf m1h vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10.5 ad=2.9 as=2.9 pd=
 XNFC0 nf vcf nf0 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=200.6   $ two fingers on a shared drain
 XNFC1 n vcf nf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=200.6   $ two fingers, the drain junction at n couples the supply
 
-* flip cascode bias, 2 uA from a replica-line copy into two stacked diodes
+* flip cascode bias, 2 uA from half a gr unit (W=50 L=4 at 4 uA) into two stacked diodes
 * The upper diode is denser than the cascodes, so nf0 rises with the flip's overdrive when hot.
 XPB0 vcf gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XNB1 vcf vcf vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.4 ad=0.5 as=0.5 pd=3.1 ps=3.1
@@ -75,6 +75,7 @@ XPN0 pn0 n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=5
 XPNC0 n vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
 
 * standing Im = 5 uA, one unit of the 2 Im removal sink
+* W/L of 2.5 ibias units, drawn as three fingers of 25 um so the layout keeps the schematic's model bin
 XNM0 nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=75 l=12 ad=21.75 as=21.75 pd=150.6 ps=150.6
-XNMC0 n vcn nm0 vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNMC0 n vcn nm0 vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6   $ the old cascode's density at 2.5 times the current
 .ends muldiv_subtractor
