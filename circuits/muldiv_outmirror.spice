@@ -6,9 +6,14 @@ XPO1 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=5
 XPO2 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XPOC iout vcp po vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=7.25 as=14.5 pd=50.6 ps=100.6   $ two fingers on a shared drain
 
-* 2 Im removal, two units of the Im sink, wide-swing cascode holds saturation down to iout = 0.5 V
-XNO1 no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=75 l=12 ad=21.75 as=21.75 pd=150.6 ps=150.6
-XNO2 no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=75 l=12 ad=21.75 as=21.75 pd=150.6 ps=150.6
+* 2 Im removal, two units of the Im sink, each three devices of 25 um as XNM0
+* wide-swing cascode holds saturation down to iout = 0.5 V
+XNO1a no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNO1b no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNO1c no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNO2a no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNO2b no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNO2c no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XNOC iout vcn no vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=7.25 as=14.5 pd=50.6 ps=100.6   $ two fingers on a shared drain
 
 * estimated route loads

@@ -32,13 +32,23 @@ XP1 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 
 XP2 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XP3 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XP4 po g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XPCO out vcs po vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6   $ two fingers on a shared drain, which halves the drain junction at the subtractor
+XPCO oc vcs po vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6
+
+* second output cascode, so the output current no longer depends on whether it sits on n or nf
+* XPCO's size and fingers, so that the replicas XPK1 and XPK2 still match its drain at the subtractor
+XPCO2 out vcs2 oc vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6   $ two fingers on a shared drain, which halves the drain junction
 
 * cascode gate of the sense mirror
 * splits the headroom between XP0 at Iw = 20 uA (ss_cold) and XPCA at the f cell's full scale (ss_hot)
 XQB vcs vcs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XQN vcs vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XCvcs vcs vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* gate of the second cascode, 0.2 to 0.4 V under vcs
+* W/L of 1/15 at 1 uA splits what is left above nf at ss_hot with Iw = 20 uA between both cascodes
+XQB2 vcs2 vcs2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XQN2 vcs2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ 1 uA
+XCvcs2 vcs2 vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * sense pedestal Ip = 2 uA, drawn at x and removed again at a
 XNP x vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6

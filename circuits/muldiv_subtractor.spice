@@ -38,8 +38,10 @@ XNF1h1 m1h nf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10.5 ad=2.9 as=2.9 pd=
 XNF1h2 nf1 nf m1h vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * wide-swing cascodes
-XNFC0 nf vcf nf0 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=200.6   $ two fingers on a shared drain
-XNFC1 n vcf nf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=14.5 as=29 pd=100.6 ps=200.6   $ two fingers, the drain junction at n couples the supply
+* XNFC1's drain sits on n and XNFC0's on nf. L = 1.5 um cuts the ratio error that this leaves by
+* a third against L = 1 um, and larger cascodes slowed f + z enough to cost supply rejection at 1 MHz.
+XNFC0 nf vcf nf0 vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=1.5 ad=21.75 as=43.5 pd=150.6 ps=301.2   $ two fingers on a shared drain
+XNFC1 n vcf nf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=150 l=1.5 ad=21.75 as=43.5 pd=150.6 ps=301.2   $ two fingers, the drain junction at n couples the supply
 
 * flip cascode bias, 2 uA from half a gr unit (W=50 L=4 at 4 uA) into two stacked diodes
 * The upper diode is denser than the cascodes, so nf0 rises with the flip's overdrive when hot.
@@ -49,8 +51,8 @@ XNB0 vb1 vb1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=12 ad=2.9 as=2.9 pd=20.
 XCB vcf vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * supply feedthrough into nf, cancelled ahead of the flip
-* The f and z output cascodes XPCO put C dVdd/dt into nf through their drain junctions and
-* overlaps. Two replicas of XPCO, held off, put the same current into rc, and the copy of the
+* The f and z output cascodes XPCO2 put C dVdd/dt into nf through their drain junctions and
+* overlaps. Two replicas of XPCO2, held off, put the same current into rc, and the copy of the
 * rc diode takes it out of nf again.
 XPK1 rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6
 XPK2 rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6
@@ -75,7 +77,10 @@ XPN0 pn0 n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=5
 XPNC0 n vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
 
 * standing Im = 5 uA, one unit of the 2 Im removal sink
-* W/L of 2.5 ibias units, drawn as three fingers of 25 um so the layout keeps the schematic's model bin
-XNM0 nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=75 l=12 ad=21.75 as=21.75 pd=150.6 ps=150.6
+* W/L of 2.5 ibias units, three devices of 25 um as drawn, and the 2 Im sink the same
+* A single 75 um device sits elsewhere in the model's bin, and the removal missed 2 Im by up to 0.5%.
+XNM0a nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNM0b nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNM0c nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XNMC0 n vcn nm0 vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6   $ the old cascode's density at 2.5 times the current
 .ends muldiv_subtractor

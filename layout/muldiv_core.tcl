@@ -20,6 +20,10 @@ set qb_w 2
 set qb_l 8
 set qn_w 10
 set qn_l 4
+set qb2_w 1
+set qb2_l 15
+set qn2_w 10
+set qn2_l 8
 set mf_w 10
 set mf_l 2
 set mt_w 20
@@ -39,6 +43,7 @@ set sense_cascode_l 1
 set cf_side 45
 set cx_side 45
 set cvcs_side 15
+set cvcs2_side 15
 set rx_w 1.41
 set rx_l 15
 
@@ -51,8 +56,8 @@ set split_cascode_l 1
 set flip_w 10
 set flip_l 10.5
 set flip_units 8
-set flip_cascode_w 100
-set flip_cascode_l 1
+set flip_cascode_w 150
+set flip_cascode_l 1.5
 set copy_w 25
 set copy_l 4
 set nb1_w 0.5
@@ -89,7 +94,7 @@ set upper_riser_w 0.6
 # nets, and columns are ordered the same way, so that the rails sit between the two
 # kinds. Nets not listed follow vss. n follows vdd and keeps a track of its own next
 # to vdd, because any coupling from n to a vss-side net reaches the output.
-set follows_vdd {x xr g f s pa p0 po out vcs gr vcp hx hy pn0 qxf qxg qyf qyh
+set follows_vdd {x xr g f s pa p0 po oc out vcs vcs2 gr vcp hx hy pn0 qxf qxg qyf qyh
     bf bg bh bz sf sg sh sz}
 
 tech unlock *
@@ -785,7 +790,8 @@ lappend loop_iso [dummy $loop_w $loop_l s]
 
 # pedestal sinks, then the tails of the driver and of the cascode gate
 set pedestal [centroid {{XNP x vbn vss} {XNA a vbn vss}} $pedestal_w $pedestal_l vss]
-lappend pedestal [unit XMT $mt_w $mt_l m vbn vss] [unit XQN $qn_w $qn_l vcs vbn vss]
+lappend pedestal [unit XMT $mt_w $mt_l m vbn vss] [unit XQN $qn_w $qn_l vcs vbn vss] \
+    [unit XQN2 $qn2_w $qn2_l vcs2 vbn vss]
 
 # sense diode, the copy into a and the k output copies, mirrored about the centre
 set order {{XPA pa g vdd}}
@@ -797,14 +803,15 @@ for {set i 1} {$i <= $sense_k} {incr i} {
 }
 set sense [centroid $order $sense_w $sense_l vdd]
 lappend sense [unit XMS $ms_w $ms_l s f vdd] [unit XLB $lb_w $lb_l g gr vdd] \
-    [unit XQB $qb_w $qb_l vcs vcs vdd]
+    [unit XQB $qb_w $qb_l vcs vcs vdd] [unit XQB2 $qb2_w $qb2_l vcs2 vcs2 vdd]
 
 set cascodes [list [unit XPC0 $sense_w $sense_cascode_l x vcs p0] \
     [unit XPCA $sense_w $sense_cascode_l a vcs pa] \
-    [unit XPCO [expr {$sense_w * $sense_k}] $sense_cascode_l out vcs po]]
+    [unit XPCO [expr {$sense_w * $sense_k}] $sense_cascode_l oc vcs po] \
+    [unit XPCO2 [expr {$sense_w * $sense_k}] $sense_cascode_l out vcs2 oc]]
 
 set squarer_passives [list [list res XRx $rx_w $rx_l xr vdd vss p] \
-    [list cap XCvcs $cvcs_side vcs vdd] [list cap XCf $cf_side f vdd] [list cap XCx $cx_side x xr]]
+    [list cap XCvcs $cvcs_side vcs vdd] [list cap XCvcs2 $cvcs2_side vcs2 vdd] [list cap XCf $cf_side f vdd] [list cap XCx $cx_side x xr]]
 
 set squarer_ports {vdd vss a f c s out gr vbn}
 build_block muldiv_squarer [list \
@@ -864,8 +871,8 @@ lappend splitter [unit XCXF $split_w $split_cascode_l af vcp qxf] \
     [unit XCYH $split_w $split_cascode_l ah vcp qyh] \
     [unit XPNC0 $pn_w $pn_cascode_l n vcp pn0]
 
-# Copies of the gr line, then two replicas of the squarer's XPCO, held off. The
-# replicas take XPCO's size and fingers, so that drain junction and overlap match.
+# Copies of the gr line, then two replicas of the squarer's XPCO2, held off. The
+# replicas take XPCO2's size and fingers, so that drain junction and overlap match.
 set pmos_bias [list [unit XPB0 $copy_w $copy_l vcf gr vdd] [unit XPKA $copy_w $copy_l rc gr vdd] \
     [unit XPKB $copy_w $copy_l rb gr vdd] \
     [unit XPK1 [expr {$sense_w * $sense_k}] $sense_cascode_l rc vdd vdd] \
