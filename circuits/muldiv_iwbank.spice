@@ -38,6 +38,17 @@ XPW1l pw pw pw1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd=
 XPW2u pw2 pw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd=116.6 ps=116.6
 XPW2l pw pw pw2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd=116.6 ps=116.6
 
+* pw pull-down while the line carries less than 85% of Iw
+* A 1/20 copy of the pw diode against a cascoded copy of the iw line at 0.85 of that. The
+* pull-down has its own n-well on pw, so it still turns on at ss_cold, and its path to vss
+* waits for vcn, so it stays off while ibias is missing and the iw pin sits at its clamp.
+XPWDu pwd1 pw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=16 ad=1.682 as=1.682 pd=12.2 ps=12.2
+XPWDl pwd pw pwd1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5.8 l=16 ad=1.682 as=1.682 pd=12.2 ps=12.2
+XNWDC pwd vcn nwd vss sky130_fd_pr__nfet_g5v0d10v5 w=3.4 l=1 ad=0.986 as=0.986 pd=7.4 ps=7.4
+XNWD nwd iw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.4 l=2 ad=0.986 as=0.986 pd=7.4 ps=7.4
+XPWP pwp pwd pw pw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XPWS pwp vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
 * IB = Iw/2, one unit for each cell, about 1,900 um2 for matching
 XBFu bf1 pw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd=116.6 ps=116.6
 XBFl bf pw bf1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd=116.6 ps=116.6

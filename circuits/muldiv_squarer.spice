@@ -19,6 +19,27 @@ XMB3 f a s s sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.6 ps=12
 XMS s f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XCf f vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
+* restart hold
+* While the cell has no bias, f is held where the shunt carries about 2.5 uA, and while ID is
+* missing a takes 5 uA and the sense line 3 uA over Ip, so the four cells start again together.
+* In range k sits near vdd and kc near vss, so every switch is off and none of it draws current
+* from f, a or x.
+XHR k f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ a tenth of XMS
+XHL k vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.6 ps=3.6   $ 0.26 uA, against the 0.5 uA that XHR copies from the z shunt at Iw = 10 uA
+XHP vss k f vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* ID detector, kc high while ID is under about 2 uA
+XHC kc c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ a sixth of MD
+XHB kc gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.6 ps=6.6
+
+* a and sense line hold while ID is missing
+* The same current into a of all four cells cancels in f + z - g - h, and it keeps a of the
+* z cell, which has no input, from collapsing when IS returns ahead of ID.
+XHA ha gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XHT ha kc a vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XHI x kc hs vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.44 ps=1.44   $ narrow and long, because kc sits up to 0.11 V above hs in range
+XHJ hs vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=4.35 as=4.35 pd=30.6 ps=30.6
+
 * sense mirror, unit W=50 L=6 at 0.39 V of overdrive with IC + Ip = 22 uA
 * The length is as long as the fastest sense loop allows, because the g line's capacitance
 * sets its second pole

@@ -57,8 +57,8 @@ XCB vcf vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XPK1 rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6
 XPK2 rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=29 as=58 pd=200.6 ps=400.6
 * XCK takes the rest, n's wiring and the cells' own answer among it. Its side was swept from
-* 4 to 24 um on the extracted core, and 13 um gave the least rejection at 1 MHz when hot.
-XCK rc vdd sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* 11 to 17 um on the extracted core, and 14 um gave the least rejection at 1 MHz over the corners.
+XCK rc vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * diode and copy at 2 uA near weak inversion, a 10 to 20 ns pole at rc
 XPKA rc gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XNK0 rc rc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6

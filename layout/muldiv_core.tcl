@@ -33,6 +33,11 @@ set ls_l 1
 set lb_w 44
 set lb_l 1
 
+# restart hold, as {name w l drain gate source}
+set hold_long {{XHC 1 20 kc c vss} {XHT 1 1 ha kc a} {XHI 0.42 20 x kc hs}}
+set hold_sinks {{XHL 1.5 4 k vbn vss} {XHJ 15 4 hs vbn vss}}
+set hold_pmos {{XHR 1 2 k f vdd} {XHP 2 1 vss k f} {XHA 10 1 ha gr vdd} {XHB 3 4 kc gr vdd}}
+
 # sense mirror, k copies, every unit drawn as two halves for a common centroid
 set sense_w 50
 set sense_l 6
@@ -74,7 +79,7 @@ set im_cascode_l 1
 set cancel_w 10
 set cancel_l 4
 set cancel_cascode_l 1
-set ck_side 13
+set ck_side 14
 set cb_side 15
 
 # Widest finger drawn. Fingers stay in the kit's model bin of the schematic device
@@ -777,6 +782,9 @@ for {set i 1} {$i <= $ma_units} {incr i} {
     }
 }
 lappend loop_sub [dummy $loop_w $loop_l vss]
+foreach device $hold_long {
+    lappend loop_sub [unit {*}$device]
+}
 
 # MB and MC interleaved in the p-well tied to s
 set loop_iso [list [dummy $loop_w $loop_l s]]
@@ -792,6 +800,9 @@ lappend loop_iso [dummy $loop_w $loop_l s]
 set pedestal [centroid {{XNP x vbn vss} {XNA a vbn vss}} $pedestal_w $pedestal_l vss]
 lappend pedestal [unit XMT $mt_w $mt_l m vbn vss] [unit XQN $qn_w $qn_l vcs vbn vss] \
     [unit XQN2 $qn2_w $qn2_l vcs2 vbn vss]
+foreach device $hold_sinks {
+    lappend pedestal [unit {*}$device]
+}
 
 # sense diode, the copy into a and the k output copies, mirrored about the centre
 set order {{XPA pa g vdd}}
@@ -804,6 +815,10 @@ for {set i 1} {$i <= $sense_k} {incr i} {
 set sense [centroid $order $sense_w $sense_l vdd]
 lappend sense [unit XMS $ms_w $ms_l s f vdd] [unit XLB $lb_w $lb_l g gr vdd] \
     [unit XQB $qb_w $qb_l vcs vcs vdd] [unit XQB2 $qb2_w $qb2_l vcs2 vcs2 vdd]
+set hold_p {}
+foreach device $hold_pmos {
+    lappend hold_p [unit {*}$device]
+}
 
 set cascodes [list [unit XPC0 $sense_w $sense_cascode_l x vcs p0] \
     [unit XPCA $sense_w $sense_cascode_l a vcs pa] \
@@ -817,7 +832,7 @@ set squarer_ports {vdd vss a f c s out gr vbn}
 build_block muldiv_squarer [list \
     [list [list psub vss $loop_sub] [list iso m [list [unit XMF $mf_w $mf_l vdd x m]]]] \
     [list [list psub vss $pedestal] [list nwell g [list [unit XLS $ls_w $ls_l vss m g]]]] \
-    [list [list iso s $loop_iso]] \
+    [list [list iso s $loop_iso] [list nwell vdd $hold_p]] \
     [list [list nwell vdd $sense]] \
     [list [list nwell vdd $cascodes] [list passive "" $squarer_passives]]] $squarer_ports
 
