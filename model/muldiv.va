@@ -44,9 +44,13 @@ module muldiv_model(vdd, vss, ix, iy, iw, ibias, iout);
     parameter real rgh = 1.0;
     parameter real im = 2e-6;
 
-    // output mirror, Iout = rout I(n) - isink - gout (I(n)/10 uA)^2 (V(iout) - 0.5),
-    // with gout the output conductance at 10 uA in n
+    // output mirror, with m = I(n)/10 uA,
+    // Iout = (rout + rslope m + rcurve m^2) I(n) - isink - gout m^2 (V(iout) - 0.5)
+    // The 1:2 ratio bends with I(n), because the n diode and the output units work near the
+    // edge of saturation under their cascodes, and gout is the output conductance at 10 uA.
     parameter real rout = 2.0;
+    parameter real rslope = 0.0;
+    parameter real rcurve = 0.0;
     parameter real isink = 4e-6;
     parameter real gout = 0.0;
 
@@ -54,7 +58,7 @@ module muldiv_model(vdd, vss, ix, iy, iw, ibias, iout);
     parameter real tau = 100e-9 from (0:inf);
 
     real x, y, w, s, beta, slope, c2, c4;
-    real f, g, h, z, in, target;
+    real f, g, h, z, in, m, target;
 
     analog function real across;
         input low, mid, high, s;
@@ -96,11 +100,12 @@ module muldiv_model(vdd, vss, ix, iy, iw, ibias, iout);
         // node n, then the output mirror less its sink
         in = rflip * (f + z) - rgh * (g + h) + im;
         in = max(in, 0);
-        target = rout * in - isink;
+        m = in / 10e-6;
+        target = (rout + rslope * m + rcurve * m * m) * in - isink;
 
         // output pole, with lag in volts standing for microamps
         I(lag, vss) <+ V(lag, vss) - target * 1e6;
         I(lag, vss) <+ ddt(tau * V(lag, vss));
-        I(vdd, iout) <+ V(lag, vss) * 1e-6 - gout * (in / 10e-6) * (in / 10e-6) * (V(iout, vss) - 0.5);
+        I(vdd, iout) <+ V(lag, vss) * 1e-6 - gout * m * m * (V(iout, vss) - 0.5);
     end
 endmodule

@@ -9,6 +9,7 @@ import numpy as np
 
 from muldiv.loop import (OPERATING_POINT, command_files, logical_lines, placed_lines, read_nodesets, setting,
                          simulate, subcircuit_spans)
+from muldiv.systematic import pin_figures, well_figures
 from muldiv.table import run
 
 FULL_SCALE = 22.5e-6
@@ -220,8 +221,6 @@ def measure():
     with open(os.path.join(folder, GROUP_TABLE), "w") as file:
         file.writelines(f"{name} {value:.6g}\n" for name, value in figures)
 
-    # input pins for the systematic lines, imported here because muldiv.model imports this module
-    from muldiv.systematic import pin_figures, well_figures
     return figures + pin_figures(folder, header, netlist, vdd) + well_figures(folder, header, netlist, vdd)
 
 

@@ -6,8 +6,7 @@ import sys
 
 import numpy as np
 
-from muldiv.budget import upper_levels
-from muldiv.loop import command_files, setting, simulate
+from muldiv.loop import command_files, first_field, logical_lines, setting, simulate
 from muldiv.table import column, read_table, run
 
 FULL_SCALE = 22.5e-6
@@ -25,8 +24,9 @@ FLIP_LEVELS = (50e-6, 70e-6, 90e-6, 110e-6)
 FLIP_SPAN = 20e-6
 FLIP_STEP = 1e-6
 
-# the output conductance is given at this current in n
+# the output mirror's bend and conductance are given in units of this current in n
 CONDUCTANCE_CURRENT = 10e-6
+MIRROR_TERMS = ("rout", "rslope", "rcurve", "isink", "gout")
 
 # the n diode is off below this current, and the fit leaves those points out
 DIODE_ON = 0.5e-6
@@ -42,10 +42,12 @@ LINE_IW = 10e-6
 HARMONICS = 20
 
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
+
+# the model's 50 kohm input pins take this share of a bench source with its 100 Mohm
+PIN_SHARE = 100e6 / (100e6 + 50e3)
 MODEL_SOURCE = "model/muldiv.va"
 
 NFET = "msky130_fd_pr__nfet_g5v0d10v5"
-PFET = "msky130_fd_pr__pfet_g5v0d10v5"
 
 BIAS = """\
 Iib 0 ibias dc {ibias}
@@ -68,39 +70,44 @@ Vheld held 0 1
 Xcell vdd 0 a bf cf sf out vcp gr ibias muldiv_squarer
 """
 
-# The core's XPXF, XCXF and the rest, into nodes held at the voltage of a
-SPLITTER = BIAS + """\
+# The core as the netlist has it, drawn and extracted or as its schematic, with the
+# splitter copies taken off a and the cells taken out. The copies sink into held at the
+# level of a, and f + z and g + h come from ideal sources. The drawn copies and Im sink
+# run up to 0.6% away from their schematics, because their fingers are narrower, so the
+# fits must see the drawn ones.
+CORE_FIXTURE = BIAS + """\
 Iix 0 ix dc 0
 Rix ix 0 100meg
 Iiy 0 iy dc 0
 Riy iy 0 100meg
 Xsplit vdd 0 ix iy hx hy vcn ibias muldiv_splitter
-XPXF qxf hx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XCXF mxf vcp qxf vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XPXG qxg hx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XCXG mxg vcp qxg vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XPYF qyf hy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XCYF myf vcp qyf vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XPYH qyh hy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XCYH myh vcp qyh vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-Vxf mxf held 0
-Vxg mxg held 0
-Vyf myf held 0
-Vyh myh held 0
+{core}
+Vxf cut_xf held 0
+Vxg cut_xg held 0
+Vyf cut_yf held 0
+Vyh cut_yh held 0
 Vheld held 0 {held}
-"""
-
-# f + z into nf and g + h into n from ideal sources, so that the n diode
-# carries their difference and the output mirror copies it into the load
-SUBTRACTOR = BIAS + """\
 Ifz vdd nf dc 70u
 Igh vdd n dc 70u
-Xsub vdd 0 nf n vcp gr vcn ibias muldiv_subtractor
 Xout vdd 0 n vcp vcn ibias iout muldiv_outmirror
 Vsense iout pin 0
 Rload pin load 1k
 Vload load 0 0.5
 """
+
+# the copies sit here in the subtractor's run, near a at every corner
+COPIES_HELD = 1.5
+
+# nets of the top level on the core's ports, where they differ from the port's name
+CORE_NETS = {"vss": "0", "vbn": "ibias"}
+
+# Cuts of the core. A copy is the element on a that also touches its own source node,
+# and a cell's output is the element on nf or n that is the cell's instance (schematic)
+# or touches one of its nets (xg_po and the like, extracted).
+COPY_CUTS = (("xf", "af", "qxf"), ("yf", "af", "qyf"), ("xg", "ag", "qxg"), ("yh", "ah", "qyh"))
+CELL_CUTS = (("f", "nf"), ("z", "nf"), ("g", "n"), ("h", "n"))
+CORE = "muldiv_core"
+CORE_INSTANCE = "xcore"
 
 TOP = """\
 Iix 0 ix dc {ix}
@@ -145,7 +152,7 @@ PARAMETERS = (
     "beta10", "beta15", "beta20", "slope10", "slope15", "slope20",
     "c2_10", "c2_15", "c2_20", "c4_10", "c4_15", "c4_20",
     "ksense", "ipedestal", "lambda", "vnf", "vn",
-    "rflip", "rgh", "im", "rout", "isink", "gout",
+    "rflip", "rgh", "im", "rout", "rslope", "rcurve", "isink", "gout",
     "tau",
 )
 
@@ -159,23 +166,25 @@ def deck(title, includes, body, control):
     return "\n".join(lines) + "\n"
 
 
-def subtractor_control(table):
-    pn = f"@m.xsub.xpn0.{PFET}[id]"
+def subtractor_control(table, diode):
+    """diode lists the ngspice vectors of the n diode's units, whose currents add."""
+    pn = " + ".join(f"abs({vector})" for vector in diode)
     lines = [f"shell rm -f {table}", "set appendwrite"]
     for load in LOADS:
         for level in FLIP_LEVELS:
             lines += [
                 f"alter Vload dc = {load}",
                 f"alter Ifz dc = {level:.6g}",
-                f"save i(Vsense) v(n) v(nf) v(iout) {pn}",
+                f"save i(Vsense) v(n) v(nf) v(iout) {' '.join(diode)}",
                 f"dc Igh {level - FLIP_SPAN:.6g} {level:.6g} {FLIP_STEP:.6g}",
                 f"let fz = v(n)*0 + {level:.6g}",
+                f"let load = v(n)*0 + {load:.6g}",
                 f"let ipn = {pn}",
                 "let vout = v(iout)",
                 "let iout = i(Vsense)",
                 "let vn = v(n)",
                 "let vnf = v(nf)",
-                f"wrdata {table} fz ipn iout vn vnf vout",
+                f"wrdata {table} fz load ipn iout vn vnf vout",
                 "destroy all",
             ]
     return lines
@@ -277,37 +286,207 @@ def line_control(table, binary):
     ]
 
 
+# Netlist of the core
+
+def element_nodes(fields):
+    """Start and end of the node fields of an element line, or None for other lines."""
+    kind = fields[0][0].lower()
+    if kind == "m":
+        return 1, 5
+    if kind == "x":
+        plain = [index for index, field in enumerate(fields) if "=" not in field]
+        return 1, plain[-1]
+    return None
+
+
+def subcircuits(text):
+    """Ports and element lines of every subcircuit, the first definition of each as in ngspice."""
+    cells, name = {}, None
+    for line in logical_lines(text):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name, ports, elements = fields[1].lower(), [port.lower() for port in fields[2:] if "=" not in port], []
+        elif keyword == ".ends" and name is not None:
+            cells.setdefault(name, (ports, elements))
+            name = None
+        elif name is not None and element_nodes(fields) is not None:
+            elements.append(fields)
+    return cells
+
+
+def upper_levels(includes, text):
+    """The bench's own includes that the netlist does not already define."""
+    defined = set(subcircuits(text))
+    kept = []
+    for path in includes:
+        cells = set(subcircuits(open_text(path)))
+        if not cells:
+            raise ValueError(f"{path} defines no subcircuit")
+        if not cells <= defined:
+            kept.append(os.path.abspath(path))
+    return kept
+
+
+def cut_core(text):
+    """The netlist with the core's copies and cell outputs on ports of their own, and nf brought out.
+
+    The new ports follow the core's own, in the order of cut_ports().
+    """
+    lines = logical_lines(text)
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] and [field.lower() for field in line.split()[:2]] == [".subckt", CORE]]
+    if len(starts) != 1:
+        raise ValueError(f"core fixture: the netlist defines {CORE} {len(starts)} times")
+    start = starts[0]
+    end = next((index for index in range(start + 1, len(lines)) if first_field(lines[index]) == ".ends"), None)
+    if end is None:
+        raise ValueError(f"core fixture: {CORE} has no .ends")
+
+    found = {name: 0 for name in cut_names()}
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if not fields or element_nodes(fields) is None:
+            continue
+        first, last = element_nodes(fields)
+        nodes = [field.lower() for field in fields[first:last]]
+        instance = fields[0].lower()
+        moves = [(name, node) for name, node, source in COPY_CUTS if node in nodes and source in nodes]
+        moves += [(name, node) for name, node in CELL_CUTS if node in nodes
+                  and (instance == f"x{name}" or any(net.startswith(f"x{name}_") for net in nodes))]
+        for name, node in moves:
+            fields[first:last] = [f"cut_{name}" if net == node else field
+                                  for net, field in zip(nodes, fields[first:last])]
+            found[name] += 1
+        lines[index] = " ".join(fields)
+
+    missing = [name for name, count in found.items() if count == 0]
+    if missing:
+        raise ValueError(f"core fixture: no element of {CORE} to cut for {', '.join(missing)}")
+    lines[start] += " " + " ".join(cut_ports())
+    return "\n".join(lines) + "\n"
+
+
+def core_fixture(text):
+    """The cut core without its cells, and the fixture's line that instances it.
+
+    Every element is kept that reaches nf, n or a cut copy through nets of its own, where
+    the core's ports other than n are not followed, because they lead into the cells.
+    """
+    lines = logical_lines(cut_core(text))
+    start = next(index for index, line in enumerate(lines)
+                 if [field.lower() for field in line.split()[:2]] == [".subckt", CORE])
+    end = next(index for index in range(start + 1, len(lines)) if first_field(lines[index]) == ".ends")
+    ports = lines[start].split()[2:]
+    shared = {port.lower() for port in ports[:len(ports) - len(cut_ports())]} - {"n"}
+    reached = {"nf", "n"} | {f"cut_{name}" for name, *_ in COPY_CUTS}
+    elements = {}
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if fields and element_nodes(fields) is not None:
+            first, last = element_nodes(fields)
+            elements[index] = {net.lower() for net in fields[first:last]}
+
+    kept, growing = set(), True
+    while growing:
+        growing = False
+        for index, nets in elements.items():
+            if index not in kept and nets & reached:
+                kept.add(index)
+                reached |= nets - shared
+                growing = True
+
+    live = set().union(*(elements[index] for index in kept))
+    body = []
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if index in kept or (fields and fields[0][0].lower() in "cr"
+                             and {net.lower() for net in fields[1:3]} <= live):
+            body.append(lines[index])
+    ports = [port for port in ports if port.lower() in live]
+    lines[start:end] = [f".subckt {CORE} " + " ".join(ports)] + body
+    instance = CORE_INSTANCE.capitalize() + " " + " ".join(CORE_NETS.get(port.lower(), port) for port in ports) + f" {CORE}"
+    return "\n".join(lines) + "\n", instance
+
+
+def cut_names():
+    return [name for name, *_ in COPY_CUTS + CELL_CUTS]
+
+
+def cut_ports():
+    return [f"cut_{name}" for name in cut_names()] + ["nf", "af", "ag", "ah"]
+
+
+def diode_units(text, instance=CORE_INSTANCE, node="n"):
+    """ngspice vectors of the drain current of every PMOS under the core gated by node."""
+    cells = subcircuits(text)
+    if CORE not in cells:
+        raise ValueError(f"core fixture: the netlist has no {CORE}")
+    vectors = []
+
+    def visit(cell, nets, path):
+        for fields in cells[cell][1]:
+            first, last = element_nodes(fields)
+            name, model = fields[0].lower(), fields[last].lower()
+            here = [nets.get(net.lower(), f"{path}.{net.lower()}") for net in fields[first:last]]
+            if model in cells:
+                visit(model, dict(zip(cells[model][0], here)), f"{path}.{name}")
+            elif "pfet" in model and len(here) == 4 and here[1] == node:
+                vectors.append(f"@m.{path}.{name}.m{model}[id]")
+
+    ports = cells[CORE][0]
+    visit(CORE, {port: port for port in ports}, instance)
+    if not vectors:
+        raise ValueError(f"core fixture: no PMOS of {CORE} has its gate on {node}")
+    return vectors
+
+
 # Fits
 
 def fit_subtractor(table):
     fz, gh = column(table, "fz"), column(table, "i-sweep")
     ipn, iout = column(table, "ipn"), column(table, "iout")
     vn, vnf, vout = column(table, "vn"), column(table, "vnf"), column(table, "vout")
+    load = column(table, "load")
     on = ipn > DIODE_ON
-    if np.count_nonzero(on) < 10:
-        raise ValueError("subtractor: the n diode carries current at fewer than 10 points")
+    for level in LOADS:
+        if np.count_nonzero(on & (np.abs(load - level) < 1e-6)) < 10:
+            raise ValueError(f"subtractor: the n diode carries current at fewer than 10 points at {level:g} V")
 
     # ipn = rflip fz - rgh gh + im
     basis = np.column_stack([fz[on], -gh[on], np.ones(np.count_nonzero(on))])
     (rflip, rgh, im), *_ = np.linalg.lstsq(basis, ipn[on], rcond=None)
 
-    # iout = rout ipn - isink - gout (ipn / 10 uA)^2 (vout - 0.5), because the
-    # output's conductance grows with its current as its headroom shrinks
-    conductance = -(ipn[on] / CONDUCTANCE_CURRENT) ** 2 * (vout[on] - LOADS[0])
-    basis = np.column_stack([ipn[on], -np.ones(np.count_nonzero(on)), conductance])
-    (rout, isink, gout), *_ = np.linalg.lstsq(basis, iout[on], rcond=None)
+    # iout = mirror_ratio ipn - isink - gout s^2 (vout - 0.5), with s = ipn / 10 uA, because
+    # the 1:2 ratio bends and the output conductance grows as the mirror's headroom shrinks
+    mirror = mirror_basis(ipn[on], vout[on])
+    coefficients, *_ = np.linalg.lstsq(mirror, iout[on], rcond=None)
+    fitted = dict(zip(MIRROR_TERMS, coefficients))
 
     # node voltages where n carries the standing current and half scale
     target = im + FULL_SCALE / 4
-    near = on & (np.abs(fz - FLIP_LEVELS[1]) < 1e-9)
+    near = on & (np.abs(fz - FLIP_LEVELS[1]) < 1e-9) & (np.abs(load - LOADS[0]) < 1e-6)
     order = np.argsort(ipn[near])
     held = (float(np.interp(target, ipn[near][order], vnf[near][order])),
             float(np.interp(target, ipn[near][order], vn[near][order])))
-    parameters = dict(rflip=rflip, rgh=rgh, im=im, rout=rout, isink=isink, gout=gout,
-                      vnf=held[0], vn=held[1])
+    parameters = dict(rflip=rflip, rgh=rgh, im=im, vnf=held[0], vn=held[1], **fitted)
     residual = max(np.max(np.abs(ipn[on] - (rflip * fz[on] - rgh * gh[on] + im))),
-                   np.max(np.abs(iout[on] - basis @ np.array([rout, isink, gout]))))
+                   np.max(np.abs(iout[on] - mirror @ coefficients)))
     return parameters, float(residual)
+
+
+def mirror_basis(ipn, vout):
+    """Columns of the output mirror's equation, in the order of MIRROR_TERMS."""
+    s = ipn / CONDUCTANCE_CURRENT
+    swing = vout - LOADS[0]
+    return np.column_stack([ipn, ipn * s, ipn * s ** 2, -np.ones(len(ipn)), -s ** 2 * swing])
+
+
+def mirror_ratio(p, ipn):
+    s = ipn / CONDUCTANCE_CURRENT
+    return p["rout"] + p["rslope"] * s + p["rcurve"] * s ** 2
 
 
 def fit_squarer(table, vnf, vn):
@@ -398,25 +577,30 @@ def model_output(p, ix, iy, iw, vout=LOADS[0]):
     The budget may add the copies' currents at zero input as oxf, oxg, oyf and oyh,
     which the model leaves out.
     """
-    beta = interpolate((p["beta10"], p["beta15"], p["beta20"]), iw)
-    slope = interpolate((p["slope10"], p["slope15"], p["slope20"]), iw)
-    c2 = interpolate((p["c2_10"], p["c2_15"], p["c2_20"]), iw)
-    c4 = interpolate((p["c4_10"], p["c4_15"], p["c4_20"]), iw)
-
-    def cell(u, held):
-        ic = beta * iw - slope * u + c2 / iw * u ** 2 + c4 / iw ** 3 * u ** 4
-        return p["ksense"] * (ic + p["ipedestal"]) * (1 - p["lambda"] * (held - p["vn"]))
-
     offset = {name: p.get(name, 0.0) for name in ("oxf", "oxg", "oyf", "oyh")}
     x = ix * (1 - p["sx"] * ix)
     y = iy * (1 - p["sy"] * iy)
-    f = cell(p["rxf"] * x + p["ryf"] * y + offset["oxf"] + offset["oyf"], p["vnf"])
-    g = cell(p["rxg"] * x + offset["oxg"], p["vn"])
-    h = cell(p["ryh"] * y + offset["oyh"], p["vn"])
-    z = cell(0.0 * ix, p["vnf"])
-    ipn = np.maximum(p["rflip"] * (f + z) - p["rgh"] * (g + h) + p["im"], 0.0)
+    f = cell_output(p, p["rxf"] * x + p["ryf"] * y + offset["oxf"] + offset["oyf"], iw, p["vnf"])
+    g = cell_output(p, p["rxg"] * x + offset["oxg"], iw, p["vn"])
+    h = cell_output(p, p["ryh"] * y + offset["oyh"], iw, p["vn"])
+    z = cell_output(p, 0.0 * ix, iw, p["vnf"])
+    return mirror_output(p, node_current(p, f, g, h, z), vout)
+
+
+def cell_output(p, u, iw, held):
+    beta, slope, c2, c4 = (interpolate(tuple(p[f"{name}{tag}"] for tag in ("10", "15", "20")), iw)
+                           for name in ("beta", "slope", "c2_", "c4_"))
+    ic = beta * iw - slope * u + c2 / iw * u ** 2 + c4 / iw ** 3 * u ** 4
+    return p["ksense"] * (ic + p["ipedestal"]) * (1 - p["lambda"] * (held - p["vn"]))
+
+
+def node_current(p, f, g, h, z):
+    return np.maximum(p["rflip"] * (f + z) - p["rgh"] * (g + h) + p["im"], 0.0)
+
+
+def mirror_output(p, ipn, vout):
     conductance = p["gout"] * (ipn / CONDUCTANCE_CURRENT) ** 2
-    return p["rout"] * ipn - p["isink"] - conductance * (vout - LOADS[0])
+    return mirror_ratio(p, ipn) * ipn - p["isink"] - conductance * (vout - LOADS[0])
 
 
 def surface_error_pct(table):
@@ -477,9 +661,19 @@ def measure():
     blocks = [header, netlist]
     values = dict(vdd=vdd, ibias=f"{IBIAS:.6g}")
 
+    # the core cut open, for the subtractor and the splitter copies
+    text = open_text(netlist)
+    core = os.path.join(folder, "core_fixture.spice")
+    fixture, instance = core_fixture(text)
+    with open(core, "w") as file:
+        file.write(fixture)
+    opened = [header, core]
+    core_values = dict(core=instance, **values)
+
     run_deck(folder, "model_subtractor",
-             deck("model: subtractor and output mirror", blocks, SUBTRACTOR.format(**values),
-                  subtractor_control("subtractor.txt")))
+             deck("model: subtractor and output mirror", opened,
+                  CORE_FIXTURE.format(held=f"{COPIES_HELD:.6g}", **core_values),
+                  subtractor_control("subtractor.txt", diode_units(text))))
     parameters, residual_subtractor = fit_subtractor(read_table(os.path.join(folder, "subtractor.txt")))
 
     # rounded, so that the squarer's table can be split by them
@@ -498,8 +692,8 @@ def measure():
     held_a = float(np.mean(np.interp([7.5e-6, 15e-6], u[rows][:SQUARER_STEPS + 1],
                                      va[rows][:SQUARER_STEPS + 1])))
     run_deck(folder, "model_splitter",
-             deck("model: splitter and its copies", blocks, SPLITTER.format(held=f"{held_a:.6g}", **values),
-                  splitter_control("splitter.txt")))
+             deck("model: splitter and its copies", opened,
+                  CORE_FIXTURE.format(held=f"{held_a:.6g}", **core_values), splitter_control("splitter.txt")))
     parameters.update(fit_splitter(read_table(os.path.join(folder, "splitter.txt"))))
 
     run_deck(folder, "model_pole",
@@ -514,7 +708,7 @@ def measure():
     # the whole circuit and the model at the mc point
     ix, iy, iw = POINT
     point = dict(ix=f"{ix:.6g}", iy=f"{iy:.6g}", iw=f"{iw:.6g}", **values)
-    includes = [header, netlist] + upper_levels(NON_LEAF, open_text(netlist))
+    includes = [header, netlist] + upper_levels(NON_LEAF, text)
     run_deck(folder, "model_top",
              deck("model: whole circuit at the mc point", includes,
                   TOP.format(device="Xdut vdd 0 ix iy iw ibias iout muldiv", **point), top_control("top.txt")))
@@ -564,12 +758,206 @@ def measure():
     ]
 
 
+# Node comparison at the mc point, on a finished model run
+
+def core_instances(lines):
+    """Indices of the lines that instance the core."""
+    found = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and element_nodes(fields) is not None and fields[element_nodes(fields)[1]].lower() == CORE:
+            found.append(index)
+    return found
+
+
+def meter_top(text):
+    """The level above the core with the cut core in place and a 0 V meter on every cut."""
+    lines = logical_lines(text)
+    found = core_instances(lines)
+    if len(found) != 1:
+        raise ValueError(f"node comparison: {len(found)} instances of {CORE}, expected one")
+    fields = lines[found[0]].split()
+    last = element_nodes(fields)[1]
+    lines[found[0]] = " ".join(fields[:last] + cut_ports() + fields[last:])
+    meters = [f"Vcut_{name} cut_{name} {node} 0" for name, node, _ in COPY_CUTS]
+    meters += [f"Vcut_{name} cut_{name} {node} 0" for name, node in CELL_CUTS]
+    end = next(index for index in range(found[0], len(lines)) if first_field(lines[index]) == ".ends")
+    lines[end:end] = meters
+    return "\n".join(lines) + "\n"
+
+
+def run_parts(folder):
+    """Header, netlist, top levels and supply of the whole-circuit deck of a model run."""
+    path = os.path.join(folder, "model_top.sp")
+    lines = open_text(path).splitlines()
+    includes = [line.split(None, 1)[1] for line in lines if line.lower().startswith(".include ")]
+    supply = [line.split()[3] for line in lines if line.split()[:3] == ["Vdd", "vdd", "0"]]
+    if len(includes) < 3 or len(supply) != 1:
+        raise ValueError(f"{path}: not the whole-circuit deck of a model run")
+    return includes[0], includes[1], includes[2:], supply[0]
+
+
+def read_parameters(path):
+    values = {}
+    for line in open_text(path).splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no value of {', '.join(missing)}")
+    return values
+
+
+def op_table(folder, name, title, includes, body, cases, columns):
+    """One operating point for each case (a list of control lines), each written as a row of columns."""
+    control = [f"shell rm -f {name}.txt", "set appendwrite"]
+    for case in cases:
+        control += case + ["op"] + [f"let {column} = {vector}" for column, vector in columns]
+        control += [f"wrdata {name}.txt {' '.join(column for column, _ in columns)}", "destroy all"]
+    run_deck(folder, name, deck(title, includes, body, control))
+    table = read_table(os.path.join(folder, f"{name}.txt"))
+    if len(column(table, columns[0][0])) != len(cases):
+        raise ValueError(f"{name}: {len(column(table, columns[0][0]))} of {len(cases)} operating points")
+    return {column_name: column(table, column_name) for column_name, _ in columns}
+
+
+def nodes(folder):
+    """Each block's share of the gap between the model and the whole circuit, in A at iout."""
+    header, netlist, upper, vdd = run_parts(folder)
+    p = read_parameters(os.path.join(folder, "model_parameters.txt"))
+    text = open_text(netlist)
+    out = os.path.abspath(os.path.join(folder, "nodes"))
+    os.makedirs(out, exist_ok=True)
+    core = os.path.join(out, "core_cut.spice")
+    with open(core, "w") as file:
+        file.write(cut_core(text))
+    fixture, instance = core_fixture(text)
+    pruned = os.path.join(out, "core_fixture.spice")
+    with open(pruned, "w") as file:
+        file.write(fixture)
+    tops = []
+    for number, name in enumerate(upper):
+        tops.append(os.path.join(out, f"top{number}.spice"))
+        with open(tops[-1], "w") as file:
+            text_above = open_text(name)
+            file.write(meter_top(text_above) if core_instances(logical_lines(text_above)) else text_above)
+    values = dict(vdd=vdd, ibias=f"{IBIAS:.6g}")
+    ix, iy, iw = POINT
+
+    # the whole circuit, metered
+    point = dict(ix=f"{ix:.6g}", iy=f"{iy:.6g}", iw=f"{iw:.6g}", **values)
+    diode = " + ".join(f"abs({vector})" for vector in diode_units(text, f"xdut.{CORE_INSTANCE}"))
+    # v(iout) ahead of the iout vector, which would otherwise shadow the node
+    columns = [("load", "v(load)"), ("vout", "v(iout)"), ("iout", "i(Vsense)"), ("ipn", diode),
+               ("vn", "v(xdut.n)"), ("vnf", "v(xdut.nf)")]
+    columns += [(name, f"v.xdut.vcut_{name}#branch") for name in cut_names()]
+    whole = op_table(out, "whole", "nodes: whole circuit, metered", [header, core] + tops,
+                     TOP.format(device="Xdut vdd 0 ix iy iw ibias iout muldiv", **point),
+                     [[f"alter Vload dc = {load}"] for load in LOADS], columns)
+    u = {"f": whole["xf"] + whole["yf"], "g": whole["xg"], "h": whole["yh"], "z": whole["xf"] * 0}
+    held = {"f": whole["vnf"], "z": whole["vnf"], "g": whole["vn"], "h": whole["vn"]}
+
+    # each cell on the bank at the whole circuit's u and output voltage
+    cases = [[f"alter Iiw dc = {iw:.6g}", f"alter Iu dc = {max(u[cell][index], 0.0):.9g}",
+              f"alter Vheld dc = {held[cell][index]:.9g}"] for index in range(len(LOADS)) for cell in "fghz"]
+    cells = op_table(out, "cells", "nodes: cells at the whole circuit's inputs", [header, netlist],
+                     SQUARER.format(**values), cases, [("out", "i(Vsense)")])["out"].reshape(len(LOADS), 4)
+
+    # the core's subtractor at the whole circuit's f + z and g + h
+    fz, gh = whole["f"] + whole["z"], whole["g"] + whole["h"]
+    cases = [[f"alter Vload dc = {load}", f"alter Ifz dc = {fz[index]:.9g}", f"alter Igh dc = {gh[index]:.9g}"]
+             for index, load in enumerate(LOADS)]
+    diode = " + ".join(f"abs({vector})" for vector in diode_units(text))
+    subtractor = op_table(out, "subtractor", "nodes: subtractor at the whole circuit's f + z and g + h",
+                          [header, pruned], CORE_FIXTURE.format(held=f"{COPIES_HELD:.6g}", core=instance, **values),
+                          cases, [("ipn", diode), ("vn", "v(n)"), ("vnf", "v(nf)")])
+
+    # the splitter fixture's copies at Ix = Iy = 7.5 uA, from its own run
+    splitter = read_table(os.path.join(folder, "splitter.txt"))
+    line, sweep = column(splitter, "line"), column(splitter, "i-sweep")
+    copies = {}
+    for number, names in ((1, ("xf", "xg")), (2, ("yf", "yh"))):
+        rows = (line == number) & (np.abs(sweep - ix) < 1e-12)
+        if np.count_nonzero(rows) != 1:
+            raise ValueError(f"{folder}/splitter.txt: no single point at 7.5 uA on line {number}")
+        copies.update({name: float(column(splitter, name)[rows][0]) for name in names})
+
+    # the model's chain, with its pins' share of each source current
+    w = iw * PIN_SHARE
+    x = ix * PIN_SHARE * (1 - p["sx"] * ix * PIN_SHARE)
+    y = iy * PIN_SHARE * (1 - p["sy"] * iy * PIN_SHARE)
+    fitted_u = {"f": p["rxf"] * x + p["ryf"] * y, "g": p["rxg"] * x, "h": p["ryh"] * y, "z": 0.0}
+    fixture_u = {"f": copies["xf"] + copies["yf"], "g": copies["xg"], "h": copies["yh"], "z": 0.0}
+    fit_held = {"f": p["vnf"], "z": p["vnf"], "g": p["vn"], "h": p["vn"]}
+
+    def by_model(currents):
+        return node_current(p, *(cell_output(p, currents[name], w, fit_held[name]) for name in "fghz"))
+
+    rows = []
+    for index, load in enumerate(LOADS):
+        chain = [
+            by_model(fitted_u),
+            by_model(fixture_u),
+            by_model({name: u[name][index] for name in "fghz"}),
+            node_current(p, *cells[index]),
+            node_current(p, *(whole[name][index] for name in "fghz")),
+            subtractor["ipn"][index],
+            whole["ipn"][index],
+        ]
+        outputs = [float(mirror_output(p, ipn, whole["vout"][index])) for ipn in chain]
+        outputs.append(float(whole["iout"][index]))
+        shares = [later - earlier for earlier, later in zip(outputs, outputs[1:])]
+        rows.append((load, outputs[0], outputs[-1], shares))
+    return rows, whole, cells, subtractor, (fitted_u, fixture_u)
+
+
+NODE_ROWS = (
+    "splitter, fit against its fixture",
+    "splitter, whole circuit against the fixture",
+    "cells, fit against their fixture",
+    "cells, whole circuit against the fixture",
+    "subtractor, fit against its fixture",
+    "subtractor, whole circuit against the fixture",
+    "output mirror, fit against the whole circuit",
+)
+
+
+def nodes_report(folder):
+    rows, whole, cells, subtractor, (fitted_u, fixture_u) = nodes(folder)
+    print(f"{'share of the gap at iout, nA':<48}" + "".join(f"{f'vload {load:g} V':>14}" for load, *_ in rows))
+    for number, name in enumerate(NODE_ROWS):
+        print(f"{name:<48}" + "".join(f"{shares[number] * 1e9:14.1f}" for *_, shares in rows))
+    gaps = [(whole_iout - model_iout) * 1e9 for _, model_iout, whole_iout, _ in rows]
+    print(f"{'sum, whole circuit less model':<48}" + "".join(f"{gap:14.1f}" for gap in gaps))
+    print()
+    print(f"{'node at vload 0.5 V':<24}{'whole':>12}{'fixture':>12}{'fit':>12}")
+    for name in "fghz":
+        print(f"{'u ' + name + ', uA':<24}{'':>12}{fixture_u[name] * 1e6:12.4f}{fitted_u[name] * 1e6:12.4f}")
+    for number, name in enumerate("fghz"):
+        print(f"{name + ', uA':<24}{whole[name][0] * 1e6:12.4f}{cells[0][number] * 1e6:12.4f}")
+    print(f"{'ipn, uA':<24}{whole['ipn'][0] * 1e6:12.4f}{subtractor['ipn'][0] * 1e6:12.4f}")
+    print(f"{'v(n), V':<24}{whole['vn'][0]:12.4f}{subtractor['vn'][0]:12.4f}")
+    print(f"{'v(nf), V':<24}{whole['vnf'][0]:12.4f}{subtractor['vnf'][0]:12.4f}")
+    print(f"{'iout, uA':<24}{whole['iout'][0] * 1e6:12.4f}")
+    return 0
+
+
 def open_text(path):
     with open(path) as file:
         return file.read()
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments[:1] == ["nodes"]:
+        if len(arguments) != 2:
+            print("usage: python3 -m muldiv.model nodes MODEL_RUN_FOLDER", file=sys.stderr)
+            return 2
+        try:
+            return nodes_report(arguments[1])
+        except (OSError, ValueError) as error:
+            print(f"model nodes: {error}", file=sys.stderr)
+            return 1
     return run(measure, "model")
 
 

@@ -283,7 +283,7 @@ def ideal(fitted):
     for tag in TAGS:
         p.update({f"beta{tag}": 1.0, f"slope{tag}": 0.5, f"c2_{tag}": 1 / 16, f"c4_{tag}": 0.0})
     p.update(rxf=1.0, rxg=1.0, ryf=1.0, ryh=1.0, sx=0.0, sy=0.0, ksense=4.0, rflip=1.0, rgh=1.0,
-             rout=2.0, isink=2 * fitted["im"], gout=0.0, **{"lambda": 0.0})
+             rout=2.0, rslope=0.0, rcurve=0.0, isink=2 * fitted["im"], gout=0.0, **{"lambda": 0.0})
     p.update({name: 0.0 for name in OFFSETS})
     return p
 
@@ -299,14 +299,15 @@ def switched(fitted, names):
             beta = fitted[f"beta{tag}"]
             p.update({f"beta{tag}": beta, f"c2_{tag}": 1 / (16 * beta)})
     chosen = {"cell": CELL, "lambda": ("lambda",), "gout": ("gout",), "ksense": ("ksense",),
-              "flip": ("rflip", "rgh"), "rout": ("rout",), "splitter": COPIES, "offsets": OFFSETS}
+              "flip": ("rflip", "rgh"), "rout": ("rout", "rslope", "rcurve"), "splitter": COPIES,
+              "offsets": OFFSETS}
     for name in names:
         for key in chosen.get(name, ()):
             p[key] = fitted.get(key, 0.0)
 
-    # rout im - isink is the removal's own line, so the 1:2 line alone leaves none
-    left = fitted["rout"] * fitted["im"] - fitted["isink"] if "removal" in names else 0.0
-    p["isink"] = p["rout"] * p["im"] - left
+    # the ratio at Im times Im, less isink, is the removal's own line, so the 1:2 line alone leaves none
+    left = model.mirror_ratio(fitted, fitted["im"]) * fitted["im"] - fitted["isink"] if "removal" in names else 0.0
+    p["isink"] = model.mirror_ratio(p, p["im"]) * p["im"] - left
     return p
 
 

@@ -128,7 +128,7 @@ IDEAL = dict(
     beta10=1.0, beta15=1.0, beta20=1.0, slope10=0.5, slope15=0.5, slope20=0.5,
     c2_10=0.0625, c2_15=0.0625, c2_20=0.0625, c4_10=0.0, c4_15=0.0, c4_20=0.0,
     ksense=4.0, ipedestal=2e-6, **{"lambda": 0.0}, vnf=2.1, vn=1.95,
-    rflip=1.0, rgh=1.0, im=2e-6, rout=2.0, isink=4e-6, gout=0.0, tau=1e-7,
+    rflip=1.0, rgh=1.0, im=2e-6, rout=2.0, rslope=0.0, rcurve=0.0, isink=4e-6, gout=0.0, tau=1e-7,
 )
 PIN_VOLTS = 1.0
 
@@ -187,6 +187,11 @@ def test_mirror_lines_by_hand():
     # 0.1 uA left by the sink, everywhere
     assert line("removal", fitted(isink=3.9e-6)) == pytest.approx(0.1e-6 / FULL_SCALE * 100, rel=1e-6)
     assert line("one_two", fitted(isink=3.9e-6)) == pytest.approx(0, abs=1e-9)
+
+    # a ratio that bends by 1% per 10 uA in n, with the sink matched to it at Im
+    bent = fitted(rslope=0.02, isink=(2 + 0.02 * 0.2) * 2e-6)
+    assert line("removal", bent) == pytest.approx(0, abs=1e-9)
+    assert line("one_two", bent) > 0.5
 
 
 def test_flip_line_by_hand():

@@ -13,7 +13,8 @@ KNOWN = dict(
     beta10=0.99, beta15=1.0, beta20=1.02, slope10=0.5, slope15=0.49, slope20=0.51,
     c2_10=0.0625, c2_15=0.06, c2_20=0.058, c4_10=1e-4, c4_15=2e-4, c4_20=3e-4,
     ksense=4.01, ipedestal=2.1e-6, **{"lambda": 0.01}, vnf=2.1, vn=1.95,
-    rflip=1.002, rgh=0.999, im=2.05e-6, rout=2.01, isink=4.03e-6, gout=1e-7, tau=1e-7,
+    rflip=1.002, rgh=0.999, im=2.05e-6, rout=2.01, rslope=0.004, rcurve=-0.001, isink=4.03e-6, gout=1e-7,
+    tau=1e-7,
 )
 
 
@@ -62,18 +63,20 @@ def test_squarer_fit_needs_every_iw_level():
         model.fit_squarer({name: values[keep] for name, values in table.items()}, 2.1, 1.95)
 
 
-def subtractor_table(rflip=1.002, rgh=0.999, im=2e-6, rout=2.01, isink=4e-6, gout=1e-7):
+def subtractor_table(rflip=1.002, rgh=0.999, im=2e-6, rout=2.01, rslope=0.004, rcurve=-0.001, isink=4e-6,
+                     gout=1e-7, loads=model.LOADS):
     rows = []
-    for load in model.LOADS:
+    for load in loads:
         for level in model.FLIP_LEVELS:
             for gh in np.arange(level - model.FLIP_SPAN, level + 1e-12, model.FLIP_STEP):
                 ipn = max(rflip * level - rgh * gh + im, 0.0)
                 vout = load + 1e3 * ipn
                 vn = 2.2 - 0.02 * ipn * 1e6
-                iout = rout * ipn - isink - gout * (ipn / 10e-6) ** 2 * (vout - 0.5)
-                rows.append((gh, level, ipn, iout, vn, 2.12, vout))
+                s = ipn / 10e-6
+                iout = (rout + rslope * s + rcurve * s ** 2) * ipn - isink - gout * s ** 2 * (vout - 0.5)
+                rows.append((gh, level, load, ipn, iout, vn, 2.12, vout))
     data = np.array(rows)
-    names = ("i-sweep", "fz", "ipn", "iout", "vn", "vnf", "vout")
+    names = ("i-sweep", "fz", "load", "ipn", "iout", "vn", "vnf", "vout")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -88,10 +91,144 @@ def test_subtractor_fit_recovers_the_mirrors():
     assert residual < 1e-15
 
 
+def test_subtractor_fit_recovers_the_bend_of_the_ratio():
+    # the ratio gains 0.004 per 10 uA in n and loses 0.001 per (10 uA)^2
+    fitted, _ = model.fit_subtractor(subtractor_table())
+    assert fitted["rslope"] == pytest.approx(0.004, rel=1e-6)
+    assert fitted["rcurve"] == pytest.approx(-0.001, rel=1e-6)
+    bent = model.mirror_ratio(fitted, np.array([0.0, 10e-6, 20e-6]))
+    assert bent == pytest.approx([2.01, 2.013, 2.014], rel=1e-9)
+
+    fitted, _ = model.fit_subtractor(subtractor_table(rslope=0.0, rcurve=0.0))
+    assert abs(fitted["rslope"]) < 1e-9 and abs(fitted["rcurve"]) < 1e-9
+
+
 def test_subtractor_fit_fails_with_the_diode_off():
     table = subtractor_table(im=-30e-6)
     with pytest.raises(ValueError, match="n diode"):
         model.fit_subtractor(table)
+
+
+def test_subtractor_fit_needs_both_loads():
+    # the conductance can't be told from the bend at one load
+    with pytest.raises(ValueError, match="1.2 V"):
+        model.fit_subtractor(subtractor_table(loads=model.LOADS[:1]))
+
+
+# The core cut open, on a schematic netlist and on a flat one as extracted
+
+SCHEMATIC_CORE = """.subckt muldiv_subtractor vdd vss nf n vcp gr vcn vbn
+XPN0 pn0 n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPNC0 n vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+.ends muldiv_subtractor
+.subckt muldiv_core vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn vbn
+Xf vdd vss af bf cf sf nf vcp gr vbn muldiv_squarer
+Xg vdd vss ag bg cg sg n vcp gr vbn muldiv_squarer
+Xh vdd vss ah bh ch sh n vcp gr vbn muldiv_squarer
+Xz vdd vss az bz cz sz nf vcp gr vbn muldiv_squarer
+XCXF af vcp qxf vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCXG ag vcp qxg vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCYF af vcp qyf vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCYH ah vcp qyh vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+Xsub vdd vss nf n vcp gr vcn vbn muldiv_subtractor
+.ends muldiv_core
+"""
+
+EXTRACTED_CORE = """.subckt muldiv_core vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn vbn
+X0 nf xf_vcs xf_po vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=3.625 ps=25.29 w=25 l=1
+X1 xz_po xz_vcs nf vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=3.625 ps=25.29 w=25 l=1
+X2 xg_po xg_vcs n vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=3.625 ps=25.29 w=25 l=1
+X3 n xh_vcs xh_po vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=3.625 ps=25.29 w=25 l=1
+X4 qxf vcp af vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=7.25 ps=50.58 w=25 l=1
+X5 af vcp qyf vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=7.25 ps=50.58 w=25 l=1
+X6 ag vcp qxg vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=7.25 ps=50.58 w=25 l=1
+X7 qyh vcp ah vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=7.25 ps=50.58 w=25 l=1
+X8 af af vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=20
+X9 vdd n xsub_pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 ad=7.25 pd=50.58 as=7.25 ps=50.58 w=25 l=6.25
+X10 xsub_pn0 n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=7.25 pd=50.58 as=7.25 ps=50.58 w=25 l=6.25
+X11 vss nf net_200_125 vss sky130_fd_pr__nfet_g5v0d10v5 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=10.5
+Cw1 nf xf_po 2.9e-14
+Cw2 nf vss 2e-13
+.ends muldiv_core
+"""
+
+
+def core_lines(text):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt muldiv_core"))
+    return lines[start:]
+
+
+def test_cut_of_the_schematic_core():
+    lines = core_lines(model.cut_core(SCHEMATIC_CORE))
+    ports = model.cut_ports()
+    assert lines[0].split()[-len(ports):] == ports
+    assert "Xf vdd vss af bf cf sf cut_f vcp gr vbn muldiv_squarer" in lines
+    assert "Xg vdd vss ag bg cg sg cut_g vcp gr vbn muldiv_squarer" in lines
+    assert "Xz vdd vss az bz cz sz cut_z vcp gr vbn muldiv_squarer" in lines
+    assert any(line.startswith("XCXF cut_xf vcp qxf") for line in lines)
+    assert any(line.startswith("XCYF cut_yf vcp qyf") for line in lines)
+    assert "Xsub vdd vss nf n vcp gr vcn vbn muldiv_subtractor" in lines
+
+
+def test_cut_of_the_extracted_core():
+    lines = core_lines(model.cut_core(EXTRACTED_CORE))
+    assert any(line.startswith("X0 cut_f xf_vcs xf_po") for line in lines)
+    assert any(line.startswith("X1 xz_po xz_vcs cut_z") for line in lines)
+    assert any(line.startswith("X3 cut_h xh_vcs xh_po") for line in lines)
+    assert any(line.startswith("X4 qxf vcp cut_xf") for line in lines)
+    assert any(line.startswith("X7 qyh vcp cut_yh") for line in lines)
+    # a's own devices, the n diode and the wiring stay where they were
+    assert any(line.startswith("X8 af af vss vss") for line in lines)
+    assert any(line.startswith("X9 vdd n xsub_pn0") for line in lines)
+    assert "Cw1 nf xf_po 2.9e-14" in lines
+
+
+def test_fixture_core_keeps_the_copies_and_the_subtractor():
+    text, instance = model.core_fixture(SCHEMATIC_CORE)
+    lines = core_lines(text)
+    assert [line.split()[0] for line in lines[1:-1]] == ["XCXF", "XCXG", "XCYF", "XCYH", "Xsub"]
+    assert instance == "Xcore vdd 0 n vcp gr vcn ibias cut_xf cut_yf cut_xg cut_yh nf muldiv_core"
+
+    text, instance = model.core_fixture(EXTRACTED_CORE)
+    names = [line.split()[0] for line in core_lines(text)[1:-1]]
+    assert names == ["X4", "X5", "X6", "X7", "X9", "X10", "X11", "Cw2"]
+    assert instance.split()[-6:-1] == ["cut_xf", "cut_yf", "cut_xg", "cut_yh", "nf"]
+
+
+def test_cut_fails_without_a_cell_output():
+    garbled = EXTRACTED_CORE.replace("X1 xz_po xz_vcs nf", "X1 xz_po xz_vcs xz_out")
+    with pytest.raises(ValueError, match="cut for z"):
+        model.cut_core(garbled)
+    with pytest.raises(ValueError, match="defines muldiv_core 0 times"):
+        model.cut_core(EXTRACTED_CORE.replace("muldiv_core", "muldiv_other"))
+
+
+def test_diode_units_in_either_netlist():
+    pfet = "msky130_fd_pr__pfet_g5v0d10v5[id]"
+    assert model.diode_units(SCHEMATIC_CORE) == [f"@m.xcore.xsub.xpn0.{pfet}"]
+    assert model.diode_units(EXTRACTED_CORE, "xdut.xcore") == [f"@m.xdut.xcore.x9.{pfet}",
+                                                               f"@m.xdut.xcore.x10.{pfet}"]
+    with pytest.raises(ValueError, match="gate on n"):
+        model.diode_units(EXTRACTED_CORE.replace(" n xsub_pn0", " m xsub_pn0").replace(" n vdd vdd", " m vdd vdd"))
+
+
+def test_nodes_need_a_model_run(tmp_path, capsys):
+    assert model.main(["nodes", str(tmp_path)]) == 1
+    assert "model_top.sp" in capsys.readouterr().err
+
+
+def test_meter_on_every_cut():
+    top = ".subckt muldiv vdd vss ix iy iw ibias iout\n" \
+          "Xcore vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn ibias muldiv_core\n" \
+          ".ends muldiv\n"
+    lines = model.meter_top(top).splitlines()
+    ports = model.cut_ports()
+    assert lines[1].split()[-len(ports) - 1:-1] == ports
+    assert "Vcut_yh cut_yh ah 0" in lines and "Vcut_z cut_z nf 0" in lines and "Vcut_g cut_g n 0" in lines
+    assert lines[-1] == ".ends muldiv"
+    with pytest.raises(ValueError, match="0 instances"):
+        model.meter_top(top.replace(" muldiv_core", " muldiv_other"))
 
 
 def test_corner_of_one_pole():
@@ -165,6 +302,6 @@ def test_verilog_a_equals_the_equations(tmp_path):
         for load, iout in zip(result["load"], result["iout"]):
             # the 100 Mohm of each source takes its share from the pin's 50 kohm, and
             # the output pin sits 1 kohm above the load
-            share = 100e6 / (100e6 + 50e3)
+            share = model.PIN_SHARE
             expected = model.model_output(KNOWN, ix * share, iy * share, iw * share, load + 1e3 * iout)
             assert iout == pytest.approx(expected, abs=1e-12)
