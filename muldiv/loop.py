@@ -16,6 +16,9 @@ BREAKS = (
     ("muldiv_squarer", "g", ("XP0", "XPA", "XP1", "XP2", "XP3", "XP4")),
     ("muldiv_squarer", "f", ("XMS",)),
     ("muldiv_squarer", "a", ("XMB1", "XMB2", "XMB3")),
+    # the second cascode's gate diode, and the restart hold on f, which is off in range
+    ("muldiv_squarer", "vcs2", ("XQB2",)),
+    ("muldiv_squarer", "k", ("XHP",)),
     ("muldiv_splitter", "gx", ("XNX0", "XNX1")),
     ("muldiv_splitter", "gy", ("XNY0", "XNY1")),
     ("muldiv_splitter", "hx", ("XPX0",)),
@@ -24,6 +27,8 @@ BREAKS = (
     # through their wide-swing cascodes
     ("muldiv_iwbank", "iw", ("XNW0a", "XNW0b")),
     ("muldiv_iwbank", "pw", ("XPW1u", "XPW1l", "XPW2u", "XPW2l")),
+    # the pull-down on pw, off in range
+    ("muldiv_iwbank", "pwd", ("XPWP",)),
     ("muldiv_bias", "gr", ("XPR", "XPR2", "XPR3", "XPR4")),
     # diode lines, each a local loop through its cascode
     ("muldiv_bias", "vcp", ("XPCR", "XPCR2", "XPCR3", "XPCR4")),
