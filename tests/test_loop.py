@@ -289,8 +289,10 @@ def test_hierarchy_of_the_ip(repo):
     assert [path for path, _ in found["muldiv_bias"]] == ["xdut.xbias"]
 
     probes = {probe.name: probe for probe in loop.probes_for(loop.BREAKS, found)}
-    assert len(probes) == 25
+    assert len(probes) == 34
     assert probes["xcore.xsub.nf"].driver == "xdut.xcore.nf"
+    assert probes["xcore.xh.k"].driver == "xdut.xcore.xh.k"
+    assert probes["xbank.pwd"].driver == "xdut.xbank.pwd"
     assert probes["xcore.xsub.rc"].driver == "xdut.xcore.xsub.rc"
     assert probes["xcore.xf.a"].driver == "xdut.xcore.af"
     assert probes["xcore.xz.f"].driver == "xdut.bz"
