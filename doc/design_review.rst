@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan found four more cases (C1 to C4). The first cut was then measured and the plan revised, and R10 to R21 are the cases from that measurement and from the review of the revision. Each row gives the failing case, how severe it is, what we did about it and which run covers it. Figures are from ``signoff run signoff/muldiv.toml`` on the schematic, or from ``signoff sim signoff/muldiv.toml BENCH --corner tt`` where the row says tt. R1 to R9 and C1 to C4 give the figures of the first cut. R10 to R21 give those of the second cut, from ``signoff run signoff/muldiv.toml`` on the schematic at the commit that adds them (ed73964 for the circuit), unless the row says extracted. The extracted figures are from .ci/run at commit 02e6421. R25, R26 and R30 to R33 come from the review of the third revision, and R34 and R35 are our own findings on the third cut. Their extracted figures are from .ci/run on a clean clone of commit 65c88c5, and their schematic figures from the runs that doc/notes.md (Third cut) names.
+The plan was reviewed before design work began, and a second reading of the plan found four more cases (C1 to C4). The first cut was then measured and the plan revised, and R10 to R21 are the cases from that measurement and from the review of the revision. Each row gives the failing case, how severe it is, what we did about it and which run covers it. Figures are from ``signoff run signoff/muldiv.toml`` on the schematic, or from ``signoff sim signoff/muldiv.toml BENCH --corner tt`` where the row says tt. R1 to R9 and C1 to C4 give the figures of the first cut. R10 to R21 give those of the second cut, from ``signoff run signoff/muldiv.toml`` on the schematic at the commit that adds them (ed73964 for the circuit), unless the row says extracted. The extracted figures are from .ci/run at commit 02e6421. R25, R26 and R30 to R33 come from the review of the third revision, and R34 and R35 are our own findings on the third cut. Their extracted figures are from .ci/run on a clean clone of commit 65c88c5, and their schematic figures from the runs that doc/notes.md (Third cut) names. R27 and R29 come from the same review and R36 to R41 from the review of the third cut. They and our own findings on the fourth cut, R42 to R44, give the extracted figures of the runs that doc/notes.md (Fourth cut) names, and of .ci/run on a clean clone of commit 120d83e where the row says CI.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,58 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Medium
      - With 400 um² units the n node took 74 ns at ss_hot at Im = 5 uA, 67 ns at 8 uA and 68 ns at 10 uA (Iy = 1 uA end of the step), and 82, 93 and 100 ns at Ix = Iy = 15 uA, while the supply at tt rose to 593 and 599 uA. The n diode and the two output units are now 156 um² units (W = 25 um, L = 6.25 um) at Im = 5 uA, and n takes 35 and 44 ns, below nf (53 and 58 ns)
      - settling row, nodes bench in make datasheet
+   * - R27
+     - A vcp cascode in the splitter diode's leg can't conduct at Ix = 1 uA, because XPX0 has 0.28 V across it and the cascode would get 0.21 V, so the hx loop would pull XPX0 into triode
+     - Medium
+     - Not built. The diode keeps no cascode, so the case does not arise in the circuit as it stands. The splitter's drain voltages, with a level shift in the follower first, wait for the work on the transfer's precision
+     - grid at Ix = 1 uA at every corner, loop row
+   * - R29
+     - Holding each cell while unbiased still leaves the lag of the pw line, which starts 0.30 V away when Iw returns from 0
+     - High
+     - Each squarer holds f, a and its sense line while unbiased, and the second cut's pull-down on pw is back beside the hold, in its own n-well and with its path to vss through a switch on vcn. Nothing of it draws more than 7 pA from a signal node in range, and only a gate touches iw. With the core extracted the peak after Iw returns is 37.3 uA, the arrival peak 28.1 uA and the recovery 7.21 us, against 59.6 uA, 60.0 uA and 9.92 us
+     - iw0_overshoot, nobias_arrival_peak and nobias_recovery rows (CI)
+   * - R36
+     - The mismatch row's out-of-reach records were text, which signoff reads as file names, so the row gave an error
+     - Low
+     - The records are four files of the project (doc/out_of_reach/, three attempts and the analysis), which the lock names, and the pending row lost its 'tool:' sentence
+     - CI's report on the mismatch row
+   * - R37
+     - The diode flip gave up the subtractor's equal drain voltages: the zero-input output at Iw = 20 uA rose to 0.158 uA (Iy = 15 uA) at ff_hot, 3.5% of the reference's peak at light load
+     - High
+     - The zero_parts bench splits the output at Ix = 0 into the cells' sense currents and ratios, the flip, the cancellation chains and the output mirror. The cells' ratios (up to 0.098 uA), the flip (0.043 uA) and the Im removal (−0.032 to +0.047 uA, R42) were the large parts. R39 and R42 fix them, and the flip cascodes are W = 150 um, L = 1.5 um (R43). Every point is within −0.028 and +0.042 uA now
+     - zero_output and zero_output_iw20 rows (CI), zero_parts bench
+   * - R38
+     - The model's agreement fell from 0.27 to 0.64% FS, with 20 of 136 nA explained
+     - Medium
+     - Block fixtures compared with the whole circuit node by node: the drawn splitter copies and Im sink run 0.3 to 0.6% away from their schematics (61 and 56 nA at ff_cold), and the 1:2 ratio bends with the current in n (17 nA). The fixtures now take the splitter copies and the subtractor from the simulated core, and the model has rslope and rcurve for the bend. Agreement 0.145% FS at worst (tt)
+     - model_agreement row (CI)
+   * - R39
+     - The cells' outputs see unequal drain voltages on n and nf, and the sign flips across the corners
+     - High
+     - A second cascode XPCO2 on vcs2, 0.2 to 0.4 V under vcs, in every cell, with XPCO's size and fingers so that the replicas XPK1 and XPK2 still match. The cells' ratio part fell from 0.098 to 0.007 uA at worst (ff_cold). At ss_hot with Ix = Iy = 0 and Iw = 20 uA the model calls XPCO2 36 mV out of saturation, and the part there stays at −0.003 uA
+     - zero_output and zero_output_iw20 rows (CI), zero_parts bench
+   * - R40
+     - The Iy step's falling edge makes the block sink current from the PFC input, −5.08 uA at ff_hot for 0.24 us, because the f cell answers later than the h cell
+     - Medium
+     - Not fixed. With the second cascode it is −5.11 uA at ff_hot and −3.48 uA at ss_hot (step bench, extracted). Bringing the f cell's falling edge in line with the h cell's is a change of the sense loop, and the row of our own on the least iout comes with it
+     - step bench record
+   * - R41
+     - Every row is printed "on the schematic", and transfer_typical is judged on the extracted core, not on schematic transistors
+     - Medium
+     - Not fixed here. The periphery is not drawn yet, so signoff labels every row schematic. The drawn macro makes every other row extracted, and transfer_typical gets a run without the core's layout with it
+     - the macro's rows
+   * - R42
+     - The drawn Im sink (three 25 um fingers) and the output mirror's 2 Im removal (single 75 um devices) sat in different places of the model's width bin, so the removal missed 2 Im by up to 0.5% and the extracted zero output moved by −0.032 to +0.047 uA against the schematic
+     - High
+     - XNM0 and both removal units are written as three 25 um devices each, as drawn, and the output part of the zero-input output is 0.002 to −0.016 uA on the schematic and the extraction alike. The splitter copies have the same cause against the undrawn splitter diodes (+0.8 to 1.1% of gain), which the model's fixtures now carry and the precision work must fix
+     - zero_output rows (CI), zero_parts bench
+   * - R43
+     - Larger flip cascodes buy output resistance but delay f + z against g + h: W = 300 um, L = 2 um took the rejection at 1 MHz at ss_cold from 1.25 to 5.05 uA/V on the schematic
+     - Medium
+     - W = 150 um, L = 1.5 um, whose flip part is 0.026 uA and whose rejection at 1 MHz is 4.18 uA/V at worst with the core extracted and XCK at 14 um
+     - psrr_1mhz row (CI)
+   * - R44
+     - The old positive zero-input offset at high Iw hid part of the negative gain error at full scale, so the grid error grows once it is gone
+     - Low
+     - No change. On the schematic the worst grid error went from 1.44 to 1.83% FS at tt and from 2.81 to 3.16% FS at ff_hot. The rows hold, and the gain error (square law, the splitter's compression and its fingers) is the next precision work
+     - transfer_typical and transfer rows (CI)

@@ -604,7 +604,10 @@ mirror bank scales with Iw. A fourth cell with no input carries the standing cur
 after subtraction. The subtractor forms the difference at a PMOS diode node that always carries a standing \
 current of 5 uA, and a cascoded 1:2 output mirror sources the result into iout after a matched sink has \
 removed twice the standing current. The f + z side reaches that node through a cascoded NMOS diode flip, \
-and a replica of the f and z output cascodes cancels the supply's feedthrough into the flip's input.
+and a replica of the f and z output cascodes cancels the supply's feedthrough into the flip's input. \
+Every cell's output has two cascodes, so its current does not depend on whether it sits on the diode node \
+or on the flip's input, and every cell holds its own nodes while it is unbiased, so that the four start \
+again together when Iw or ibias returns.
 """
 
 PORTS = """\

@@ -2,7 +2,7 @@
 
 bamvale-muldiv is a current-mode analog multiplier/divider hard block, Iout = Ix·Iy/Iw, for the average-current-mode PFC controller of a power-management chip. It runs on SKY130 5 V MOS (g5v0d10v5) from a 3.0 to 3.6 V rail over -40 to 125 C, with no logic and no trim. Full scale is 22.5 uA (Ix = Iy = 15 uA, Iw = 10 uA).
 
-The circuit is a quadratic-translinear divider. Three NMOS squarer cells make (x+y)²/4Iw, x²/4Iw and y²/4Iw, and a fourth cell with no input (z) carries the standing current that the others leave after subtraction. The subtractor forms f + z − g − h at a PMOS diode node n that always carries a standing current Im, and a 1:2 output mirror sources the result into iout after a matched sink removes 2·Im. The f + z side reaches n through a cascoded NMOS diode flip. The supply reaches the flip's input nf through the drains of the f and z output cascodes, and a replica of those cascodes on a small diode, whose copy sinks from nf, cancels that current ahead of the flip.
+The circuit is a quadratic-translinear divider. Three NMOS squarer cells make (x+y)²/4Iw, x²/4Iw and y²/4Iw, and a fourth cell with no input (z) carries the standing current that the others leave after subtraction. The subtractor forms f + z − g − h at a PMOS diode node n that always carries a standing current Im, and a 1:2 output mirror sources the result into iout after a matched sink removes 2·Im. The f + z side reaches n through a cascoded NMOS diode flip. The supply reaches the flip's input nf through the drains of the f and z output cascodes, and a replica of those cascodes on a small diode, whose copy sinks from nf, cancels that current ahead of the flip. Each cell's output has two cascodes, so its current does not depend on whether it sits on n or on nf. While a cell is unbiased (Iw at 0 or ibias missing) it holds its f node, node a and its sense line, so that the four cells start again together.
 
 ```
  ix ──► splitter ──x──► squarer f (x+y) ──┐
@@ -33,26 +33,26 @@ These figures come from one run of `signoff run signoff/muldiv.toml` over the fi
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transfer error, typical | ≤ 3% FS | 1.646% FS | tt | met |
-| Transfer error, every corner | ≤ 5% FS | 2.341% FS | ss_hot, vload = 1.2 V | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.106 uA | ff_hot | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | 0.158 uA | ff_hot | met |
-| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | +13.28% FS (−11.68) | tt, 100 samples | open, out of reach |
-| Supply rejection at DC | ≤ 2 uA/V | 0.058 uA/V | ff_hot | met |
-| Supply rejection at 1 MHz | ≤ 5 uA/V | 3.81 uA/V | ff_hot | met |
-| Supply rejection at 1 MHz, mean + 3 sigma of 8 mismatch samples (our own row) | ≤ 5 uA/V | 3.45 uA/V | tt | met |
-| Settling of the Iy step to 1% FS | ≤ 1 us | 0.841 us | ss_hot | met |
-| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 584.8 uA | tt | met |
+| Transfer error, typical | ≤ 3% FS | 1.530% FS | tt, vload = 1.2 V | met |
+| Transfer error, every corner | ≤ 5% FS | 2.841% FS | ff_hot, vload = 1.2 V | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.042 uA | ff_hot | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | 0.036 uA | ff_hot | met |
+| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | +12.96% FS (−12.19) | tt, 100 samples | open, out of reach |
+| Supply rejection at DC | ≤ 2 uA/V | 0.044 uA/V | ss_cold | met |
+| Supply rejection at 1 MHz | ≤ 5 uA/V | 4.18 uA/V | ss_hot | met |
+| Supply rejection at 1 MHz, mean + 3 sigma of 8 mismatch samples (our own row) | ≤ 5 uA/V | 3.70 uA/V | tt | met |
+| Settling of the Iy step to 1% FS | ≤ 1 us | 0.866 us | ss_hot | met |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 591.7 uA | tt | met |
 | Phase margin of every loop (schematic) | ≥ 45 deg | 51.9 deg | ss_cold | met |
-| Model against transistors | ≤ 1% FS | 0.637% FS | ff_cold | met |
-| Power-up, settling after vdd ramps in 10 us (our own row) | ≤ 10 us | 0.30 us | ss_hot | met |
-| Peak after Iw returns from 0 (our own row) | ≤ 46.1 uA | 59.6 uA | ff_cold | open |
-| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 60.0 uA | ff_cold | open |
-| Recovery after ibias arrives (our own row) | ≤ 10 us | 9.92 us | ss_hot | met |
-| Transfer error, every corner (stretch) | ≤ 1% FS | 2.341% FS | ss_hot, vload = 1.2 V | not met |
-| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 37.6 uA/V | tt | not met |
+| Model against transistors | ≤ 1% FS | 0.145% FS | tt | met |
+| Power-up, settling after vdd ramps in 10 us (our own row) | ≤ 10 us | 0.31 us | ss_hot | met |
+| Peak after Iw returns from 0 (our own row) | ≤ 46.1 uA | 37.3 uA | ff_hot | met |
+| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 28.1 uA | ss_cold | met |
+| Recovery after ibias arrives (our own row) | ≤ 10 us | 7.21 us | ff_hot | met |
+| Transfer error, every corner (stretch) | ≤ 1% FS | 2.841% FS | ff_hot, vload = 1.2 V | not met |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 33.3 uA/V | tt | not met |
 
-The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (337 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture (doc/notes.md, Third cut), and the locked limits record why. Run: .ci/run on a clean clone of commit 65c88c5 with an empty HOME (627 s on 8 cores). signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extraction.
+The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (337 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture, and its records, three attempts and the analysis, are in doc/out_of_reach/, which the locked limits name. Run: .ci/run on a clean clone of commit 120d83e with an empty HOME (1214 s on 8 cores). signoff labels every row "on the schematic", because the splitter, the bank, the bias and the output mirror are not drawn, although the core was simulated from its extraction.
 
 The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is met. The core's layout is shown below.
 

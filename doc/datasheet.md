@@ -4,7 +4,7 @@
 
 bamvale-muldiv is a current-mode multiplier/divider, Iout = Ix·Iy/Iw, for the average-current-mode PFC controller of a power-management chip. It runs on SKY130 5 V MOS (g5v0d10v5) from a 3.0 to 3.6 V rail over -40 to 125 C, with no logic and no trim, so every figure below is untrimmed. Full scale (FS) is 22.5 uA, the output at Ix = Iy = 15 uA and Iw = 10 uA, so 1% FS is 0.225 uA.
 
-We use the quadratic-translinear identity (x+y)² − x² − y² = 2xy. A cascoded splitter copies Ix and Iy into three NMOS squarer cells, which make (x+y)²/4Iw, x²/4Iw and y²/4Iw from bias currents that an Iw mirror bank scales with Iw. A fourth cell with no input carries the standing current that the others leave after subtraction. The subtractor forms the difference at a PMOS diode node that always carries a standing current of 5 uA, and a cascoded 1:2 output mirror sources the result into iout after a matched sink has removed twice the standing current. The f + z side reaches that node through a cascoded NMOS diode flip, and a replica of the f and z output cascodes cancels the supply's feedthrough into the flip's input.
+We use the quadratic-translinear identity (x+y)² − x² − y² = 2xy. A cascoded splitter copies Ix and Iy into three NMOS squarer cells, which make (x+y)²/4Iw, x²/4Iw and y²/4Iw from bias currents that an Iw mirror bank scales with Iw. A fourth cell with no input carries the standing current that the others leave after subtraction. The subtractor forms the difference at a PMOS diode node that always carries a standing current of 5 uA, and a cascoded 1:2 output mirror sources the result into iout after a matched sink has removed twice the standing current. The f + z side reaches that node through a cascoded NMOS diode flip, and a replica of the f and z output cascodes cancels the supply's feedthrough into the flip's input. Every cell's output has two cascodes, so its current does not depend on whether it sits on the diode node or on the flip's input, and every cell holds its own nodes while it is unbiased, so that the four start again together when Iw or ibias returns.
 
 The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.spice.
 
@@ -21,81 +21,79 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit a72426f, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_core extracted from the layout and every other block as a schematic. signoff labels a row "on the schematic" when not every block is drawn, so its own table marks every row that way although the core was extracted. The loop bench edits the blocks' schematic text, so its row is from the schematic alone. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
+Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit 120d83e, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_core extracted from the layout and every other block as a schematic. signoff labels a row "on the schematic" when not every block is drawn, so its own table marks every row that way although the core was extracted. The loop bench edits the blocks' schematic text, so its row is from the schematic alone. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| Transfer error, DC grid, typical corner | ≤ 3 % FS | 1.646 % FS | tt, vload = 0.5 V | +1.354 % FS | met |
-| Transfer error, DC grid, every corner | ≤ 5 % FS | 2.341 % FS | ss_hot, vload = 1.2 V | +2.659 % FS | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.1065 uA | ff_hot, vload = 0.5 V | +0.2935 uA | met |
-| Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA | within ±6 % FS | 13.28 % FS (-11.68) | tt, 3sigma of 100 samples | -7.279 % FS | not met, pending |
-| Supply rejection at DC, Ix = Iy = Iw = 10 uA | ≤ 2 uA/V | 0.05849 uA/V | ff_hot, vload = 1.2 V | +1.942 uA/V | met |
-| Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA | ≤ 5 uA/V | 3.814 uA/V | ff_hot, vload = 0.5 V | +1.186 uA/V | met |
-| Settling to 1% FS after an Iy step 1 to 15 uA and back, Ix = 15 uA, Iw = 10 uA | ≤ 1 us | 0.8406 us | ss_hot, vload = 0.5 V | +0.1594 us | met |
-| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 584.8 uA | tt | +15.22 uA | met |
+| Transfer error, DC grid, typical corner | ≤ 3 % FS | 1.53 % FS | tt, vload = 1.2 V | +1.47 % FS | met |
+| Transfer error, DC grid, every corner | ≤ 5 % FS | 2.841 % FS | ff_hot, vload = 1.2 V | +2.159 % FS | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.04174 uA | ff_hot, vload = 0.5 V | +0.3583 uA | met |
+| Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA | within ±6 % FS | 12.96 % FS (-12.19) | tt, 3sigma of 100 samples | -6.961 % FS | not met, pending |
+| Supply rejection at DC, Ix = Iy = Iw = 10 uA | ≤ 2 uA/V | 0.04353 uA/V | ss_cold, vload = 0.5 V | +1.956 uA/V | met |
+| Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA | ≤ 5 uA/V | 4.182 uA/V | ss_hot, vload = 0.5 V | +0.818 uA/V | met |
+| Settling to 1% FS after an Iy step 1 to 15 uA and back, Ix = 15 uA, Iw = 10 uA | ≤ 1 us | 0.8659 us | ss_hot, vload = 0.5 V | +0.1341 us | met |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 591.7 uA | tt | +8.302 uA | met |
 | Phase margin of every feedback loop in a squarer cell, across its input range | ≥ 45 deg | 51.88 deg | ss_cold | +6.88 deg | met |
-| Verilog-A model against transistors on Iout at Ix = Iy = 7.5 uA, Iw = 10 uA | ≤ 1 % FS | 0.6371 % FS | ff_cold | +0.3629 % FS | met |
-| Transfer error, every corner (stretch) | ≤ 1 % FS | 2.341 % FS | ss_hot, vload = 1.2 V | -1.341 % FS | not met (stretch) |
-| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 37.62 uA/V | tt, vload = 0.5 V | -32.62 uA/V | not met (stretch) |
-| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA, with the limits of the output at Iw = 10 uA (our own row) | within ±0.4 uA | 0.1575 uA | ff_hot, vload = 0.5 V | +0.2425 uA | met |
-| Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (our own row) | ≤ 5 uA/V | 3.453 uA/V (+2.921) | tt, vload = 0.5 V | +1.547 uA/V | met |
-| Settling to 1% FS after vdd ramps from 0 in 10 us, Ix = Iy = 7.5 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.3042 us | ss_hot, vload = 0.5 V | +9.696 us | met |
-| Output at the end of the power-up transient less the operating point at the same inputs (our own row) | within ±0.225 uA | -3.301e-07 uA | ss_hot, vload = 0.5 V | +0.225 uA | met |
-| Output at the end of the power-up transient, Ix = Iy = 7.5 uA, Iw = 10 uA (5.625 uA ideal) (our own row) | 4.5 to 6.75 uA | 5.478 uA | ss_hot, vload = 1.2 V | +0.978 uA | met |
+| Verilog-A model against transistors on Iout at Ix = Iy = 7.5 uA, Iw = 10 uA | ≤ 1 % FS | 0.1445 % FS | tt | +0.8555 % FS | met |
+| Transfer error, every corner (stretch) | ≤ 1 % FS | 2.841 % FS | ff_hot, vload = 1.2 V | -1.841 % FS | not met (stretch) |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 33.25 uA/V | tt, vload = 0.5 V | -28.25 uA/V | not met (stretch) |
+| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA, with the limits of the output at Iw = 10 uA (our own row) | within ±0.4 uA | 0.03647 uA | ff_hot, vload = 0.5 V | +0.3635 uA | met |
+| Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (our own row) | ≤ 5 uA/V | 3.7 uA/V (+3.013) | tt, vload = 0.5 V | +1.3 uA/V | met |
+| Settling to 1% FS after vdd ramps from 0 in 10 us, Ix = Iy = 7.5 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.3057 us | ss_hot, vload = 1.2 V | +9.694 us | met |
+| Output at the end of the power-up transient less the operating point at the same inputs (our own row) | within ±0.225 uA | -2.974e-07 uA | ss_hot, vload = 0.5 V | +0.225 uA | met |
+| Output at the end of the power-up transient, Ix = Iy = 7.5 uA, Iw = 10 uA (5.625 uA ideal) (our own row) | 4.5 to 6.75 uA | 5.489 uA | ss_hot, vload = 1.2 V | +0.989 uA | met |
 | Largest output while vdd ramps from 0 to its corner value (stretch) (our own row) | ≤ 46.1 uA | 337.1 uA | ff_hot, vload = 1.2 V | -291 uA | not met (stretch) |
-| Largest output while Iw is at 0 for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 32.84 uA | ff_cold, vload = 0.5 V | +13.26 uA | met |
-| Largest output after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 59.57 uA | ff_cold, vload = 0.5 V | -13.47 uA | not met, pending |
-| Recovery to 1% FS of the level before, after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 5.808 us | ss_hot, vload = 0.5 V | +4.192 us | met |
-| Largest output while Iw is at 5 uA for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 38.7 uA | ff_hot, vload = 0.5 V | +7.4 uA | met |
-| Largest output after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 41.34 uA | ff_cold, vload = 0.5 V | +4.76 uA | met |
-| Recovery to 1% FS of the level before, after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 4.606 us | ss_hot, vload = 0.5 V | +5.394 us | met |
-| Largest output while Ix is at 30 uA for 3 us, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.91 uA | ff_cold, vload = 0.5 V | +2.19 uA | met |
-| Largest output after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.76 uA | ff_cold, vload = 0.5 V | +2.34 uA | met |
-| Recovery to 1% FS of the level before, after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.7778 us | ss_hot, vload = 0.5 V | +9.222 us | met |
-| Largest output while Iy is at 30 uA for 3 us, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.9 uA | ff_cold, vload = 0.5 V | +2.2 uA | met |
-| Largest output after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.79 uA | ff_cold, vload = 0.5 V | +2.31 uA | met |
-| Recovery to 1% FS of the level before, after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.7778 us | ss_hot, vload = 0.5 V | +9.222 us | met |
-| Largest output with ibias missing from power-up on, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 0.4 uA | 0.006625 uA | ff_cold, vload = 1.2 V | +0.3934 uA | met |
-| Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 60.04 uA | ff_cold, vload = 0.5 V | -13.94 uA | not met, pending |
-| Recovery to 1% FS of the operating point after ibias arrives, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 9.919 us | ss_hot, vload = 0.5 V | +0.081 us | met |
-| Largest output in the 8 us after ibias is lost in operation, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 26.03 uA | ss_cold, vload = 0.5 V | +20.07 uA | met |
+| Largest output while Iw is at 0 for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 32.85 uA | ff_cold, vload = 0.5 V | +13.25 uA | met |
+| Largest output after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 37.3 uA | ff_hot, vload = 0.5 V | +8.8 uA | met |
+| Recovery to 1% FS of the level before, after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 4.97 us | ff_hot, vload = 0.5 V | +5.03 us | met |
+| Largest output while Iw is at 5 uA for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 35.18 uA | ff_hot, vload = 0.5 V | +10.92 uA | met |
+| Largest output after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 41.19 uA | ff_cold, vload = 0.5 V | +4.91 uA | met |
+| Recovery to 1% FS of the level before, after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 4.179 us | ff_hot, vload = 0.5 V | +5.821 us | met |
+| Largest output while Ix is at 30 uA for 3 us, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.8 uA | ff_cold, vload = 0.5 V | +2.3 uA | met |
+| Largest output after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.67 uA | ff_cold, vload = 0.5 V | +2.43 uA | met |
+| Recovery to 1% FS of the level before, after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.8151 us | ss_hot, vload = 0.5 V | +9.185 us | met |
+| Largest output while Iy is at 30 uA for 3 us, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.78 uA | ff_cold, vload = 0.5 V | +2.32 uA | met |
+| Largest output after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.69 uA | ff_cold, vload = 0.5 V | +2.41 uA | met |
+| Recovery to 1% FS of the level before, after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.8147 us | ss_hot, vload = 0.5 V | +9.185 us | met |
+| Largest output with ibias missing from power-up on, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 0.4 uA | 0.006615 uA | ff_cold, vload = 1.2 V | +0.3934 uA | met |
+| Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 28.09 uA | ss_cold, vload = 0.5 V | +18.01 uA | met |
+| Recovery to 1% FS of the operating point after ibias arrives, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 7.214 us | ff_hot, vload = 0.5 V | +2.786 us | met |
+| Largest output in the 8 us after ibias is lost in operation, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 26.01 uA | ss_cold, vload = 0.5 V | +20.09 uA | met |
 
 ## What is not met
 
-- Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA (row mismatch) is not met. Its worst figure is 13.28 % FS (-11.68) at tt, 3sigma of 100 samples, against a limit of within ±6 % FS. Pending: mean and 3 sigma reach -11.68% and +13.28% FS against 6% (100 samples at tt, extracted core), so sigma is about 4% FS; each cell carries 47 to 95 uA of pedestal to the output against 22.5 uA full scale, so the signal lines would need about fourteen times their area, which the supply and settling rows cannot carry; three attempts in doc/notes.md (Second cut) and the analysis in doc/notes.md (Third cut, Mismatch floor), which the locked limits list under out_of_reach. tool: signoff reads each out_of_reach entry as the path of a file, so the locked text records give an error on this row instead of marking it out of reach.
-- Transfer error, every corner (stretch) (row transfer_stretch) is not met. Its worst figure is 2.341 % FS at ss_hot, vload = 1.2 V, against a limit of ≤ 1 % FS. It is a stretch row, so it gates nothing.
-- Supply rejection at 10 MHz (stretch) (row psrr_10mhz) is not met. Its worst figure is 37.62 uA/V at tt, vload = 0.5 V, against a limit of ≤ 5 uA/V. It is a stretch row, so it gates nothing.
+- Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA (row mismatch) is not met. Its worst figure is 12.96 % FS (-12.19) at tt, 3sigma of 100 samples, against a limit of within ±6 % FS. Pending: mean and 3 sigma reach -11.68% and +13.28% FS against 6% (100 samples at tt, extracted core), so sigma is about 4% FS; each cell carries 47 to 95 uA of pedestal to the output against 22.5 uA full scale, so the signal lines would need about fourteen times their area, which the supply and settling rows cannot carry; three attempts in doc/notes.md (Second cut) and the analysis in doc/notes.md (Third cut, Mismatch floor); the records that the locked limits list under out_of_reach are doc/out_of_reach/mismatch_attempt_1.md to _3.md and mismatch_analysis.md.
+- Transfer error, every corner (stretch) (row transfer_stretch) is not met. Its worst figure is 2.841 % FS at ff_hot, vload = 1.2 V, against a limit of ≤ 1 % FS. It is a stretch row, so it gates nothing.
+- Supply rejection at 10 MHz (stretch) (row psrr_10mhz) is not met. Its worst figure is 33.25 uA/V at tt, vload = 0.5 V, against a limit of ≤ 5 uA/V. It is a stretch row, so it gates nothing.
 - Largest output while vdd ramps from 0 to its corner value (stretch) (row powerup_ramp_peak) is not met. Its worst figure is 337.1 uA at ff_hot, vload = 1.2 V, against a limit of ≤ 46.1 uA. It is a stretch row, so it gates nothing.
-- Largest output after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (row iw0_overshoot) is not met. Its worst figure is 59.57 uA at ff_cold, vload = 0.5 V, against a limit of ≤ 46.1 uA. Pending: 56.1 to 59.6 uA against 46.1 after Iw returns from 0 to 10 uA at Ix = Iy = 15 uA, every corner; the cells lose IS, IB and ID with Iw and restart from a dead state; three attempts on the Iw bank, the best (a 7 uA floor on the iw line) gave 34.0 to 40.6 uA but injects 4.0 to 6.6 nA at Iw = 10 uA when hot, against 1 nA, so it was not kept; see doc/notes.md (Iw line recovery).
-- Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (row nobias_arrival_peak) is not met. Its worst figure is 60.04 uA at ff_cold, vload = 0.5 V, against a limit of ≤ 46.1 uA. Pending: 57.2 to 60.0 uA against 46.1 when ibias arrives 4 us after the rail, every corner (82 to 146 uA with the second cut's regulated flip); with ibias missing every f node is coupled to vdd and the z cell restarts ahead of the others; three attempts on the Iw bank gave at best 73.9 to 121.5 uA, and the fix needs the squarer to hold f while unbiased; see doc/notes.md (Iw line recovery).
 
 ## Transfer error
 
 ![Transfer error against Ix at each Iw](transfer_error.png)
 
-The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 0.5 V (top) and at the worst corner of the transfer row, ss_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit a72426f, with muldiv_core extracted from the layout and every other block as a schematic.
+The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit 120d83e, with muldiv_core extracted from the layout and every other block as a schematic.
 
 ## Step response
 
 ![Step response](step_response.png)
 
-Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit a72426f, with muldiv_core extracted from the layout and every other block as a schematic.
+Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit 120d83e, with muldiv_core extracted from the layout and every other block as a schematic.
 
 ## Supply rejection
 
 ![Supply rejection against frequency](supply_rejection.png)
 
-The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit a72426f, with muldiv_core extracted from the layout and every other block as a schematic.
+The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit 120d83e, with muldiv_core extracted from the layout and every other block as a schematic.
 
 ## Mismatch
 
 ![Mismatch histogram](mismatch.png)
 
-The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit a72426f, with muldiv_core extracted from the layout and every other block as a schematic.
+The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit 120d83e, with muldiv_core extracted from the layout and every other block as a schematic.
 
 ## Node time constants
 
-Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit a72426f. The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, and rc is the diode that carries the cancellation of the supply's feedthrough into nf. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
+Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit 120d83e. The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, and rc is the diode that carries the cancellation of the supply's feedthrough into nf. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
 
 | Node | Set by | C (pF) | gm (uS) | C/gm (ns) | At | C/gm at tt (ns) |
 |---|---|---|---|---|---|---|
@@ -107,35 +105,35 @@ Settling is set by the nodes that run at low current on large gates. The table g
 | sense line g, cell g | follower XLS | 3.25 | 288.1 | 11.27 | Iy = 1 uA | 10.11 |
 | sense line g, cell h | follower XLS | 3.43 | 289.8 | 11.85 | Iy = 1 uA | 10.71 |
 | sense line g, cell z | follower XLS | 3.45 | 289.9 | 11.89 | Iy = 1 uA | 10.75 |
-| node a, cell f | diode MA | 1.24 | 34.02 | 36.59 | Iy = 1 uA | 27.96 |
-| node a, cell g | diode MA | 1.22 | 33.44 | 36.35 | Iy = 1 uA | 27.84 |
-| node a, cell h | diode MA | 1.21 | 25.32 | 47.85 | Iy = 1 uA | 37.05 |
-| node a, cell z | diode MA | 1.18 | 24.72 | 47.87 | Iy = 1 uA | 37.14 |
-| node c, cell f | diode MD | 0.813 | 17.24 | 47.14 | Iy = 1 uA | 35.95 |
-| node c, cell g | diode MD | 0.813 | 17.24 | 47.17 | Iy = 1 uA | 35.96 |
-| node c, cell h | diode MD | 0.819 | 17.24 | 47.48 | Iy = 1 uA | 36.13 |
-| node c, cell z | diode MD | 0.819 | 17.24 | 47.5 | Iy = 1 uA | 36.14 |
-| subtractor node n | diode XPN0 | 1.48 | 33.63 | 43.9 | Iy = 15 uA | 30.92 |
-| flip diode nf | flip units XNF0 | 8.68 | 149.7 | 57.96 | Iy = 15 uA | 45.52 |
-| cancellation diode rc | diode XNK0 | 0.706 | 21.24 | 33.23 | Iy = 15 uA | 24.12 |
+| node a, cell f | diode MA | 1.25 | 34.02 | 36.61 | Iy = 1 uA | 27.97 |
+| node a, cell g | diode MA | 1.22 | 33.44 | 36.37 | Iy = 1 uA | 27.85 |
+| node a, cell h | diode MA | 1.21 | 25.32 | 47.88 | Iy = 1 uA | 37.07 |
+| node a, cell z | diode MA | 1.18 | 24.72 | 47.9 | Iy = 1 uA | 37.16 |
+| node c, cell f | diode MD | 0.87 | 17.24 | 50.44 | Iy = 1 uA | 38.48 |
+| node c, cell g | diode MD | 0.87 | 17.24 | 50.47 | Iy = 1 uA | 38.49 |
+| node c, cell h | diode MD | 0.875 | 17.24 | 50.78 | Iy = 1 uA | 38.66 |
+| node c, cell z | diode MD | 0.876 | 17.24 | 50.79 | Iy = 1 uA | 38.67 |
+| subtractor node n | diode XPN0 | 1.55 | 33.65 | 46.13 | Iy = 15 uA | 31.47 |
+| flip diode nf | flip units XNF0 | 8.78 | 149.7 | 58.66 | Iy = 15 uA | 46.13 |
+| cancellation diode rc | diode XNK0 | 0.767 | 21.24 | 36.11 | Iy = 15 uA | 26.1 |
 
 ## Supply current by branch
 
-The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw = 10 uA, vload = 0.5 V), from the drain currents of the devices on vdd in the same schematic runs. The row of the specification holds the total at tt, where the run above measured 584.8 uA with the core extracted.
+The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw = 10 uA, vload = 0.5 V), from the drain currents of the devices on vdd in the same schematic runs. The row of the specification holds the total at tt, where the run above measured 591.7 uA with the core extracted.
 
 | Branch | ss_hot (uA) | tt (uA) |
 |---|---|---|
 | Splitter | 70.4 | 70.0 |
 | Bias | 24.4 | 24.4 |
-| Iw bank | 69.9 | 70.0 |
-| Squarer f | 59.4 | 56.6 |
-| Squarer g | 75.6 | 72.7 |
-| Squarer h | 75.6 | 72.7 |
-| Squarer z | 106.1 | 102.8 |
+| Iw bank | 70.3 | 70.4 |
+| Squarer f | 61.0 | 58.2 |
+| Squarer g | 77.3 | 74.4 |
+| Squarer h | 77.3 | 74.4 |
+| Squarer z | 107.7 | 104.5 |
 | Subtractor | 22.7 | 22.6 |
 | Splitter copies in the core | 59.3 | 59.5 |
-| Output mirror | 33.1 | 32.6 |
-| Total, from the supply source | 598.4 | 584.0 |
+| Output mirror | 33.0 | 32.6 |
+| Total, from the supply source | 605.3 | 591.0 |
 
 ## Out-of-range behaviour
 
@@ -166,16 +164,16 @@ Each row below runs at every corner and both loads, with the inputs fed through 
 
 ## Model
 
-model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit a72426f.
+model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit 120d83e.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Agreement with the transistors, % FS | 0.4046 | 0.2937 | 0.05584 | 0.6371 | 0.3501 |
-| Transistors at the mc point, uA | 5.638 | 5.651 | 5.496 | 5.743 | 5.584 |
-| Model at the mc point, uA | 5.563 | 5.594 | 5.505 | 5.607 | 5.521 |
-| Model transfer error, dense surface, % FS | 1.231 | 0.9569 | 3.239 | 0.9046 | 2.584 |
-| Model error over the line cycle, % FS | 0.2579 | 0.3104 | 0.741 | 0.3278 | 0.6432 |
-| Model THD of the line-cycle output, % | 0.3744 | 0.28 | 0.3737 | 0.2266 | 0.3327 |
+| Agreement with the transistors, % FS | 0.1445 | 0.111 | 0.0636 | 0.1166 | 0.09665 |
+| Transistors at the mc point, uA | 5.605 | 5.657 | 5.506 | 5.657 | 5.52 |
+| Model at the mc point, uA | 5.59 | 5.641 | 5.514 | 5.64 | 5.513 |
+| Model transfer error, dense surface, % FS | 1.466 | 1.351 | 3.017 | 1.341 | 2.613 |
+| Model error over the line cycle, % FS | 0.4063 | 0.6222 | 0.6149 | 0.5748 | 0.5631 |
+| Model THD of the line-cycle output, % | 0.3266 | 0.1704 | 0.4223 | 0.1526 | 0.4726 |
 
 ## Layout
 

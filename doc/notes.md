@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the choices we made and each failure we met on the way, with its cause and fix. Figures come from `signoff sim signoff/muldiv.toml BENCH --corner CORNER` on the schematic, unless a note says otherwise. The first cut comes first, then the second cut, which sized the mirrors for matching and reworked the sense loop, the subtractor and the bias, and then the third cut, which made the f + z flip a diode again and cancels its supply feedthrough.
+These notes keep the choices we made and each failure we met on the way, with its cause and fix. Figures come from `signoff sim signoff/muldiv.toml BENCH --corner CORNER` on the schematic, unless a note says otherwise. The first cut comes first, then the second cut, which sized the mirrors for matching and reworked the sense loop, the subtractor and the bias, then the third cut, which made the f + z flip a diode again and cancels its supply feedthrough, and then the fourth cut, which holds the subtractor's drain voltages again and restarts the cells together.
 
 ## First cut
 
@@ -426,4 +426,189 @@ layout/muldiv_core.tcl follows the new subtractor. The OTA, the replica of n and
 ### Model against the third cut
 
 The model needs no new terms for the diode flip, because its subtractor fixture feeds ideal f + z and g + h currents into the real subtractor, cancellation included, and the copy's DC current cancels at n inside the fixture as in the circuit. The agreement moved from 0.27 to 0.64% FS at its worst corner (ff_cold, transistors 5.743 uA against 5.607 uA from the model), still inside the row's 1% FS. The subtractor fit's residual rose to 76 nA at ff_cold, because the 1:2 ratio of the smaller output units now curves with the current in n (the residual runs from +67 nA at 4.6 uA through −44 nA at 11.6 uA to +24 nA at 23.6 uA), which a linear rout cannot follow. That curvature explains about 20 nA of the 136 nA at the comparison point. We have not found the rest. These model figures are from the same CI run at commit 65c88c5.
+
+
+## Fourth cut
+
+The fourth cut gives the subtractor back its equal drain voltages, holds each cell while it is unbiased so that the four restart together, and fits the model on the core as it is drawn.
+
+### Zero-input output by part
+
+With the diode flip, the f and z outputs sit on nf and the g and h outputs on n. At zero input n is 2.48 V at ff_hot and nf 1.45 to 1.91 V, while at ss_hot and ss_cold n sits at 1.79 and 1.59 V, below nf at Iw = 20 uA. The zero-input output therefore grew at ff_hot and changed sign at the slow corners. The zero_parts bench (muldiv/zero_parts.py) splits it at Ix = 0 from the device currents of an operating point, in uA at iout:
+
+| Part | What it holds |
+|---|---|
+| cells_ic | 8 (IC_f + IC_z − IC_g − IC_h), read at the sense diodes XP0 |
+| cells_ratio | twice the sum of each cell's output less four times its sense diode, signed by side |
+| flip | twice the flip's output less its diode side (XNFC1 against XNFC0) |
+| chains | twice the cancellation's DC return less its copy from nf |
+| output | iout less twice the n diode's current less Im, so the 1:2 ratio and the 2 Im removal |
+
+The parts add up to iout within 5 nA, or the bench fails. It runs on the extracted core like every other bench (`signoff sim signoff/muldiv.toml zero_parts --corner CORNER`). Before the changes below, on the circuits of commit f18918e with the bench added, it gave:
+
+| Corner | Iy, Iw (uA) | iout | cells_ic | cells_ratio | flip | chains | output |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 5, 10 | 0.084 | 0.014 | 0.031 | 0.006 | −0.006 | 0.039 |
+| | 15, 10 | 0.107 | 0.041 | 0.027 | 0.004 | −0.006 | 0.039 |
+| | 5, 20 | 0.169 | 0.007 | 0.085 | 0.043 | −0.006 | 0.039 |
+| | 15, 20 | 0.158 | 0.020 | 0.076 | 0.028 | −0.006 | 0.039 |
+| ss_hot | 5, 10 | −0.009 | 0.011 | 0.008 | 0.002 | −0.007 | −0.023 |
+| | 15, 10 | 0.014 | 0.033 | 0.009 | 0.002 | −0.007 | −0.023 |
+| | 5, 20 | −0.069 | 0.005 | −0.032 | −0.012 | −0.008 | −0.023 |
+| | 15, 20 | −0.032 | 0.016 | −0.014 | −0.004 | −0.008 | −0.023 |
+| ss_cold | 5, 10 | −0.037 | 0.000 | 0.004 | 0.001 | −0.010 | −0.032 |
+| | 15, 10 | −0.035 | 0.001 | 0.005 | 0.001 | −0.010 | −0.032 |
+| | 5, 20 | −0.064 | 0.000 | −0.021 | −0.001 | −0.010 | −0.032 |
+| | 15, 20 | −0.052 | 0.000 | −0.010 | −0.001 | −0.010 | −0.032 |
+
+ff_cold was the worst at Iy = 5 uA and Iw = 20 uA, with 0.142 uA (cells_ratio 0.098, output 0.047). Three parts were large. The cells' outputs changed with their drain voltage (cells_ratio), the flip's output cascode XNFC1 sat on n and its diode side on nf (flip), and the output part moved from +0.039 uA at ff_hot to −0.032 uA at ss_cold, which the schematic core did not show at all (0.002 and −0.016 uA). cells_ic at the hot corners is the splitter copies' current at zero input, 26 nA at ff_hot, which reaches the f and g cells and not the h and z cells. It is no drain-voltage effect, and it is left to the work on the splitter.
+
+### Second output cascode
+
+Every cell now has a second cascode XPCO2 below XPCO, with its gate on vcs2, a line 0.2 to 0.4 V under vcs. XPCO still holds po at the sense diode's drain voltage, and XPCO2 takes up whatever voltage the output node has. The four cells keep identical devices, and XPCO2 has XPCO's size and fingers, so the replicas XPK1 and XPK2 of the cancellation are still replicas of the device that sits on nf. vcs2 comes from a W = 1 um, L = 15 um diode at 1 uA in each cell, with a 15 x 15 um MIM to vdd.
+
+The headroom is thin at the slow hot corner. At ss_hot with Iw = 20 uA and zero input, nf reaches 1.95 V and p0 sits at 2.42 V, so the two cascodes share about 0.5 V at 60 to 88 uA. We swept the diode's length from 8 to 18 um with an operating point at Ix = Iy = 0, at Iy = 5 and 15 uA, and at full scale, at both Iw. L = 16 um left XPCO2 73 mV past the model's saturation voltage at ss_hot with Ix = Iy = 0 and Iw = 20 uA, and L = 12 um left XPCO 41 mV past it at ff_hot. L = 15 um leaves XPCO 30 mV in hand at worst (ff_cold) and XPCO2 36 mV past the model's saturation voltage at ss_hot with Ix = Iy = 0 and Iw = 20 uA (4 mV in hand at Iy = 5 uA). At Iy = 5 uA the cells' ratio part there is −0.003 uA against −0.032 uA before, so the cascode still works where the model calls it nearly out of saturation.
+
+### Flip cascodes
+
+XNFC1 sits on n and XNFC0 on nf, so the flip's ratio moves with n − nf as the cells' outputs did. We sized the two cascodes together, on the schematic with the second cascode in place. The flip part is at ff_hot with Iy = 5 uA and Iw = 20 uA, and the rejection at 1 MHz at ss_cold, vload = 0.5 V (`signoff sim signoff/muldiv.toml zero psrr --corner ff_hot,ss_cold --schematic`):
+
+| XNFC0, XNFC1 | Flip part, uA | Rejection at 1 MHz, ss_cold, uA/V |
+|---|---|---|
+| W = 100, L = 1 um | 0.044 | 1.25 |
+| W = 200, L = 1 um | | 1.72 |
+| W = 150, L = 1.5 um | 0.026 | 1.59 |
+| W = 200, L = 1.5 um | 0.020 | 2.27 |
+| W = 200, L = 2 um | | 2.88 |
+| W = 300, L = 2 um | 0.014 | 5.05 |
+
+A longer cascode gains output resistance, but its gate-drain overlap and drain junction on n and its capacitance at nf1 delay f + z against g + h, which costs rejection more than the gain is worth. W = 200 um, L = 1.5 um kept the flip's top units 41 mV in saturation at ff_hot with Iw = 20 uA and zero input, as before, but on the extracted core it raised the rejection at 1 MHz to 4.85 uA/V at ss_hot with XCK at 13 um. We kept W = 150 um, L = 1.5 um, which gave 4.44 uA/V there against 4.00 with the old cascodes. We did not try L = 2 um at W/L = 50, because its higher VGS would take the flip's top units out of saturation at ff_hot with Iw = 20 uA, where they have 37 mV to spare.
+
+### Im sinks as drawn
+
+The output part moved between the schematic and the extraction because the drawn Im sink XNM0 is three fingers of W = 25 um, while the output mirror's 2 Im removal was two single W = 75 um devices. The kit's model puts a 25 um device elsewhere in its width bin than a 75 um one, and at ff_hot with Ix = 0, Iy = 15 uA and Iw = 20 uA the drawn sink carried 4.877 uA against 4.859 uA for the same device as a single 75 um gate, so the removal took 37 nA too little at iout. XNM0 and both units of the removal are now written as three 25 um devices each, so the schematic, the layout and the removal all agree, and the output part is the same on the schematic and the extraction.
+
+### Zero-input output after the changes
+
+`signoff sim signoff/muldiv.toml zero_parts --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit 9fe0728, with the core extracted:
+
+| Corner | Iy, Iw (uA) | iout | cells_ic | cells_ratio | flip | chains | output |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 5, 10 | 0.015 | 0.014 | 0.001 | 0.003 | −0.006 | 0.002 |
+| | 15, 10 | 0.042 | 0.041 | 0.001 | 0.002 | −0.006 | 0.002 |
+| | 5, 20 | 0.033 | 0.007 | 0.005 | 0.025 | −0.006 | 0.002 |
+| | 15, 20 | 0.037 | 0.020 | 0.004 | 0.016 | −0.006 | 0.002 |
+| ss_hot | 5, 10 | 0.002 | 0.011 | 0.000 | 0.001 | −0.007 | −0.004 |
+| | 15, 10 | 0.024 | 0.033 | 0.000 | 0.001 | −0.007 | −0.004 |
+| | 5, 20 | −0.015 | 0.005 | −0.003 | −0.007 | −0.008 | −0.004 |
+| | 15, 20 | 0.002 | 0.016 | −0.001 | −0.002 | −0.008 | −0.004 |
+| ss_cold | 5, 10 | −0.025 | 0.000 | 0.000 | 0.000 | −0.010 | −0.016 |
+| | 15, 10 | −0.024 | 0.001 | 0.000 | 0.001 | −0.010 | −0.016 |
+| | 5, 20 | −0.028 | 0.000 | −0.001 | −0.001 | −0.010 | −0.016 |
+| | 15, 20 | −0.026 | 0.000 | −0.000 | −0.000 | −0.010 | −0.016 |
+
+tt stays within −0.012 to −0.007 uA and ff_cold within −0.013 to −0.007 uA. Every point is now within ±0.05 uA, and the largest, 0.042 uA at ff_hot with Iy = 15 uA and Iw = 10 uA, is the splitter's zero-input current.
+
+### What the grid shows now
+
+The old offset was positive at ff_hot with Iw = 20 uA, and it hid part of the negative gain error at full scale. On the schematic (`signoff sim signoff/muldiv.toml grid --corner tt,ff_hot --schematic`) the worst grid error went from 1.44 to 1.83% FS at tt and from 2.81 to 3.16% FS at ff_hot with the second cascode and W = 200 um, L = 1.5 um flip cascodes, and at Ix = Iy = 1 uA, Iw = 20 uA the output fell by 0.115 uA at ff_hot. With the core extracted the worst grid error is 1.530% FS at tt and 2.841% FS at ff_hot (.ci/run at commit 120d83e), against 1.646% FS at tt and 2.341% FS at ss_hot in the third cut. The transfer rows keep their margins, and the gain error itself (square law, the splitter's compression and its fingers, Error budget and Model on the drawn core) is the next precision work.
+
+### Supply rejection and XCK
+
+The second cascode, the longer flip cascodes and the hold (below) changed the core's wiring. On the extracted core the rejection at 1 MHz was 4.35 uA/V at ss_hot with the old 13 um XCK, where the schematic gave 1.2 to 2.3 uA/V at every corner before the hold was added. Taking capacitors out of an intermediate extraction (W = 200 um, L = 1.5 um flip cascodes) and rerunning its psrr deck at ss_hot shows where the rest comes from. Without any extracted capacitor it was 1.24 uA/V, and without those outside the four cells 1.42 uA/V against 4.29 uA/V. The s lines alone (sf to sz, which run from the bank through the channels) took it to 2.59 uA/V, and n, nf and the bf to bz lines each took off 0.4 to 0.8 uA/V. Their order in the channels is the next layout work. We swept XCK on the final circuit (`signoff sim signoff/muldiv.toml psrr --corner ss_hot,ss_cold,ff_hot,tt,ff_cold --at vload=0.5`):
+
+| XCK side | ss_hot | ss_cold | ff_hot | tt | ff_cold |
+|---|---|---|---|---|---|
+| 11 um | 4.92 | 4.49 | 4.09 | 3.19 | 2.53 |
+| 13 um | 4.35 | 3.82 | 3.98 | 3.15 | 2.53 |
+| 14 um | 4.18 | 3.61 | 4.04 | 3.33 | 2.72 |
+| 15 um | 4.16 | 3.56 | 4.21 | 3.65 | 3.05 |
+| 17 um | 4.60 | 4.05 | 4.87 | 4.67 | 4.03 |
+
+We kept 14 um, whose worst corner (4.18 uA/V at ss_hot) is the lowest of the sweep. The row is met with less room than in the third cut (3.81 uA/V at ff_hot).
+
+### Restart of the cells
+
+While Iw is at 0 or ibias is missing, every cell loses IS, IB and ID. Its f node drifts up through Cf and the leak of its IB copy, and a of the z cell, which has no input, falls below threshold. With ibias missing every x node follows vdd too. When the bias returns, IS comes back within 0.3 us, well ahead of IB and ID on the pw line. The s nodes are pulled down first, which couples a of the z cell to vss through MB's gate, so the z cell's MC takes all of IS that the shunt leaves while its MB takes nothing. With ibias late, the x nodes come down from vdd at IC + Ip, so the z cell's sense loop starts first and the f cell's last. On the schematic at commit f18918e the output peaked at 57 to 59 uA in both cases (`signoff sim signoff/muldiv.toml iwrange nobias --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2`).
+
+Each squarer now holds itself while it is unbiased, and the Iw bank pulls pw down while the line lags Iw.
+
+| Devices | W/L, um | Job |
+|---|---|---|
+| XHR, XHL | 1/2, 1.5/4 | XHR is a tenth of XMS and XHL sinks 0.26 uA, so k falls while the shunt carries less than about 2.5 uA |
+| XHP | 2/1 | holds f where the shunt carries about 2.5 uA while k is low |
+| XHC, XHB | 1/20, 3/4 | XHC is a sixth of MD and XHB sources 0.35 uA, so kc rises while ID is under about 2 uA |
+| XHA, XHT | 10/1, 1/1 | 5 uA into a while kc is high |
+| XHI, XHJ | 0.42/20, 15/4 | 3 uA out of x while kc is high |
+
+The f hold is keyed to the shunt, because f is the node that drifts. It keeps f at 2.22 V at tt with Iw at 0, against 2.08 V in the z cell in range, so the follower loop takes IS back at once. The other two holds are keyed to ID, because IS and the shunt return well before it. The current into a gives the input of all four cells the same offset h, and since (x + y + h)² + h² − (x + h)² − (y + h)² = 2xy the outputs cancel while it flows and when it stops. It keeps a of the z cell at 1.30 V (1.39 V in range), so its MB still conducts when s falls. The sink at x holds each sense loop at Ip + 3 uA, so that when ibias arrives x comes down from vdd before ID returns and the four sense loops start near their working level.
+
+The pull-down on pw is the second cut's first attempt (Iw line recovery), a 1/20 copy of the pw diode against a cascoded copy of the iw line at 0.85 of that, with two additions. XPWP sits in its own n-well on pw, because with its well on vdd the body effect left it nearly off at ss_cold, and pw crept from 1.82 to 1.53 V over 1.4 us against 1.46 V. Its path to vss runs through XPWS on vcn, because at ff_hot with ibias missing the cascode's leakage let pwd fall, the pull-down held pw at 2.57 V, and the bank fed cells that had no bias (85.6 uA when ibias arrived).
+
+In range k sits within 0.08 V of vdd and kc at 0.05 to 0.11 V at every corner, so every switch is off. At ss_hot and ff_hot, at Ix = Iy = 15 uA and Ix = 0 with Iw = 10 and 20 uA, the new devices put at most 0.54 pA into f, 6.7 pA into a and 3.9 pA into x (junction and channel together). Their other connections to signal nodes are gates only, and nothing touches iw but a gate. On the schematic the zero rows moved by at most 0.15 pA and the tt grid by at most 7.6 pA, and the loop margin and the step were unchanged. The supply current rose by 2.9 uA at tt.
+
+| Row | Before, worst (schematic) | After, worst (schematic) | After, worst (extracted) |
+|---|---|---|---|
+| Peak after Iw returns from 0 | 58.94 uA (tt) | 31.27 uA (ss_cold) | 37.30 uA (ff_hot) |
+| Peak when ibias arrives late | 58.85 uA (ff_hot) | 27.41 uA (ss_cold) | 28.10 uA (ss_cold) |
+| Recovery after ibias arrives | 9.90 us (ss_hot) | 7.11 us (ff_hot) | 7.21 us (ff_hot) |
+
+The schematic figures are from the command above, and the extracted ones from `signoff sim signoff/muldiv.toml step iwrange nobias -j 6` with the hold drawn and the second cascode in place, each the worse of the two loads. The recovery after ibias arrives is now the ibias line's 2.5 us plus the pw diode's tail, because the pull-down lands about 0.07 V past the line's level.
+
+**A hold keyed to the shunt alone.** IS brings the shunt back before ID returns, so a hold released by the shunt let go too early, and the z cell still led (52.9 uA after Iw returned, at tt). Raising the threshold from 1 to 3 uA gave 36.8 uA after Iw's return, but 74.7 uA when ibias arrived.
+
+**An ID detector that pulled f down.** kc floated high during the rail ramp and pulled f and x to about 1.55 V, and when the bias arrived all four outputs jumped to 37 uA together (104.1 uA at the output).
+
+**Holding f far down.** With f held where the shunt carries 40 uA, s charged to 2.6 V while Iw was 0, and its fall on return dragged a of the z cell to vss (49.7 uA).
+
+**No sink at x.** With the injection into a and the f clamp alone, tt was met (26.6 and 22.9 uA) but the arrival peak was 69.4 uA at ss_cold, where the sense lines restarted in the order z, g, f from x near vdd, and 85.6 uA at ff_hot from the pull-down leak above.
+
+**Leakage of the x switch.** XHI at W = 1, L = 4 um leaked 0.9 nA into x at ff_hot, because kc sat up to 0.35 V above vss with the first XHB. A narrow, long switch (W = 0.42, L = 20 um) and a weaker XHB (L = 4 um) bring it to 0.45 pA.
+
+**Pull-down size.** W = 16 um made pw undershoot to 1.70 V against 1.87 V. W = 4 um, L = 1 um with a 1/20 detector gave the shortest recoveries at tt (3.66 us after Iw returned, 6.43 us after ibias arrived), against 3.77 and 6.70 us with a 1/10 detector.
+
+### Model on the drawn core
+
+The model had lost half its margin in the third cut (0.637% FS at ff_cold) because the block fixtures ran the splitter copies and the subtractor from their schematics, while the whole circuit ran the extracted core. The drawn core splits each splitter copy (W = 50 um) into two fingers of 25 um and the Im sink into three, and the kit's model puts a narrower finger elsewhere in its width bin. Against the same diode, a one-device check at ff_cold gave +0.53% for the copies and +0.61% for the sink. The splitter's diodes are not drawn, so the drawn copies carry 0.3 to 0.5% more than the schematic's, which adds 0.8 (tt) to 1.1% (ff_cold) of gain to Iout in the extracted circuit. That is a real error of the circuit and not only of the model, and matching the splitter's diodes to the drawn fingers is left to the work on the transfer's precision.
+
+We compared each block with the whole circuit at Ix = Iy = 7.5 uA and Iw = 10 uA, with 0 V meters on the copies, the cell outputs, the n diode and the Im sink, on the fit of commit f18918e. At ff_cold the 140 nA gap at vload = 0.5 V split into 61 nA from the drawn copies, 56 nA from the drawn Im sink, 17 nA from the bend of the 1:2 ratio and 8 nA from the splitter fit. The four cells agreed with their fixture within 0.3 nA at n once the 34 nA that the drawn pedestal adds to each of them had cancelled. On the schematic core the whole gap was 23 nA.
+
+The splitter and subtractor fixtures now take the core from the netlist that is simulated, with the copies moved off a and the cell outputs off nf and n, and the cells left out, so the copies, the flip, the cancellation and the Im sink in the fits are the drawn ones. The squarer fixture still runs the squarer's schematic, so a schematic that drifts from the drawn core still moves the row (the planted fault squarer_short_md.patch gives 19.3 to 21.1% FS). The output mirror's ratio bends with the current in n, because the n diode and the output units leave saturation under their cascodes as the current grows (the ratio runs from 1.9992 at 7.6 uA to 2.019 at 28.6 uA at ff_cold). The model now takes it as rout + rslope·m + rcurve·m² with m = I(n)/10 uA, fitted from the same fixture, which cut the subtractor fit's residual at ff_cold from 76 to 19 nA. `python3 -m muldiv.model nodes` on a model run prints each block's share of what is left.
+
+| Corner | Third cut, % FS | Fourth cut, % FS |
+|---|---|---|
+| tt | 0.405 | 0.145 |
+| ss_cold | 0.294 | 0.111 |
+| ss_hot | 0.056 | 0.064 |
+| ff_cold | 0.637 | 0.117 |
+| ff_hot | 0.350 | 0.097 |
+
+The third cut's figures are from `signoff sim signoff/muldiv.toml model -j 2` at commit f18918e, and the fourth cut's from the same command with `-j 5` at commit 90a38fd, each the worse of the two loads. The largest shares left are the squarer polynomial (up to 19 nA at n) and the subtractor fit at ss_hot (−20 nA), which is pulled by fixture points with f + z = 110 uA and 25 uA in n that the block never reaches, where the flip's cascode leaves saturation. A constant conductance for the 2 Im sink beside the bend fitted at −13 to −38 nS, and a conductance referred to V(n) left up to 118 nA at ff_hot, so neither was kept.
+
+The systematic lines of `make budget` use the new fits, but the budget was not rerun in full for this cut, so the Error budget table above still gives the third cut's figures.
+
+### Loop bench
+
+The loop bench also breaks vcs2 at XQB2, the hold's node k at XHP and the pull-down's gate pwd at XPWP. The hold and the pull-down are off in range, so their loops never reach a gain of one and are reported with their gain margin (88 dB for pwd at tt). `signoff sim signoff/muldiv.toml loop -j 5` gave a least phase margin of 51.9 degrees (ss_cold), as in the third cut. The bench now has 34 probes against 25 before.
+
+### Rows after the fourth cut
+
+.ci/run on a clean clone of commit 120d83e with an empty HOME passed in 1214 s on 8 cores, against 626 s for the third cut. The spec check of muldiv took 924 s of it, because the loop bench has more probes and every bench has the larger cells. Each figure is the worst over the corners and loads.
+
+| Row | Third cut | Fourth cut | Limit |
+|---|---|---|---|
+| Transfer error, tt / every corner | 1.646 / 2.341% FS | 1.530 / 2.841% FS | 3 / 5 |
+| Zero-input output, Iw = 10 / 20 uA | 0.106 / 0.158 uA | 0.042 / 0.036 uA | ±0.4 |
+| Supply rejection at 1 MHz | 3.81 uA/V (ff_hot) | 4.18 uA/V (ss_hot) | 5 |
+| The same, mean + 3 sigma of 8 samples | 3.45 uA/V | 3.70 uA/V | 5 |
+| Settling | 0.841 us | 0.866 us | 1 |
+| Supply current at tt | 584.8 uA | 591.7 uA | 600 |
+| Least phase margin | 51.9 deg | 51.9 deg | 45 |
+| Model agreement | 0.637% FS | 0.145% FS | 1 |
+| Peak after Iw returns from 0 | 59.6 uA | 37.3 uA | 46.1 |
+| Peak when ibias arrives late | 60.0 uA | 28.1 uA | 46.1 |
+| Recovery after ibias arrives | 9.92 us | 7.21 us | 10 |
+| Mismatch, mean and 3 sigma | −11.68 / +13.28% FS | −12.19 / +12.96% FS | ±6 |
+
+The crossings of signoff/crossings.toml ran in the same job, and their settling (0.870 us) and zero-input rows (0.042 uA) are met. The supply current has 8.3 uA left at tt. The second cascode's bias costs 4 uA and the hold and the pull-down 2.9 uA.
 

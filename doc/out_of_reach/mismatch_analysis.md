@@ -23,4 +23,4 @@ The other levers are closed:
 | Higher overdrive on the sense units | the copy into a already has 0.055 V to spare at ss_hot with Iw = 20 uA and full scale |
 | A large, slow sense line in the z cell only | removes most of its 44% of the sense variance but leaves a sigma near 3.4% FS, with a cell that answers the supply unlike the other three |
 
-The row therefore stays printed as unmet with its best figure, and closing it needs a subtractor whose pedestals are not many times the product, which is a change of architecture. The figures are from doc/notes.md (Second cut and Third cut, Mismatch floor) and from .ci/run on clean clones of commits 21f3220 and 65c88c5.
+The row therefore stays printed as unmet with its best figure, and closing it needs a subtractor whose pedestals are not many times the product, which is a change of architecture. The figures are from doc/notes.md (Second cut and Third cut, Mismatch floor) and from .ci/run on clean clones of commits 21f3220 and 65c88c5. The fourth cut, which changed no group of the table, gave −12.19 and +12.96% FS (.ci/run on a clean clone of commit 120d83e).
