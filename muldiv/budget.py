@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from muldiv.loop import (OPERATING_POINT, command_files, logical_lines, placed_lines, read_nodesets, setting,
-                         simulate, subcircuit_spans)
+from muldiv.loop import OPERATING_POINT, command_files, placed_lines, read_nodesets, setting, simulate
+from muldiv.model import upper_levels
 from muldiv.systematic import pin_figures, well_figures
 from muldiv.table import run
 
@@ -159,21 +159,6 @@ def bench_parts(path):
         elif lowered != ".end" and not inside:
             body.append(line)
     return title, includes, "\n".join(body) + "\n"
-
-
-def upper_levels(includes, leaves):
-    """The bench's own includes that the netlist does not already define."""
-    defined = set(subcircuit_spans(logical_lines(leaves)))
-    kept = []
-    for name in includes:
-        path = os.path.abspath(name)
-        with open(path) as file:
-            cells = set(subcircuit_spans(logical_lines(file.read())))
-        if not cells:
-            raise ValueError(f"{name} defines no subcircuit")
-        if not cells <= defined:
-            kept.append(path)
-    return kept
 
 
 def measure():
