@@ -1,7 +1,14 @@
-* muldiv_outmirror: 1:2 output mirror with standing-current removal
+* muldiv_outmirror: the diode of node n, its 1:2 output mirror and the standing-current removal
 .subckt muldiv_outmirror vdd vss gn vcp vcn vbn iout
 
-* 2 units of the diode in the subtractor, repeated instances so each draws its own mismatch
+* diode of node n, wide-swing cascoded PMOS, W/L = 4 keeps n above the flip's stack at ss_cold
+* 156 um2 a unit, because n's gate line with the two output units must settle within 50 ns
+* at ss_hot, where 400 um2 units gave 74 ns. It sits here, beside the output units, so that
+* the three are drawn as one common-centroid group and the 1:2 ratio is matched in layout.
+XPN0 pn0 gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPNC0 gn vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+
+* 2 units of the diode, repeated instances so each draws its own mismatch
 XPO1 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XPO2 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XPOC iout vcp po vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=7.25 as=14.5 pd=50.6 ps=100.6   $ two fingers on a shared drain

@@ -70,11 +70,8 @@ XPKB rb gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=7.25 as=7.25 pd=50.6
 XNKB0 rb rb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XNKB1 nm0 rb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* diode node n, wide-swing cascoded PMOS, W/L = 4 keeps n above the flip's stack at ss_cold
-* 156 um2 a unit, because n's gate line with the two output units must settle within 50 ns
-* at ss_hot, where 400 um2 units gave 74 ns
-XPN0 pn0 n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
-XPNC0 n vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+* The diode node n's PMOS diode is in muldiv_outmirror, drawn in one group with the
+* output units.
 
 * standing Im = 5 uA, one unit of the 2 Im removal sink
 * W/L of 2.5 ibias units, three devices of 25 um as drawn, and the 2 Im sink the same
