@@ -34,20 +34,4 @@ XPY0 py hy vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.
 XFPY vdd py hy hy sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XTPY hy vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XCPY py vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* p-well to deep n-well junctions of the followers, estimated
-Cjgx gx vdd 0.1p
-Cjgy gy vdd 0.1p
-Cjhx hx vdd 0.1p
-Cjhy hy vdd 0.1p
-
-* estimated route loads
-Cwnx0 nx0 vss 10f
-Cwnx1 nx1 vss 10f
-Cwny0 ny0 vss 10f
-Cwny1 ny1 vss 10f
-Cwgx gx vss 30f
-Cwgy gy vss 30f
-Cwpx px vdd 20f
-Cwpy py vdd 20f
 .ends muldiv_splitter
