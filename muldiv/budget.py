@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from muldiv.loop import OPERATING_POINT, command_files, placed_lines, read_nodesets, setting, simulate
+from muldiv.loop import (OPERATING_POINT, command_files, placed_lines, read_nodesets, schematic_leaves, setting,
+                         simulate)
 from muldiv.model import upper_levels
 from muldiv.systematic import pin_figures, well_figures
 from muldiv.table import run
@@ -162,7 +163,8 @@ def bench_parts(path):
 
 
 def measure():
-    folder, header, netlist = command_files()
+    folder, header, _ = command_files()
+    netlist = schematic_leaves(folder, "budget_leaves.spice")
     vdd = setting("SIGNOFF_VDD")
 
     _, includes, bench = bench_parts("benches/mc.sp")
