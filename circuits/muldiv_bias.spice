@@ -38,11 +38,4 @@ XCVP vcp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XPN vcn gr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XNCN vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XCvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* p-well to deep n-well junctions of the followers, estimated
-Cjgr gr vdd 0.1p
-
-* estimated route loads
-Cwr r vdd 10f
-Cwgr gr vdd 20f
 .ends muldiv_bias

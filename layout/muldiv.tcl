@@ -12,6 +12,7 @@ addpath $build_dir/cells
 source layout/rows.tcl
 source layout/muldiv_core.tcl
 source layout/muldiv_splitter.tcl
+source layout/muldiv_bias.tcl
 
 # macro
 
