@@ -76,24 +76,4 @@ XDZ1u dz1 pw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd
 XDZ1l cz pw dz1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd=116.6 ps=116.6
 XDZ2u dz2 pw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd=116.6 ps=116.6
 XDZ2l cz pw dz2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=58 l=16 ad=16.82 as=16.82 pd=116.6 ps=116.6
-
-* estimated route loads
-Cwnw0 nw0 vss 10f
-Cwnw1 nw1 vss 10f
-Cwgw iw vss 80f
-Cwpw pw vdd 300f
-Cwpw1 pw1 vdd 10f
-Cwpw2 pw2 vdd 10f
-Cwbf1 bf1 vdd 10f
-Cwbg1 bg1 vdd 10f
-Cwbh1 bh1 vdd 10f
-Cwbz1 bz1 vdd 10f
-Cwdf1 df1 vdd 10f
-Cwdf2 df2 vdd 10f
-Cwdg1 dg1 vdd 10f
-Cwdg2 dg2 vdd 10f
-Cwdh1 dh1 vdd 10f
-Cwdh2 dh2 vdd 10f
-Cwdz1 dz1 vdd 10f
-Cwdz2 dz2 vdd 10f
 .ends muldiv_iwbank

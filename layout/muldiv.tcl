@@ -13,6 +13,7 @@ source layout/rows.tcl
 source layout/muldiv_core.tcl
 source layout/muldiv_splitter.tcl
 source layout/muldiv_bias.tcl
+source layout/muldiv_iwbank.tcl
 
 # macro
 
