@@ -22,8 +22,4 @@ XNO2a no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=5
 XNO2b no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XNO2c no vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XNOC iout vcn no vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=7.25 as=14.5 pd=50.6 ps=100.6   $ two fingers on a shared drain
-
-* estimated route loads
-Cwpo po vdd 20f
-Cwno no vss 10f
 .ends muldiv_outmirror

@@ -11,6 +11,7 @@ addpath $build_dir/cells
 
 source layout/rows.tcl
 source layout/muldiv_core.tcl
+source layout/muldiv_outmirror.tcl
 source layout/muldiv_splitter.tcl
 source layout/muldiv_bias.tcl
 source layout/muldiv_iwbank.tcl
