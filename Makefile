@@ -90,7 +90,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/muldiv.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "size:" build/layout/magic.log
-	@test -s build/layout/muldiv_core.gds
+	@test -s build/layout/muldiv.gds -a -s build/layout/muldiv.lef
 
 extract: layout
 	signoff extract signoff/muldiv_core.toml muldiv_core

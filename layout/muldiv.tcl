@@ -1,6 +1,9 @@
-# muldiv layout: the core and the blocks around it, each written to its own GDS,
-# then the macro muldiv with its rings, wires and pins, and its LEF abstract.
-# Run from the project's root by make layout.
+# muldiv layout: the core and the blocks around it, then the macro muldiv with its
+# rings, wires and pins, its GDS and its LEF abstract. Run from the project's root
+# by make layout.
+#
+# Every block is signed off from the one GDS of the macro, because a second GDS write
+# in one Magic session drops the poly resistor's implant (RPM) from the squarer's XRx.
 
 set build_dir build/layout
 
@@ -50,10 +53,11 @@ set vdd_ring {7.0 12.0}
 set nwell_ring {7.5 11.5}
 set ring_clearance 12.0
 
+# Magic draws a via4 cut only in a contact area of 1.18 um or more
 proc via4 {x y} {
-    rect via4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect metal5 [expr {$x - 0.75}] [expr {$y - 0.75}] [expr {$x + 0.75}] [expr {$y + 0.75}]
+    rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect metal4 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
 # A tap line of one rail, along x or y from (x0, y0) to (x1, y1)
@@ -81,7 +85,7 @@ proc metal_ring {lo hi width height} {
     rect metal4 $lo $lo [expr {$width - $lo}] $hi
     rect metal5 $lo $top0 [expr {$width - $lo}] $top1
     foreach x [list [expr {($lo + $hi) / 2.0}] [expr {$width - ($lo + $hi) / 2.0}]] {
-        for {set y [expr {$top0 + 1.0}]} {$y < $top1 - 0.9} {set y [expr {$y + 1.5}]} {
+        for {set y [expr {$top0 + 1.0}]} {$y < $top1 - 0.9} {set y [expr {$y + 2.0}]} {
             via4 $x $y
         }
     }

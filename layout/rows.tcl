@@ -648,9 +648,9 @@ proc build_block {name rows columns ports} {
     return $column_x
 }
 
-# Labels on the port columns at the top edge of a block, and its GDS
+# Labels on the port columns at the top edge of a block
 proc finish_block {name ports} {
-    global blocks build_dir
+    global blocks
     edit $name
     set top [lindex [dict get $blocks $name size] 1]
     set index 1
@@ -662,7 +662,6 @@ proc finish_block {name ports} {
         incr index
     }
     puts "$name size: [dict get $blocks $name size] um"
-    gds write $build_dir/$name.gds
 }
 
 # A device item is {instance w l drain gate source}. Dummies have every terminal on
