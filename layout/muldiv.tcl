@@ -23,20 +23,25 @@ source layout/muldiv_iwbank.tcl
 
 # Blocks left to right, bottom-aligned, with the nets of circuits/muldiv.spice on
 # their ports. The core's ports leave at its top right, so the output mirror sits
-# next to it, to keep n short, and the bias next, for vcp, gr and vcn.
+# next to it, to keep n short. The bank follows, mirrored so that its ports face the
+# core, because the capacitance of its twelve lines reaches the supply rejection.
 set instances {
     {Xcore muldiv_core {vdd vdd vss vss hx hx hy hy bf bf bg bg bh bh bz bz cf cf cg cg ch ch cz cz
         sf sf sg sg sh sh sz sz n n vcp vcp gr gr vcn vcn vbn ibias}}
     {Xout muldiv_outmirror {vdd vdd vss vss gn n vcp vcp vcn vcn vbn ibias iout iout}}
+    {Xbank muldiv_iwbank {vdd vdd vss vss iw iw bf bf bg bg bh bh bz bz cf cf cg cg ch ch cz cz
+        sf sf sg sg sh sh sz sz vcp vcp vcn vcn} mirrored}
     {Xbias muldiv_bias {vdd vdd vss vss ibias ibias vcp vcp gr gr vcn vcn}}
     {Xsplit muldiv_splitter {vdd vdd vss vss ix ix iy iy hx hx hy hy vcn vcn vbn ibias}}
-    {Xbank muldiv_iwbank {vdd vdd vss vss iw iw bf bf bg bg bh bh bz bz cf cf cg cg ch ch cz cz
-        sf sf sg sg sh sh sz sz vcp vcp vcn vcn}}
 }
 
 # Tracks of the channel above the blocks, bottom to top. The vss-referenced lines
 # sit below vss, n alone beside vdd, then vcp and gr, then the lines that follow vdd.
-set macro_tracks {ibias vcn cf cg ch cz vss vdd n vcp gr hx hy bf bg bh bz sf sg sh sz}
+# Every line of a cell has a rail on either side, so that the four cells' lines couple
+# alike and their supply currents cancel in f + z - g - h. vdd and vss listed again
+# are shields, tied to the ring at both ends.
+set macro_tracks {ibias vss vcn vss cf vss cg vss ch vss cz vss vdd n vdd vcp gr vdd hx vdd hy vdd
+    bf vdd bg vdd bh vdd bz vdd sf vdd sg vdd sh vdd sz vdd}
 
 # pins at the top edge, as {net class use}
 set macro_pins {
@@ -92,8 +97,9 @@ proc metal_ring {lo hi width height} {
 }
 
 # Tap ring on the centre line at distance d, tied to the metal ring above it on the
-# left, right and bottom every 20 um
-proc tap_ring {kind d width height} {
+# left, right and bottom every 20 um, away from the channel between y0 and y1, where
+# the straps and shields cross on metal3
+proc tap_ring {kind d width height clear0 clear1} {
     set x1 [expr {$width - $d}]
     set y1 [expr {$height - $d}]
     tap_line $kind [expr {$d - 0.3}] $d [expr {$x1 + 0.3}] $d
@@ -102,7 +108,9 @@ proc tap_ring {kind d width height} {
     tap_line $kind $x1 [expr {$d - 0.3}] $x1 [expr {$y1 + 0.3}]
     set points {}
     for {set y [expr {$d + 10.0}]} {$y < $y1 - 20.0} {set y [expr {$y + 20.0}]} {
-        lappend points [list $d $y] [list $x1 $y]
+        if {$y < $clear0 - 1.0 || $y > $clear1 + 1.0} {
+            lappend points [list $d $y] [list $x1 $y]
+        }
     }
     for {set x [expr {$d + 10.0}]} {$x < $x1 - 5.0} {set x [expr {$x + 20.0}]} {
         lappend points [list $x $d]
@@ -123,12 +131,25 @@ set x $origin
 set tallest 0.0
 set ends [dict create]
 foreach instance $instances {
-    lassign $instance inst cell nets
+    lassign $instance inst cell nets mirrored
     place $cell $inst $x $origin
     lassign [dict get $blocks $cell size] width height
+    # a mirrored block turns about the middle of its box, in Magic's units of 5 nm
+    set mirror ""
+    if {$mirrored eq "mirrored"} {
+        select cell $inst
+        sideways
+        lassign [select bbox] bx0 by0 bx1 by1
+        set mirror [expr {($bx0 + $bx1) * 0.005}]
+        select clear
+    }
     set top [expr {$origin + $height}]
     dict for {port net} $nets {
-        dict lappend ends $net [list [expr {$x + [dict get $blocks $cell ports $port]}] $top $inst]
+        set xp [expr {$x + [dict get $blocks $cell ports $port]}]
+        if {$mirror ne ""} {
+            set xp [expr {$mirror - $xp}]
+        }
+        dict lappend ends $net [list $xp $top $inst]
     }
     set x [expr {$x + $width + $block_gap}]
     set tallest [expr {max($tallest, $height)}]
@@ -138,9 +159,18 @@ set right [expr {$x - $block_gap}]
 # channel above the blocks
 set base [expr {$origin + $tallest + 3.0}]
 set track_y [dict create]
+set shields {}
 set slot 0
 foreach net $macro_tracks {
-    dict set track_y $net [expr {$base + $slot * $macro_track_pitch}]
+    set y [expr {$base + $slot * $macro_track_pitch}]
+    if {[dict exists $track_y $net]} {
+        if {$net ni {vdd vss}} {
+            error "macro: $net listed twice"
+        }
+        lappend shields [list $net $y]
+    } else {
+        dict set track_y $net $y
+    }
     incr slot
 }
 set channel_top [expr {$base + $slot * $macro_track_pitch}]
@@ -193,17 +223,26 @@ foreach net $macro_tracks {
         error "macro: track for $net, which no port has"
     }
 }
+foreach shield $shields {
+    lassign $shield net yt
+    set ring [set ${net}_ring]
+    set xlo [expr {[lindex $ring 0] + 2.5}]
+    set xhi [expr {$width - [lindex $ring 0] - 2.5}]
+    rect metal3 [expr {$xlo - 0.3}] [expr {$yt - 0.25}] [expr {$xhi + 0.3}] [expr {$yt + 0.25}]
+    via3 $xlo $yt
+    via3 $xhi $yt
+}
 
 # rings and straps
 metal_ring {*}$vss_ring $width $height
 metal_ring {*}$vdd_ring $width $height
-tap_ring p [expr {([lindex $vss_ring 0] + [lindex $vss_ring 1]) / 2.0}] $width $height
+tap_ring p [expr {([lindex $vss_ring 0] + [lindex $vss_ring 1]) / 2.0}] $width $height $base $channel_top
 lassign $nwell_ring n0 n1
 rect nwell $n0 $n0 [expr {$width - $n0}] $n1
 rect nwell $n0 [expr {$height - $n1}] [expr {$width - $n0}] [expr {$height - $n0}]
 rect nwell $n0 $n0 $n1 [expr {$height - $n0}]
 rect nwell [expr {$width - $n1}] $n0 [expr {$width - $n0}] [expr {$height - $n0}]
-tap_ring n [expr {($n0 + $n1) / 2.0}] $width $height
+tap_ring n [expr {($n0 + $n1) / 2.0}] $width $height $base $channel_top
 
 # Supply pins rise from the top of their ring on metal4, left of the signal pins
 set xpin [expr {[lindex $vdd_ring 1] + $ring_clearance}]

@@ -7,8 +7,7 @@ import sys
 
 import numpy as np
 
-from muldiv.loop import (OPERATING_POINT, command_files, placed_lines, read_nodesets, schematic_leaves, setting,
-                         simulate)
+from muldiv.loop import OPERATING_POINT, command_files, placed_lines, read_nodesets, setting, simulate
 from muldiv.model import upper_levels
 from muldiv.systematic import pin_figures, well_figures
 from muldiv.table import run
@@ -163,8 +162,7 @@ def bench_parts(path):
 
 
 def measure():
-    folder, header, _ = command_files()
-    netlist = schematic_leaves(folder, "budget_leaves.spice")
+    folder, header, netlist = command_files()
     vdd = setting("SIGNOFF_VDD")
 
     _, includes, bench = bench_parts("benches/mc.sp")

@@ -43,11 +43,6 @@ BREAKS = (
 )
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 
-# The loops are broken by device name, so the blocks come from their schematics even
-# where signoff's netlist holds their extraction
-LEAVES = tuple(f"circuits/{cell}.spice" for cell in (
-    "muldiv_squarer", "muldiv_splitter", "muldiv_iwbank", "muldiv_bias", "muldiv_subtractor", "muldiv_outmirror"))
-
 # Operating points: both loads, Ix = Iy at each level, and Ix and Iy apart
 # so that one cell sits at an end of its range while another idles
 SOURCES = ("vload", "iiw", "iix", "iiy")
@@ -573,18 +568,6 @@ def command_files():
     return folder, header, netlist
 
 
-def schematic_leaves(folder, name):
-    """The blocks' schematics in one file of the run folder, its path."""
-    texts = []
-    for cell in LEAVES:
-        with open(os.path.abspath(cell)) as file:
-            texts.append(file.read())
-    path = os.path.join(folder, name)
-    with open(path, "w") as file:
-        file.write("\n".join(texts))
-    return path
-
-
 def write_margins(path, rows, sources=SOURCES):
     def number(value, digits):
         return f"{value:.{digits}g}" if value is not None else "none"
@@ -600,7 +583,7 @@ def write_margins(path, rows, sources=SOURCES):
 
 
 def measure():
-    folder, header, _ = command_files()
+    folder, header, netlist = command_files()
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
     temperature = setting("SIGNOFF_TEMP")
@@ -611,7 +594,7 @@ def measure():
         if os.path.exists(path):
             os.remove(path)
 
-    with open(schematic_leaves(folder, "loop_leaves.spice")) as file:
+    with open(netlist) as file:
         leaves = file.read()
     upper = []
     for name in NON_LEAF:
