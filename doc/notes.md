@@ -612,3 +612,21 @@ The loop bench also breaks vcs2 at XQB2, the hold's node k at XHP and the pull-d
 
 The crossings of signoff/crossings.toml ran in the same job, and their settling (0.870 us) and zero-input rows (0.042 uA) are met. The supply current has 8.3 uA left at tt. The second cascode's bias costs 4 uA and the hold and the pull-down 2.9 uA.
 
+
+## Output mirror as drawn
+
+The n diode (XPN0 with its cascode XPNC0) moved from the subtractor into the output mirror, so that the diode and the two output units XPO1 and XPO2 are drawn as one common-centroid group. Each of the three is split into two halves of W = 12.5 um, placed XPO1, XPO2, XPN0, XPN0, XPO2, XPO1 between dummies, so the diode sits at the centre and both sides share one centroid. The cascodes follow in the same n-well row, and the six units of the 2 Im sink are interleaved in the row below, with XNOC at its end. In the channel gn runs alone above vdd, and iout keeps vss between itself and vdd. The block is 134.2 um by 72.1 um.
+
+Its own row (outmirror_ratio in signoff/muldiv_outmirror.toml) feeds the diode with 11.25 uA plus a copy of the core's Im sink, loads iout as the PFC input does, and compares the output with twice the fed current. `signoff run signoff/muldiv_outmirror.toml` gave, extracted, in % FS:
+
+| Corner | vload 0.5 V | vload 1.2 V |
+|---|---|---|
+| tt | 0.858 | 0.433 |
+| ss_cold | 0.245 | 0.054 |
+| ss_hot | 1.058 | 0.318 |
+| ff_cold | 0.560 | 0.346 |
+| ff_hot | 1.929 | 1.240 |
+
+The limit is the budget's 0.8% FS for the systematic mirror ratio at every corner, which this block shares with the cells' k, so the row misses at tt, ss_hot and ff_hot. The Im removal is not the cause. At ff_hot with vload = 0.5 V the sink removes 9.762 uA against twice the bench copy's 4.884 uA. The PMOS side is. vcp holds pn0 and po only about 0.3 V below vdd, so the diode and the output units run in triode (0.30 V across them at ff_hot against a saturation voltage of 0.57 V), each with about 33 uS of output conductance. XPOC has 1.6 V more across it than XPNC0 there, and its source sits 6 mV lower, which those conductances turn into 0.42 uA more output. With iout at 1.2 V the two cascodes are closer, and so is the ratio. This is the same kind of drain offset that cost the first cut 5.9% FS in the sense copies.
+
+No device or size changed in the move, so the whole circuit had this error before, and the grid and model rows include it. The fix is in the circuit, not the layout. The units need saturation at every corner (a lower cascode gate for this mirror, or a W/L that brings the saturation voltage under the 0.3 V left to them), or a longer XPOC, whose source then follows iout less. The row stays in signoff/pending until then.
