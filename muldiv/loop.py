@@ -33,7 +33,7 @@ BREAKS = (
     # diode lines, each a local loop through its cascode
     ("muldiv_bias", "vcp", ("XPCR", "XPCR2", "XPCR3", "XPCR4")),
     ("muldiv_bias", "vcn", ("XNCN",)),
-    ("muldiv_subtractor", "n", ("XPN0",)),
+    ("muldiv_outmirror", "gn", ("XPN0",)),
     # the f + z flip, a diode whose loop closes through its cascode
     ("muldiv_subtractor", "nf", tuple(f"XNF{side}{unit}{part}" for side in "01" for unit in "abcdefgh"
                                       for part in "12")),

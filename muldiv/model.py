@@ -109,6 +109,12 @@ CELL_CUTS = (("f", "nf"), ("z", "nf"), ("g", "n"), ("h", "n"))
 CORE = "muldiv_core"
 CORE_INSTANCE = "xcore"
 
+# the n diode, in the output mirror beside its two units
+OUTPUT_MIRROR = "muldiv_outmirror"
+OUTPUT_INSTANCE = "xout"
+DIODE_GATE = "gn"
+DIODE_DRAIN = "pn0"
+
 TOP = """\
 Iix 0 ix dc {ix}
 Rix ix 0 100meg
@@ -419,27 +425,25 @@ def cut_ports():
     return [f"cut_{name}" for name in cut_names()] + ["nf", "af", "ag", "ah"]
 
 
-def diode_units(text, instance=CORE_INSTANCE, node="n"):
-    """ngspice vectors of the drain current of every PMOS under the core gated by node."""
+def diode_units(text, instance=OUTPUT_INSTANCE):
+    """ngspice vectors of the drain current of every unit of the n diode in the output mirror.
+
+    The output units share the diode's gate, so the diode is told apart by its own
+    drain net, which an extraction may give as either diffusion.
+    """
     cells = subcircuits(text)
-    if CORE not in cells:
-        raise ValueError(f"core fixture: the netlist has no {CORE}")
+    if OUTPUT_MIRROR not in cells:
+        raise ValueError(f"n diode: the netlist has no {OUTPUT_MIRROR}")
     vectors = []
-
-    def visit(cell, nets, path):
-        for fields in cells[cell][1]:
-            first, last = element_nodes(fields)
-            name, model = fields[0].lower(), fields[last].lower()
-            here = [nets.get(net.lower(), f"{path}.{net.lower()}") for net in fields[first:last]]
-            if model in cells:
-                visit(model, dict(zip(cells[model][0], here)), f"{path}.{name}")
-            elif "pfet" in model and len(here) == 4 and here[1] == node:
-                vectors.append(f"@m.{path}.{name}.m{model}[id]")
-
-    ports = cells[CORE][0]
-    visit(CORE, {port: port for port in ports}, instance)
+    for fields in cells[OUTPUT_MIRROR][1]:
+        first, last = element_nodes(fields)
+        name, model = fields[0].lower(), fields[last].lower()
+        nets = [net.lower() for net in fields[first:last]]
+        if "pfet" in model and len(nets) == 4 and nets[1] == DIODE_GATE and DIODE_DRAIN in (nets[0], nets[2]):
+            vectors.append(f"@m.{instance}.{name}.m{model}[id]")
     if not vectors:
-        raise ValueError(f"core fixture: no PMOS of {CORE} has its gate on {node}")
+        raise ValueError(f"n diode: no PMOS of {OUTPUT_MIRROR} has its gate on {DIODE_GATE} and a diffusion on "
+                         f"{DIODE_DRAIN}")
     return vectors
 
 
@@ -846,7 +850,7 @@ def nodes(folder):
 
     # the whole circuit, metered
     point = dict(ix=f"{ix:.6g}", iy=f"{iy:.6g}", iw=f"{iw:.6g}", **values)
-    diode = " + ".join(f"abs({vector})" for vector in diode_units(text, f"xdut.{CORE_INSTANCE}"))
+    diode = " + ".join(f"abs({vector})" for vector in diode_units(text, f"xdut.{OUTPUT_INSTANCE}"))
     # v(iout) ahead of the iout vector, which would otherwise shadow the node
     columns = [("load", "v(load)"), ("vout", "v(iout)"), ("iout", "i(Vsense)"), ("ipn", diode),
                ("vn", "v(xdut.n)"), ("vnf", "v(xdut.nf)")]

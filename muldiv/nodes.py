@@ -25,7 +25,7 @@ NODES = (
     *((f"a_{cell}", f"xdut.xcore.a{cell}", f"node a, cell {cell}", "diode MA",
        (f"xcore.x{cell}.xma1", f"xcore.x{cell}.xma2")) for cell in CELLS),
     *((f"c_{cell}", f"xdut.c{cell}", f"node c, cell {cell}", "diode MD", (f"xcore.x{cell}.xmd",)) for cell in CELLS),
-    ("n", "xdut.n", "subtractor node n", "diode XPN0", ("xcore.xsub.xpn0",)),
+    ("n", "xdut.n", "subtractor node n", "diode XPN0", ("xout.xpn0",)),
     ("nf", "xdut.xcore.nf", "flip diode nf", "flip units XNF0",
      tuple((f"xcore.xsub.xnf0{unit}1", f"xcore.xsub.xnf0{unit}2") for unit in "abcdefgh")),
     ("rc", "xdut.xcore.xsub.rc", "cancellation diode rc", "diode XNK0", ("xcore.xsub.xnk0",)),

@@ -98,7 +98,7 @@ def groups(found):
         "copy": between(found, "nf", "xsub_k1"),
         "return": between(found, "xsub_nm0", "0", gate="xsub_rb"),
         "im": between(found, "xsub_nm0", "0", gate="ibias"),
-        "n_diode": between(found, "vdd", "xsub_pn0"),
+        "n_diode": between(found, "vdd", "xout_pn0"),
         "out_source": between(found, "iout", "xout_po"),
         "out_sink": between(found, "iout", "xout_no"),
     })

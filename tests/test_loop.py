@@ -291,6 +291,7 @@ def test_hierarchy_of_the_ip(repo):
     probes = {probe.name: probe for probe in loop.probes_for(loop.BREAKS, found)}
     assert len(probes) == 34
     assert probes["xcore.xsub.nf"].driver == "xdut.xcore.nf"
+    assert probes["xout.gn"].driver == "xdut.n"
     assert probes["xcore.xh.k"].driver == "xdut.xcore.xh.k"
     assert probes["xbank.pwd"].driver == "xdut.xbank.pwd"
     assert probes["xcore.xsub.rc"].driver == "xdut.xcore.xsub.rc"

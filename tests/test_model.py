@@ -118,8 +118,8 @@ def test_subtractor_fit_needs_both_loads():
 # The core cut open, on a schematic netlist and on a flat one as extracted
 
 SCHEMATIC_CORE = """.subckt muldiv_subtractor vdd vss nf n vcp gr vcn vbn
-XPN0 pn0 n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
-XPNC0 n vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNM0a nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=12 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XNMC0 n vcn nm0 vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
 .ends muldiv_subtractor
 .subckt muldiv_core vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn vbn
 Xf vdd vss af bf cf sf nf vcp gr vbn muldiv_squarer
@@ -144,8 +144,8 @@ X5 af vcp qyf vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=7.25 ps=50.5
 X6 ag vcp qxg vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=7.25 ps=50.58 w=25 l=1
 X7 qyh vcp ah vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.29 as=7.25 ps=50.58 w=25 l=1
 X8 af af vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=20
-X9 vdd n xsub_pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 ad=7.25 pd=50.58 as=7.25 ps=50.58 w=25 l=6.25
-X10 xsub_pn0 n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=7.25 pd=50.58 as=7.25 ps=50.58 w=25 l=6.25
+X9 n vcn xsub_nm0 vss sky130_fd_pr__nfet_g5v0d10v5 ad=7.25 pd=50.58 as=7.25 ps=50.58 w=25 l=1
+X10 xsub_nm0 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=7.25 pd=50.58 as=7.25 ps=50.58 w=25 l=12
 X11 vss nf net_200_125 vss sky130_fd_pr__nfet_g5v0d10v5 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=10.5
 Cw1 nf xf_po 2.9e-14
 Cw2 nf vss 2e-13
@@ -178,9 +178,9 @@ def test_cut_of_the_extracted_core():
     assert any(line.startswith("X3 cut_h xh_vcs xh_po") for line in lines)
     assert any(line.startswith("X4 qxf vcp cut_xf") for line in lines)
     assert any(line.startswith("X7 qyh vcp cut_yh") for line in lines)
-    # a's own devices, the n diode and the wiring stay where they were
+    # a's own devices, the Im sink and the wiring stay where they were
     assert any(line.startswith("X8 af af vss vss") for line in lines)
-    assert any(line.startswith("X9 vdd n xsub_pn0") for line in lines)
+    assert any(line.startswith("X9 n vcn xsub_nm0") for line in lines)
     assert "Cw1 nf xf_po 2.9e-14" in lines
 
 
@@ -204,13 +204,41 @@ def test_cut_fails_without_a_cell_output():
         model.cut_core(EXTRACTED_CORE.replace("muldiv_core", "muldiv_other"))
 
 
+# The n diode and its output units in the output mirror, as the schematic has them
+# and as extracted, where a diode half may have its diffusions either way round
+
+SCHEMATIC_OUTMIRROR = """.subckt muldiv_outmirror vdd vss gn vcp vcn vbn iout
+XPN0 pn0 gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPNC0 gn vcp pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPO1 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPO2 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=25 l=6.25 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPOC iout vcp po vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=7.25 as=14.5 pd=50.6 ps=100.6
+.ends muldiv_outmirror
+"""
+
+EXTRACTED_OUTMIRROR = """.subckt muldiv_outmirror vdd vss gn vcp vcn vbn iout
+X0 vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.58 as=36.25 ps=255.8 w=12.5 l=6.25
+X1 vdd gn po vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.58 as=3.625 ps=25.58 w=12.5 l=6.25
+X2 vdd gn pn0 vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.58 as=3.625 ps=25.58 w=12.5 l=6.25
+X4 po gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.58 as=3.625 ps=25.58 w=12.5 l=6.25
+X13 pn0 gn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=3.625 pd=25.58 as=3.625 ps=25.58 w=12.5 l=6.25
+X16 pn0 vcp gn vdd sky130_fd_pr__pfet_g5v0d10v5 ad=7.25 pd=50.58 as=7.25 ps=50.58 w=25 l=1
+.ends muldiv_outmirror
+"""
+
+
 def test_diode_units_in_either_netlist():
     pfet = "msky130_fd_pr__pfet_g5v0d10v5[id]"
-    assert model.diode_units(SCHEMATIC_CORE) == [f"@m.xcore.xsub.xpn0.{pfet}"]
-    assert model.diode_units(EXTRACTED_CORE, "xdut.xcore") == [f"@m.xdut.xcore.x9.{pfet}",
-                                                               f"@m.xdut.xcore.x10.{pfet}"]
-    with pytest.raises(ValueError, match="gate on n"):
-        model.diode_units(EXTRACTED_CORE.replace(" n xsub_pn0", " m xsub_pn0").replace(" n vdd vdd", " m vdd vdd"))
+    assert model.diode_units(SCHEMATIC_CORE + SCHEMATIC_OUTMIRROR) == [f"@m.xout.xpn0.{pfet}"]
+    assert model.diode_units(EXTRACTED_CORE + EXTRACTED_OUTMIRROR, "xdut.xout") == [f"@m.xdut.xout.x2.{pfet}",
+                                                                                     f"@m.xdut.xout.x13.{pfet}"]
+
+
+def test_diode_units_fail_without_the_diode():
+    with pytest.raises(ValueError, match="gate on gn"):
+        model.diode_units(EXTRACTED_OUTMIRROR.replace(" pn0 ", " po ").replace(" pn0\n", " po\n"))
+    with pytest.raises(ValueError, match="has no muldiv_outmirror"):
+        model.diode_units(SCHEMATIC_CORE)
 
 
 def test_nodes_need_a_model_run(tmp_path, capsys):
