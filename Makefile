@@ -39,7 +39,8 @@ squarer: $(VENV)/ready layout
 	signoff sim $(CONFIG) squarer --corner tt
 
 corners: $(VENV)/ready layout
-	signoff sim $(CONFIG) grid zero psrr step idd loop squarer powerup iwrange overrange nobias
+	signoff sim $(CONFIG) grid zero psrr step idd squarer powerup iwrange overrange nobias
+	signoff sim signoff/schematic.toml loop
 
 # the crossings of signoff/crossings.toml, run once and recorded in doc/notes.md
 crossings: $(VENV)/ready layout
@@ -58,7 +59,7 @@ BUDGET_CORNERS := tt,ff_hot
 JOBS ?=
 
 budget: $(VENV)/ready layout $(MODEL)
-	signoff sim $(CONFIG) budget --corner $(BUDGET_CORNERS) $(JOBS) --out $(BUDGET)/blocks
+	signoff sim signoff/schematic.toml budget --corner $(BUDGET_CORNERS) $(JOBS) --out $(BUDGET)/blocks
 	-signoff sim $(CONFIG) mc --samples 100 $(JOBS) --out $(BUDGET)/mismatch
 	signoff sim $(CONFIG) model --corner $(BUDGET_CORNERS) $(JOBS) --out $(BUDGET)/model
 	-signoff sim $(CONFIG) grid --corner $(BUDGET_CORNERS) --at vload=0.5,1.2 $(JOBS) --out $(BUDGET)/grid
@@ -81,14 +82,15 @@ NODES_OUT := build/datasheet/nodes
 datasheet: $(VENV)/ready
 	@test -f $(RUN)/report.json -a -f $(RUN)/spec/values.csv || \
 	  { echo "no signoff run in $(RUN): run make signoff first"; exit 1; }
-	signoff sim $(CONFIG) nodes --corner ss_hot -j 2 --out $(NODES_OUT)/ss_hot
-	signoff sim $(CONFIG) nodes --corner tt -j 2 --out $(NODES_OUT)/tt
+	signoff sim $(CONFIG) nodes --corner ss_hot --schematic -j 2 --out $(NODES_OUT)/ss_hot
+	signoff sim $(CONFIG) nodes --corner tt --schematic -j 2 --out $(NODES_OUT)/tt
 	$(PYTHON) -m muldiv.datasheet --config $(CONFIG) --run $(RUN) --nodes $(NODES_OUT) --doc doc
 
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/muldiv.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q "^layout written" build/layout/magic.log || { tail -20 build/layout/magic.log; echo "the layout script stopped early"; exit 1; }
 	@grep "size:" build/layout/magic.log
 	@test -s build/layout/muldiv.gds -a -s build/layout/muldiv.lef
 

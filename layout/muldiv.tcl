@@ -275,5 +275,6 @@ select top cell
 puts "muldiv size: [format %.2f $width] [format %.2f $height] um"
 gds write $build_dir/muldiv.gds
 lef write $build_dir/muldiv.lef -hide
+puts "layout written"
 
 quit -noprompt

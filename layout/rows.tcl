@@ -433,7 +433,8 @@ proc riser_spans {risers} {
 # Lay out one channel on the tracks that the block script gives, bottom to top. A
 # track is a net, or nets that share it left to right. Every riser's net needs a
 # track. vdd or vss listed once more, or listed where no riser needs it, is a shield
-# that runs from the channel's left end to its column. A net with a column runs on
+# that runs from the channel's left end to its column. Any other net that no riser
+# needs leaves its track empty. A net with a column runs on
 # to the right edge, so nets on one track must keep 1.2 um apart there.
 proc channel_tracks {name index risers tracks columns ybase} {
     global track_w track_pitch
@@ -447,10 +448,11 @@ proc channel_tracks {name index risers tracks columns ybase} {
         set end -1e9
         foreach net $track {
             if {[dict exists $placed $net] || ![dict exists $spans $net]} {
-                if {$net ni {vdd vss}} {
-                    error "$name channel $index: track for $net, which no riser there needs"
+                if {$net in {vdd vss}} {
+                    lappend shields [list $net $yt $left]
+                } else {
+                    puts "$name channel $index: track for $net left empty, since no riser there needs it"
                 }
-                lappend shields [list $net $yt $left]
                 continue
             }
             lassign [dict get $spans $net] lo hi
@@ -502,7 +504,7 @@ proc build_block {name rows columns ports} {
         }
     }
     foreach net $columns {
-        if {![dict exists $count $net]} {
+        if {![dict exists $count $net] && $net ni $ports} {
             error "$name: column for $net, which no row has"
         }
     }
@@ -630,7 +632,12 @@ proc build_block {name rows columns ports} {
         }
     }
     dict for {net xc} $column_x {
-        set ys [dict get $reach $net]
+        if {![dict exists $reach $net]} {
+            # a port that no device of the block uses keeps a stub at the top edge
+            set ys [list [expr {$top - 2.0}]]
+        } else {
+            set ys [dict get $reach $net]
+        }
         set ylo [tcl::mathfunc::min {*}$ys]
         if {$net in $ports} {
             set yhi $top
