@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from muldiv.loop import OPERATING_POINT, command_files, placed_lines, read_nodesets, setting, simulate
-from muldiv.model import upper_levels
+from muldiv.netlist import upper_levels
 from muldiv.systematic import pin_figures, well_figures
 from muldiv.table import run
 

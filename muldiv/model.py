@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from muldiv.loop import command_files, first_field, logical_lines, setting, simulate
+from muldiv.netlist import element_nodes, open_text, subcircuits, upper_levels
 from muldiv.table import column, read_table, run
 
 FULL_SCALE = 22.5e-6
@@ -293,48 +294,6 @@ def line_control(table, binary):
 
 
 # Netlist of the core
-
-def element_nodes(fields):
-    """Start and end of the node fields of an element line, or None for other lines."""
-    kind = fields[0][0].lower()
-    if kind == "m":
-        return 1, 5
-    if kind == "x":
-        plain = [index for index, field in enumerate(fields) if "=" not in field]
-        return 1, plain[-1]
-    return None
-
-
-def subcircuits(text):
-    """Ports and element lines of every subcircuit, the first definition of each as in ngspice."""
-    cells, name = {}, None
-    for line in logical_lines(text):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            name, ports, elements = fields[1].lower(), [port.lower() for port in fields[2:] if "=" not in port], []
-        elif keyword == ".ends" and name is not None:
-            cells.setdefault(name, (ports, elements))
-            name = None
-        elif name is not None and element_nodes(fields) is not None:
-            elements.append(fields)
-    return cells
-
-
-def upper_levels(includes, text):
-    """The bench's own includes that the netlist does not already define."""
-    defined = set(subcircuits(text))
-    kept = []
-    for path in includes:
-        cells = set(subcircuits(open_text(path)))
-        if not cells:
-            raise ValueError(f"{path} defines no subcircuit")
-        if not cells <= defined:
-            kept.append(os.path.abspath(path))
-    return kept
-
 
 def cut_core(text):
     """The netlist with the core's copies and cell outputs on ports of their own, and nf brought out.
@@ -944,11 +903,6 @@ def nodes_report(folder):
     print(f"{'v(nf), V':<24}{whole['vnf'][0]:12.4f}{subtractor['vnf'][0]:12.4f}")
     print(f"{'iout, uA':<24}{whole['iout'][0] * 1e6:12.4f}")
     return 0
-
-
-def open_text(path):
-    with open(path) as file:
-        return file.read()
 
 
 def main(arguments=None):
