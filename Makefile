@@ -100,7 +100,27 @@ extract: layout
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each into its own log, because the whole takes
+# about 25 minutes on 8 cores. The logs are printed in order as the runs end.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: $(VENV)/ready layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; \
+	start=$$(date +%s); \
+	while [ $$(ls $(SIGNOFF_LOGS)/*.status 2>/dev/null | wc -l) -lt $(words $(CONFIGS)) ]; do \
+	  sleep 30; \
+	  echo "  signoff: $$(ls $(SIGNOFF_LOGS)/*.status 2>/dev/null | wc -l) of $(words $(CONFIGS)) configurations done after $$(( $$(date +%s) - start )) s"; \
+	done; \
+	wait; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "== $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 test: pytest signoff
