@@ -79,12 +79,13 @@ model: $(VENV)/ready layout $(MODEL)
 # gets its own.
 RUN := build/signoff/muldiv
 NODES_OUT := build/datasheet/nodes
-datasheet: $(VENV)/ready
+datasheet: $(VENV)/ready layout
 	@test -f $(RUN)/report.json -a -f $(RUN)/spec/values.csv || \
 	  { echo "no signoff run in $(RUN): run make signoff first"; exit 1; }
 	signoff sim $(CONFIG) nodes --corner ss_hot --schematic -j 2 --out $(NODES_OUT)/ss_hot
 	signoff sim $(CONFIG) nodes --corner tt --schematic -j 2 --out $(NODES_OUT)/tt
-	$(PYTHON) -m muldiv.datasheet --config $(CONFIG) --run $(RUN) --nodes $(NODES_OUT) --doc doc
+	$(PYTHON) -m muldiv.datasheet --config $(CONFIG) --run $(RUN) --nodes $(NODES_OUT) --doc doc \
+	  --lef build/layout/muldiv.lef
 
 layout:
 	mkdir -p build/layout

@@ -8,7 +8,7 @@ import pytest
 from PIL import Image
 
 import make_cases
-from muldiv import datasheet, nodes
+from muldiv import datasheet, lef, nodes
 
 CONFIG = "tests/cases/datasheet/muldiv.toml"
 
@@ -241,12 +241,14 @@ def write_run(root, folder):
     doc = root / "doc"
     doc.mkdir()
     Image.new("RGB", (4, 4)).save(doc / datasheet.LAYOUT_PNG)
+    Image.new("RGB", (4, 4)).save(doc / datasheet.MACRO_PNG)
     return run, root / "nodes", doc
 
 
 def test_whole_datasheet(config, folder, tmp_path):
     run, nodes_root, doc = write_run(tmp_path, folder)
-    results = datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc))
+    results = datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
+                                 str(folder / "macro.lef"))
     assert len(results) == len(config["rows"])
 
     text = (doc / "datasheet.md").read_text()
@@ -257,25 +259,32 @@ def test_whole_datasheet(config, folder, tmp_path):
     for name in ("transfer_error.png", "step_response.png", "supply_rejection.png", "mismatch.png"):
         assert f"]({name})" in text
         assert 0 < (doc / name).stat().st_size < 100_000
+    assert "measures 1100 x 600 um (width x height)" in text
+    assert f"abstract {folder / 'macro.lef'}." in text
+    assert "| iout | output | met3 | right |" in text
+    assert f"]({datasheet.MACRO_PNG})" in text
 
 
 def test_missing_mismatch_sample_fails(config, folder, tmp_path):
     run, nodes_root, doc = write_run(tmp_path, folder)
     (run / "spec" / "mc" / "tt_sample_2" / "run.log").write_text("No. of Data Rows : 1\n")
     with pytest.raises(ValueError, match="0 values of err_pct"):
-        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc))
+        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
+                           str(folder / "macro.lef"))
 
 
 def test_truncated_grid_fails(config, folder, cases, tmp_path):
     run, nodes_root, doc = write_run(tmp_path, folder)
     shutil.copy(cases / "grid_truncated.txt", run / "spec" / "grid" / "ss_hot_vload_0.5" / "grid.txt")
     with pytest.raises(ValueError, match="cut off"):
-        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc))
+        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
+                           str(folder / "macro.lef"))
 
 
 def test_missing_run_fails(config, folder, tmp_path):
     with pytest.raises(datasheet.Missing, match="make signoff"):
-        datasheet.generate(CONFIG, str(tmp_path / "run"), str(tmp_path), str(folder / "pending"), str(tmp_path))
+        datasheet.generate(CONFIG, str(tmp_path / "run"), str(tmp_path), str(folder / "pending"), str(tmp_path),
+                           str(folder / "macro.lef"))
 
 
 def test_command_fails_on_a_missing_run(repo, tmp_path):
@@ -283,6 +292,121 @@ def test_command_fails_on_a_missing_run(repo, tmp_path):
                              "--doc", str(tmp_path)], cwd=repo, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert "make signoff" in result.stderr
+
+
+def test_broken_lef_stops_the_datasheet(config, folder, tmp_path):
+    run, nodes_root, doc = write_run(tmp_path, folder)
+    with pytest.raises(lef.LefError, match="pin iout of MACRO muldiv has no rectangle on the outline"):
+        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
+                           str(folder / "macro_pin_inside.lef"))
+    assert not (doc / "datasheet.md").exists()
+
+
+def test_command_reads_the_lef_it_is_given(config, folder, tmp_path, capsys):
+    run, nodes_root, doc = write_run(tmp_path, folder)
+    arguments = ["--config", CONFIG, "--run", str(run), "--nodes", str(nodes_root), "--pending",
+                 str(folder / "pending"), "--doc", str(doc)]
+    assert datasheet.main(arguments + ["--lef", str(folder / "macro.lef")]) == 0
+    assert f"abstract {folder / 'macro.lef'}." in (doc / "datasheet.md").read_text()
+
+    (doc / "datasheet.md").unlink()
+    assert datasheet.main(arguments + ["--lef", str(folder / "macro_pin_inside.lef")]) == 1
+    assert "pin iout of MACRO muldiv has no rectangle on the outline" in capsys.readouterr().err
+    assert not (doc / "datasheet.md").exists()
+
+
+# Macro from its LEF abstract
+
+def pin_rows(macro):
+    return [(pin["name"], pin["direction"], pin["layers"], pin["edges"]) for pin in lef.pin_table(macro)]
+
+
+def test_macro_size_and_pins(folder):
+    macro = lef.read_macro(str(folder / "macro.lef"), "muldiv")
+    assert macro.size == (1100.0, 600.0)
+    assert pin_rows(macro) == make_cases.MACRO_TABLE
+
+
+def test_macro_section(folder):
+    path = str(folder / "macro.lef")
+    lines = datasheet.macro_lines(path)
+    assert lines[0].startswith(f"The macro measures 1100 x 600 um (width x height), as read from the SIZE of "
+                               f"its LEF abstract {path}.")
+    table = lines[lines.index("| Pin | Direction | Layer | Edge |"):]
+    assert table[2:] == ["| vss | inout | met4, met3 | top, left |", "| vdd | inout | met4 | top |",
+                         "| ibias | input | met4 | top |", "| ix | input | met4 | top |",
+                         "| iy | input | met4 | top |", "| iw | input | met2 | bottom |",
+                         "| iout | output | met3 | right |"]
+
+
+def test_origin_moves_the_outline(tmp_path):
+    path = tmp_path / "shifted.lef"
+    path.write_text(make_cases.macro_lef(origin=(-10.0, 25.0)))
+    macro = lef.read_macro(str(path))
+    assert macro.outline() == (10.0, -25.0, 1110.0, 575.0)
+    assert pin_rows(macro) == make_cases.MACRO_TABLE
+
+
+def test_pin_inside_the_outline_fails(folder):
+    macro = lef.read_macro(str(folder / "macro_pin_inside.lef"))
+    with pytest.raises(lef.LefError, match="pin iout of MACRO muldiv has no rectangle on the outline"):
+        lef.pin_table(macro)
+
+
+def test_lef_without_macro_fails(tmp_path):
+    path = tmp_path / "library.lef"
+    path.write_text('VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nPROPERTYDEFINITIONS\n  MACRO placement STRING ;\n'
+                    'END PROPERTYDEFINITIONS\nEND LIBRARY\n')
+    with pytest.raises(lef.LefError, match="no MACRO"):
+        lef.read_macro(str(path))
+
+
+def test_macro_without_size_fails(tmp_path):
+    path = tmp_path / "nosize.lef"
+    path.write_text(make_cases.macro_lef(size=None))
+    with pytest.raises(lef.LefError, match="MACRO muldiv has no SIZE"):
+        lef.read_macro(str(path))
+
+
+def test_cut_off_lef_fails(folder, tmp_path):
+    text = (folder / "macro.lef").read_text()
+    path = tmp_path / "cut.lef"
+    path.write_text(text[:text.index("  END iy")])
+    with pytest.raises(lef.LefError, match="ends inside PIN iy of MACRO muldiv"):
+        lef.read_macro(str(path))
+
+
+def test_malformed_statements_fail(folder, tmp_path):
+    text = (folder / "macro.lef").read_text()
+    path = tmp_path / "bad.lef"
+    cases = [("SIZE 1100.000 BY 600.000", "SIZE 1100.000 600.000", "not written as W BY H"),
+             ("SIZE 1100.000 BY 600.000", "SIZE 0 BY 600.000", "not positive"),
+             ("RECT 29.000 591.000 31.000 600.000", "RECT 29.000 591.000 31.000", "RECT has 3 numbers"),
+             ("RECT 29.000 591.000 31.000 600.000", "RECT 29.000 591.000 31.000 6OO", "is not 4 numbers"),
+             ("  END vdd\n", "  END vss\n", "END of PIN vdd of MACRO muldiv does not name it"),
+             ("    DIRECTION OUTPUT ;\n", "", "pin iout of MACRO muldiv has no DIRECTION")]
+    for old, new, message in cases:
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+        with pytest.raises(lef.LefError, match=message):
+            lef.pin_table(lef.read_macro(str(path)))
+
+
+def test_macro_must_be_named_when_there_are_several(folder, tmp_path):
+    text = (folder / "macro.lef").read_text()
+    path = tmp_path / "two.lef"
+    second = text[text.index("MACRO muldiv"):text.index("END LIBRARY")].replace("muldiv", "spare")
+    path.write_text(text.replace("END LIBRARY", second + "END LIBRARY"))
+    assert lef.read_macro(str(path), "spare").name == "spare"
+    with pytest.raises(lef.LefError, match="2 macros"):
+        lef.read_macro(str(path))
+    with pytest.raises(lef.LefError, match="no MACRO other"):
+        lef.read_macro(str(path), "other")
+
+
+def test_missing_lef_names_make_layout(tmp_path):
+    with pytest.raises(datasheet.Missing, match="make layout"):
+        datasheet.macro_lines(str(tmp_path / "muldiv.lef"))
 
 
 # Nodes bench

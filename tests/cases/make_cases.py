@@ -359,6 +359,65 @@ def branches_text(total=600.0):
     return f"branch,idd_ua\nsplitter,250.0\noutput mirror,350.0\ntotal,{total}\n"
 
 
+# A macro of 1100 x 600 um with its pins on every edge. vss has a second
+# port on the left edge, ix a shape inside as well, iy a mask number and iw a
+# polygon, so the datasheet's table is known: name, direction, layers, edges.
+MACRO_SIZE = (1100.0, 600.0)
+MACRO_PINS = (
+    ("vss", "INOUT", "GROUND", [("met4", "RECT", (23.0, 597.9, 25.0, 600.0)), None,
+                                ("met3", "RECT", (0.0, 10.0, 5.0, 20.0))]),
+    ("vdd", "INOUT", "POWER", [("met4", "RECT", (29.0, 591.0, 31.0, 600.0))]),
+    ("ibias", "INPUT", "SIGNAL", [("met4", "RECT", (471.78, 540.0, 472.38, 600.0))]),
+    ("ix", "INPUT", "SIGNAL", [("met4", "RECT", (933.0, 100.0, 933.6, 120.0)),
+                               ("met4", "RECT", (933.0, 120.0, 933.6, 600.0))]),
+    ("iy", "INPUT", "SIGNAL", [("met4", "MASK 1 RECT", (935.2, 106.69, 935.8, 600.0))]),
+    ("iw", "INPUT", "SIGNAL", [("met2", "POLYGON", (600.0, 0.0, 601.0, 0.0, 601.0, 8.0, 600.0, 9.0))]),
+    ("iout", "OUTPUT", "SIGNAL", [("met3", "RECT", (1090.0, 300.0, 1100.0, 302.0))]),
+)
+MACRO_TABLE = [
+    ("vss", "inout", ["met4", "met3"], ["top", "left"]),
+    ("vdd", "inout", ["met4"], ["top"]),
+    ("ibias", "input", ["met4"], ["top"]),
+    ("ix", "input", ["met4"], ["top"]),
+    ("iy", "input", ["met4"], ["top"]),
+    ("iw", "input", ["met2"], ["bottom"]),
+    ("iout", "output", ["met3"], ["right"]),
+]
+
+
+def lef_shape(layer, kind, points, origin):
+    shifted = [value - origin[index % 2] for index, value in enumerate(points)]
+    mask, _, statement = kind.rpartition(" ")
+    words = " ".join(f"{value:.3f}" for value in shifted)
+    return f"      LAYER {layer} ;\n        {statement} {mask + ' ' if mask else ''}{words} ;\n"
+
+
+def macro_lef(origin=(0.0, 0.0), pins=MACRO_PINS, size=MACRO_SIZE):
+    lines = ['VERSION 5.7 ;\n', '  DIVIDERCHAR "/" ;\n', '  BUSBITCHARS "[]" ;\n',
+             "PROPERTYDEFINITIONS\n", "  MACRO placement STRING ;\n", "END PROPERTYDEFINITIONS\n",
+             "# written by tests/cases/make_cases.py\n",
+             "MACRO muldiv\n", "  CLASS BLOCK ;\n", "  FOREIGN muldiv ;\n",
+             f"  ORIGIN {origin[0]:.3f} {origin[1]:.3f} ;\n"]
+    if size is not None:
+        lines.append(f"  SIZE {size[0]:.3f} BY {size[1]:.3f} ;\n")
+    for name, direction, use, shapes in pins:
+        lines += [f"  PIN {name}\n", f"    DIRECTION {direction} ;\n", f"    USE {use} ;\n", "    PORT\n"]
+        for shape in shapes:
+            # None starts a second port of the same pin
+            lines.append("    END\n    PORT\n" if shape is None else lef_shape(*shape, origin))
+        lines += ["    END\n", f"  END {name}\n"]
+    lines += ["  OBS\n", lef_shape("met1", "RECT", (2.2, 2.2, 1097.8, 597.8), origin), "  END\n",
+              "END muldiv\n", "END LIBRARY\n"]
+    return "".join(lines)
+
+
+def macro_pin_inside():
+    # iout stops 0.5 um short of the right edge
+    pins = [pin if pin[0] != "iout" else ("iout", "OUTPUT", "SIGNAL", [("met3", "RECT", (1090.0, 300.0, 1099.5, 302.0))])
+            for pin in MACRO_PINS]
+    return macro_lef(pins=pins)
+
+
 def datasheet_files():
     values = datasheet_values()
     lines = values.splitlines(keepends=True)
@@ -374,6 +433,8 @@ def datasheet_files():
         "nodes.csv": nodes_text(),
         "nodes_truncated.csv": truncated(nodes_text(), 3),
         "branches.csv": branches_text(),
+        "macro.lef": macro_lef(),
+        "macro_pin_inside.lef": macro_pin_inside(),
     }
 
 
