@@ -2,6 +2,10 @@
 CONFIG := signoff/muldiv.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The pictures need a Python with KLayout's module, which the local environment
+# lacks, so this one is found before that environment goes on PATH
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell command -v python3))
+
 # Python packages go into a local environment, which the benches' scripts
 # find first on PATH
 VENV := .venv
@@ -13,7 +17,7 @@ GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
 MODEL := build/muldiv.osdi
 
-.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract model datasheet
+.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract model datasheet picture
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -94,6 +98,10 @@ layout:
 	@grep -q "^layout written" build/layout/magic.log || { tail -20 build/layout/magic.log; echo "the layout script stopped early"; exit 1; }
 	@grep "size:" build/layout/magic.log
 	@test -s build/layout/muldiv.gds -a -s build/layout/muldiv.lef
+
+# doc/muldiv_layout.png, the whole macro with its pin names, from a fresh layout
+picture: layout
+	$(KLAYOUT_PYTHON) layout/render_png.py --pins build/layout/muldiv.gds doc/muldiv_layout.png
 
 extract: layout
 	signoff extract signoff/muldiv_core.toml muldiv_core
