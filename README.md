@@ -58,6 +58,10 @@ The open rows, with their reasons and the attempts made so far, are in signoff/p
 
 ![Layout of the core](doc/muldiv_core_layout.png)
 
+The whole macro, 1528.9 x 595.8 um with its seven pins on metal4 at the top edge, is shown below as `make picture` rendered it at commit 9bfd2d1. Only nwell and the metals are drawn, and the names are those of the pin labels in the top cell muldiv. The datasheet lists the pins with their layer and edge, read from the LEF abstract that `make layout` writes beside the GDS.
+
+![Layout of the macro with its pin names](doc/muldiv_layout.png)
+
 ## Commands
 
 On a fresh machine the first `make typical` or `make test` creates a Python environment in .venv and installs requirements.txt into it. Nothing else needs installing by hand beyond the tools below.
@@ -73,6 +77,7 @@ On a fresh machine the first `make typical` or `make test` creates a Python envi
 | `make model` | model/muldiv.va built by OpenVAF into build/muldiv.osdi, then the model bench at every corner: the fit from block runs, the comparison with the transistors and the model's own records |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/muldiv.toml` (run `make signoff` first), with the node time constants and supply branches from the nodes bench at ss_hot and tt |
 | `make layout` | the core drawn by layout/muldiv_core.tcl into build/layout/muldiv_core.gds |
+| `make picture` | the layout, then doc/muldiv_layout.png rendered from build/layout/muldiv.gds by layout/render_png.py with KLayout's Python module ($PYTHON_EXE, or python3 where that has the module) |
 | `make extract` | the core extracted by `signoff extract` (capacitance only) into build/extracted/muldiv_core.spice |
 | `make squarer` | one squarer on the Iw bank, swept over u at tt |
 
