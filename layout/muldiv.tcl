@@ -21,27 +21,29 @@ source layout/muldiv_iwbank.tcl
 
 # macro
 
-# Blocks left to right, bottom-aligned, with the nets of circuits/muldiv.spice on
-# their ports. The core's ports leave at its top right, so the output mirror sits
-# next to it, to keep n short. The bank follows, mirrored so that its ports face the
-# core, because the capacitance of its twelve lines reaches the supply rejection.
+# Blocks with the nets of circuits/muldiv.spice on their ports, in a row from the
+# left or on top of a block of the row. The core's ports leave at its top right, so
+# the output mirror sits next to it, to keep n short. The bank follows, mirrored so
+# that its ports face the core, because the capacitance of its twelve lines reaches
+# the supply rejection. The bias and the splitter sit on the bank, clear of its ports.
 set instances {
     {Xcore muldiv_core {vdd vdd vss vss hx hx hy hy bf bf bg bg bh bh bz bz cf cf cg cg ch ch cz cz
-        sf sf sg sg sh sh sz sz n n vcp vcp gr gr vcn vcn vbn ibias}}
-    {Xout muldiv_outmirror {vdd vdd vss vss gn n vcp vcp vcn vcn vbn ibias iout iout}}
+        sf sf sg sg sh sh sz sz n n vcp vcp gr gr vcn vcn vbn ibias} row}
+    {Xout muldiv_outmirror {vdd vdd vss vss gn n vcp vcp vcn vcn vbn ibias iout iout} row}
     {Xbank muldiv_iwbank {vdd vdd vss vss iw iw bf bf bg bg bh bh bz bz cf cf cg cg ch ch cz cz
-        sf sf sg sg sh sh sz sz vcp vcp vcn vcn} mirrored}
-    {Xbias muldiv_bias {vdd vdd vss vss ibias ibias vcp vcp gr gr vcn vcn}}
-    {Xsplit muldiv_splitter {vdd vdd vss vss ix ix iy iy hx hx hy hy vcn vcn vbn ibias}}
+        sf sf sg sg sh sh sz sz vcp vcp vcn vcn} {row mirrored}}
+    {Xbias muldiv_bias {vdd vdd vss vss ibias ibias vcp vcp gr gr vcn vcn} {above Xbank 60}}
+    {Xsplit muldiv_splitter {vdd vdd vss vss ix ix iy iy hx hx hy hy vcn vcn vbn ibias} {above Xbank 60}}
 }
 
 # Tracks of the channel above the blocks, bottom to top. The vss-referenced lines
 # sit below vss, n alone beside vdd, then vcp and gr, then the lines that follow vdd.
-# Every line of a cell has a rail on either side, so that the four cells' lines couple
-# alike and their supply currents cancel in f + z - g - h. vdd and vss listed again
-# are shields, tied to the ring at both ends.
+# The c lines have vss on either side. The b and s lines sit side by side, because
+# vdd shields between them added capacitance that cost more supply rejection than the
+# coupling they removed. vdd and vss listed again are shields, tied to the ring at
+# both ends.
 set macro_tracks {ibias vss vcn vss cf vss cg vss ch vss cz vss vdd n vdd vcp gr vdd hx vdd hy vdd
-    bf vdd bg vdd bh vdd bz vdd sf vdd sg vdd sh vdd sz vdd}
+    bf bg bh bz sf sg sh sz}
 
 # pins at the top edge, as {net class use}
 set macro_pins {
@@ -129,32 +131,51 @@ set origin [expr {[lindex $vdd_ring 1] + $ring_clearance}]
 # blocks
 set x $origin
 set tallest 0.0
+set right 0.0
 set ends [dict create]
+set boxes [dict create]
+set above [dict create]
 foreach instance $instances {
-    lassign $instance inst cell nets mirrored
-    place $cell $inst $x $origin
+    lassign $instance inst cell nets where
     lassign [dict get $blocks $cell size] width height
+    if {[lindex $where 0] eq "above"} {
+        # on top of another block, right of its ports
+        lassign $where - under offset
+        lassign [dict get $boxes $under] ux0 uy0 ux1 uy1
+        if {![dict exists $above $under]} {
+            dict set above $under [expr {$ux0 + $offset}]
+        }
+        set bx [dict get $above $under]
+        set by [expr {$uy1 + $block_gap}]
+        dict set above $under [expr {$bx + $width + $block_gap}]
+    } else {
+        set bx $x
+        set by $origin
+        set x [expr {$x + $width + $block_gap}]
+    }
+    place $cell $inst $bx $by
+
     # a mirrored block turns about the middle of its box, in Magic's units of 5 nm
     set mirror ""
-    if {$mirrored eq "mirrored"} {
+    if {"mirrored" in $where} {
         select cell $inst
         sideways
-        lassign [select bbox] bx0 by0 bx1 by1
-        set mirror [expr {($bx0 + $bx1) * 0.005}]
+        lassign [select bbox] mx0 my0 mx1 my1
+        set mirror [expr {($mx0 + $mx1) * 0.005}]
         select clear
     }
-    set top [expr {$origin + $height}]
+    set top [expr {$by + $height}]
+    dict set boxes $inst [list $bx $by [expr {$bx + $width}] $top]
     dict for {port net} $nets {
-        set xp [expr {$x + [dict get $blocks $cell ports $port]}]
+        set xp [expr {$bx + [dict get $blocks $cell ports $port]}]
         if {$mirror ne ""} {
             set xp [expr {$mirror - $xp}]
         }
         dict lappend ends $net [list $xp $top $inst]
     }
-    set x [expr {$x + $width + $block_gap}]
-    set tallest [expr {max($tallest, $height)}]
+    set tallest [expr {max($tallest, $top - $origin)}]
+    set right [expr {max($right, $bx + $width)}]
 }
-set right [expr {$x - $block_gap}]
 
 # channel above the blocks
 set base [expr {$origin + $tallest + 3.0}]
