@@ -197,6 +197,11 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Medium
      - Not built. The diode keeps no cascode, so the case does not arise in the circuit as it stands. The splitter's drain voltages, with a level shift in the follower first, wait for the work on the transfer's precision
      - grid at Ix = 1 uA at every corner, loop row
+   * - R28
+     - The macro's matched output group crossed blocks, and nf was placed beside vdd
+     - High
+     - The n diode (XPN0, XPNC0) moved from muldiv_subtractor into muldiv_outmirror, where it is drawn with the output units XPO1 and XPO2 as one common-centroid group of halves between dummies, the diode at the centre. In the core's hand-listed channels nf sits next to vss and n has vdd beside it. The core's rejection at 1 MHz went from 4.182 to 4.074 uA/V at ss_hot (core extracted, 2dafddc). The group's own row, the 1:2 at full scale, misses for a reason of the circuit (R45)
+     - LVS of muldiv_core, muldiv_outmirror and muldiv (CI), psrr_1mhz row (CI), outmirror_ratio row
    * - R29
      - Holding each cell while unbiased still leaves the lag of the pw line, which starts 0.30 V away when Iw returns from 0
      - High
@@ -230,8 +235,8 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R41
      - Every row is printed "on the schematic", and transfer_typical is judged on the extracted core, not on schematic transistors
      - Medium
-     - Not fixed here. The periphery is not drawn yet, so signoff labels every row schematic. The drawn macro makes every other row extracted, and transfer_typical gets a run without the core's layout with it
-     - the macro's rows
+     - Every drawn leaf (core, splitter, bank, bias, output mirror) is listed with its layout in signoff/muldiv.toml, so every row there runs on extracted blocks and signoff prints it as extracted. The wires between blocks are in the macro's own rows (signoff/muldiv_macro.toml). The loop row can't run on extracted blocks and stands on the schematics in signoff/schematic.toml. transfer_typical has no separate run on schematic transistors
+     - the rows of signoff/muldiv.toml and signoff/muldiv_macro.toml (CI)
    * - R42
      - The drawn Im sink (three 25 um fingers) and the output mirror's 2 Im removal (single 75 um devices) sat in different places of the model's width bin, so the removal missed 2 Im by up to 0.5% and the extracted zero output moved by −0.032 to +0.047 uA against the schematic
      - High
@@ -247,3 +252,18 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Low
      - No change. On the schematic the worst grid error went from 1.44 to 1.83% FS at tt and from 2.81 to 3.16% FS at ff_hot. The rows hold, and the gain error (square law, the splitter's compression and its fingers) is the next precision work
      - transfer_typical and transfer rows (CI)
+   * - R45
+     - The n diode and the output units run in triode at iout = 0.5 V, about 0.3 V across against a saturation voltage of 0.57 V at ff_hot, so XPOC's 1.6 V more of drain voltage moves the 1:2 ratio by 1.93% FS
+     - Medium
+     - Not fixed. The units need saturation at every corner (a lower cascode gate for this mirror, or a W/L with a lower saturation voltage) or a longer XPOC. The row stays in signoff/pending
+     - outmirror_ratio row (CI)
+   * - R46
+     - The b and s lines between the bank and the cells are not static for the supply. Each carries about 250 fF to vdd, mostly in the core's channels and columns, and the four cells do not answer it alike, so the whole macro misses the 1 MHz rejection (5.40 uA/V at ff_hot) although the blocks alone meet it
+     - High
+     - The bank is mirrored beside the output mirror, which took the lines from about 1,000 to 200 um and the figure from 6.95 to 5.47 uA/V. Shields, XCK and a tighter floorplan moved the worst corner by 0.1 uA/V or less. Balancing the lines inside the core is the next attempt, and the row stays in signoff/pending
+     - psrr_1mhz_macro row (CI)
+   * - R47
+     - The core's vdd and vss leave through single metal4 columns 0.6 um wide and about 500 um long, so the rows see supply drops that the capacitance-only extraction does not show
+     - Medium
+     - Not fixed. Wider rail columns, or straps from the rings into the core, come with the next layout of the core. No run covers it, because the extraction has no resistance
+     - none yet

@@ -630,3 +630,45 @@ Its own row (outmirror_ratio in signoff/muldiv_outmirror.toml) feeds the diode w
 The limit is the budget's 0.8% FS for the systematic mirror ratio at every corner, which this block shares with the cells' k, so the row misses at tt, ss_hot and ff_hot. The Im removal is not the cause. At ff_hot with vload = 0.5 V the sink removes 9.762 uA against twice the bench copy's 4.884 uA. The PMOS side is. vcp holds pn0 and po only about 0.3 V below vdd, so the diode and the output units run in triode (0.30 V across them at ff_hot against a saturation voltage of 0.57 V), each with about 33 uS of output conductance. XPOC has 1.6 V more across it than XPNC0 there, and its source sits 6 mV lower, which those conductances turn into 0.42 uA more output. With iout at 1.2 V the two cascodes are closer, and so is the ratio. This is the same kind of drain offset that cost the first cut 5.9% FS in the sense copies.
 
 No device or size changed in the move, so the whole circuit had this error before, and the grid and model rows include it. The fix is in the circuit, not the layout. The units need saturation at every corner (a lower cascode gate for this mirror, or a W/L that brings the saturation voltage under the 0.3 V left to them), or a longer XPOC, whose source then follows iout less. The row stays in signoff/pending until then.
+
+## Macro
+
+The whole block is now one drawn macro, muldiv, 1221.8 um by 606.6 um. The core sits at the left. Its ports leave at its top right edge, so the output mirror stands next to it, where n is shortest. The Iw bank follows, mirrored so that its port columns face the core, and the bias and the splitter stand on top of the bank, right of its ports. One channel of metal3 tracks above the blocks carries every net between them, in the order that layout/muldiv.tcl lists. The metal4 ports of the blocks rise to their tracks. vdd and vss run as two metal rings (metal4 at the sides and the bottom, metal5 at the top, where the pins cross on metal4), with a p+ tap ring under the vss ring and an n-well tap ring under the vdd ring, and the channel's vdd and vss tracks strap every block to them. The seven pins are labelled on metal4 at the top edge. Magic writes the LEF abstract beside the GDS.
+
+Every block script sources layout/rows.tcl, which keeps the row procedures of the core's old script. The track packer is gone, so each channel's tracks are listed by hand in each script. A net with no riser in a channel leaves its track empty, and a port with no device keeps a stub at the block's top edge. A planted layout fault can then change a connection without the script refusing to draw it.
+
+### Hand tracks in the core
+
+The core's channels now follow the architecture's order. n has vdd beside it in every channel (a vdd shield in the flip's channel), nf sits next to vss, and the cells' lines keep the order a, c, b, s in both rows of cells. At the same time the n diode left the core for the output mirror (R28). Supply rejection at vload = 0.5 V with the core extracted (`signoff sim signoff/muldiv_core.toml psrr --at vload=0.5`, the rest as schematics with the old wire estimates of the top level), in uA/V:
+
+| Layout | ss_hot 1 MHz | ss_cold 1 MHz | ff_hot 1 MHz | ss_hot 10 MHz | ss_cold 10 MHz | ff_hot 10 MHz |
+|---|---|---|---|---|---|---|
+| packed tracks, at c42fa43 | 4.182 | 3.614 | 4.044 | 32.7 | 27.19 | 31.62 |
+| packed tracks, n diode moved out (working copy of c42fa43) | 4.112 | 3.543 | 4.027 | 34.49 | 28.73 | 33.40 |
+| hand tracks and the move, at 2dafddc | 4.074 | 3.424 | 3.968 | 37.2 | 34.47 | 36.2 |
+
+The hand tracks gain a little at 1 MHz and lose 3 to 6 uA/V at 10 MHz, where the stretch row already missed. XCK was swept again on the new wiring at 2dafddc. The worst of the three corners at 1 MHz was 4.894, 4.555, 4.269, 4.074, 4.123, 4.386 and 4.755 uA/V for sides of 11 to 17 um, so XCK stays at 14 um. Once the top schematic lost its wire estimates (2161b51), the same bench gave 3.400, 2.875 and 3.385 uA/V at 1 MHz and 39.2, 35.4 and 38.3 uA/V at 10 MHz.
+
+### Supply rejection of the whole macro
+
+The macro's own row (psrr_1mhz_macro in signoff/muldiv_macro.toml) runs the psrr bench on the whole extraction, the wires between blocks among them. It misses the 5 uA/V limit. With the blocks extracted and no wires between them, the locked row is met. Figures at 1 MHz, vload = 0.5 V, `signoff sim signoff/muldiv_macro.toml psrr` (ff_hot, ss_hot, ss_cold), in uA/V:
+
+| Attempt | ff_hot | ss_hot | ss_cold |
+|---|---|---|---|
+| bank last in the row, lines about 1,000 um long (`signoff run` at bf77cde) | 6.947 | | |
+| 1. vdd and vss shields between every line of the channel | 6.857 | 6.649 | 5.054 |
+| 2. bank mirrored beside the output mirror, lines about 200 um (e95fabd) | 5.465 | 5.297 | 4.349 |
+| 3. XCK 12 um on the macro (working copy of 265dafe) | 5.171 | 5.426 | 4.494 |
+| 3. XCK 17 um | 6.493 | 5.990 | 5.200 |
+| 4. bias and splitter on the bank, shorter hx, hy, vcp and gr | 5.430 | 5.271 | 4.331 |
+| 5. no shields between the b and s lines (00e7085) | 5.404 | 5.181 | 4.361 |
+
+The first macro run gave 5.495 to 6.947 over the five corners. To find the cause we removed groups of extracted capacitors from the ff_hot deck of attempt 4 and reran it. Without the b and s lines' capacitance (1.8 and 2.3 pF) the figure fell from 5.99 to 3.94 and 3.56, and without their 2.0 pF to vdd alone to 4.65. Without the c lines it rose to 6.70. Removing one line at a time moves it both ways, because the f and z cells feed nf and the g and h cells feed n. The b and s lines are not static for the supply, then. Each carries about 250 fF to vdd, mostly inside the core, where the lines climb the metal4 columns at its right edge, and the four cells do not answer it alike. Balancing those lines inside the core, or a shorter way from the cells to the bank, is the next attempt. Until then the row stays in signoff/pending with its figure.
+
+### Failures on the way
+
+- The first LVS of the macro found vdd and vss cut off from every block. The via4 cuts of the rings were drawn 0.8 um square, and Magic makes a via4 cut only from a contact area of 1.18 um or more, so the GDS held none. DRC had nothing to flag. The vias are now 1.2 um areas.
+- The next LVS found the squarer's XRx as a generic poly resistor. Each block had been written to its own GDS, and the second write of a cell in one Magic session drops the p+ poly implant (RPM) of the resistor cell. The blocks are now all signed off from the one GDS of the macro, which each configuration names, with the cell to check.
+- vss shields in the channel shorted to vdd through the via stacks of the n-well tap ring, whose metal3 pads sat on the shields' height. The rings' via stacks now keep clear of the channel.
+- The loop bench opens every loop at named devices. signoff numbers the devices of an extracted block afresh and takes a command bench's figures only from its own netlist, so the loop can't run once the blocks are drawn. Its row stands on the blocks' schematics in signoff/schematic.toml, and the locked row is open in signoff/pending with a 'tool:' reason. The budget bench moved there too. The nodes bench, which reads the datasheet's time constants from named devices, runs with --schematic in `make datasheet`.
+- The outmirror_cascode_on_vbn fault was a change of the output mirror's schematic. With the block drawn, the simulation no longer reads that schematic, so the fault now changes the drawn XNOC's gate, and zero_output still catches it.
