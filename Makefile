@@ -102,6 +102,7 @@ layout:
 # doc/muldiv_layout.png, the whole macro with its pin names, from a fresh layout
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render_png.py --pins build/layout/muldiv.gds doc/muldiv_layout.png
+	$(KLAYOUT_PYTHON) layout/render_png.py --cell muldiv_core build/layout/muldiv.gds doc/muldiv_core_layout.png
 
 extract: layout
 	signoff extract signoff/muldiv_core.toml muldiv_core

@@ -24,13 +24,17 @@ LEADER_PIXELS = 1.5
 CHARACTER_WIDTH = 0.8
 
 
-def render(gds, png, pixels=PIXELS):
+def render(gds, png, pixels=PIXELS, cell=None):
     import klayout.lay as lay
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(gds, 0)
+    if cell is not None:
+        if view.cellview(0).layout().cell(cell) is None:
+            raise ValueError(f"{gds} has no cell {cell}")
+        view.cellview(0).set_cell_name(cell)
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, pixels, pixels)
@@ -233,9 +237,14 @@ def main(arguments=None):
     parser.add_argument("--pins", action="store_true",
                         help="the whole macro, metal and well layers only, with the top cell's labels drawn large")
     parser.add_argument("--pixels", type=int, default=PIXELS, help="long side of the picture")
+    parser.add_argument("--cell", help="the cell to draw in full, in place of the top cell")
     options = parser.parse_args(arguments)
     if not options.pins:
-        render(options.gds, options.png, options.pixels)
+        try:
+            render(options.gds, options.png, options.pixels, options.cell)
+        except (OSError, RuntimeError, ValueError) as error:
+            print(f"render_png.py: {error}", file=sys.stderr)
+            return 1
         return 0
     try:
         width, height = render_macro(options.gds, options.png, options.pixels, source_note(options.gds))
