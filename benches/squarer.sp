@@ -1,4 +1,5 @@
 squarer: one squarer cell on the Iw bank, u swept from 0 to 3 I0
+.include circuits/muldiv_squarer.spice
 
 * bank inputs through the upstream source impedance
 Iiw 0 iw dc 10u

@@ -1,4 +1,8 @@
 * muldiv_core: four squarers, the splitter's matched copies and the subtractor
+* the blocks drawn inside the core, so that LVS and a plain deck find them
+.include muldiv_squarer.spice
+.include muldiv_subtractor.spice
+
 .subckt muldiv_core vdd vss hx hy bf bg bh bz cf cg ch cz sf sg sh sz n vcp gr vcn vbn
 
 * squarers, f sums x + y, z is the zero-input replica

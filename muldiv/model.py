@@ -110,6 +110,10 @@ CELL_CUTS = (("f", "nf"), ("z", "nf"), ("g", "n"), ("h", "n"))
 CORE = "muldiv_core"
 CORE_INSTANCE = "xcore"
 
+# The squarer fixture runs the cell's schematic, which the netlist lacks where the core
+# is extracted
+INSIDE_CORE = ("circuits/muldiv_squarer.spice",)
+
 # the n diode, in the output mirror beside its two units
 OUTPUT_MIRROR = "muldiv_outmirror"
 OUTPUT_INSTANCE = "xout"
@@ -621,11 +625,11 @@ def measure():
     folder, header, netlist = command_files()
     vdd = setting("SIGNOFF_VDD")
     binary = compile_model(folder)
-    blocks = [header, netlist]
+    text = open_text(netlist)
+    blocks = [header, netlist] + upper_levels(INSIDE_CORE, text)
     values = dict(vdd=vdd, ibias=f"{IBIAS:.6g}")
 
     # the core cut open, for the subtractor and the splitter copies
-    text = open_text(netlist)
     core = os.path.join(folder, "core_fixture.spice")
     fixture, instance = core_fixture(text)
     with open(core, "w") as file:
