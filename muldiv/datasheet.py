@@ -386,7 +386,8 @@ def netlist_words(run):
             extracted.append(name[:-len(".spice")])
     if not extracted:
         return "every block as a schematic"
-    return f"{', '.join(extracted)} extracted from the layout and every other block as a schematic"
+    return (f"{', '.join(extracted)} extracted from the layout, the blocks drawn inside them with them, "
+            "and the top level as its schematic")
 
 
 def where_text(where):
@@ -661,9 +662,9 @@ def document(config, report, results, made, nodes, branches, run_words, netlist,
         f"Every figure in this table comes from {run_words}, whose verdict was {report['verdict']}. "
         "The run does not record its commit, so the commit named is the newest one whose circuits and benches "
         "match the hashes that the run recorded. "
-        f"That run simulated {netlist}. signoff labels a row \"on the schematic\" when not every block is drawn, "
-        "so its own table marks every row that way although the core was extracted. "
-        "The loop bench edits the blocks' schematic text, so its row is from the schematic alone. "
+        f"That run simulated {netlist}. "
+        "The loop bench opens loops at named devices, which an extraction renumbers, so its row is measured "
+        "on the blocks' schematics in signoff/schematic.toml and is open here with a 'tool:' reason. "
         "The worst figure is the one with the least margin over every corner, load and sample of the row, "
         "and a negative margin means the row is not met.",
         "",

@@ -9,7 +9,9 @@ from dataclasses import dataclass
 from muldiv.loop import command_files, placed_lines, setting, simulate
 from muldiv.table import run
 
-NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
+# the core's schematic includes the squarer and subtractor, which the device walk must see
+NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv_squarer.spice", "circuits/muldiv_subtractor.spice",
+            "circuits/muldiv.spice")
 
 # Slow nodes, as the net, its role, and the devices whose gm (or conductance,
 # for a resistor) sets its time constant, as paths below xdut. A pair of paths

@@ -53,7 +53,7 @@ These figures come from one run of `signoff run signoff/muldiv.toml` over the fi
 | Transfer error, every corner (stretch) | ≤ 1% FS | 3.107% FS | ff_hot, vload = 1.2 V | not met |
 | Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 36.7 uA/V | tt | not met |
 
-The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (388 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture, and its records, three attempts and the analysis, are in doc/out_of_reach/, which the locked limits name. Each drawn block also has a configuration of its own with DRC, LVS and one row on the block alone, and every one of them passes except the output mirror's 1:2 ratio at iout = 0.5 V (1.93% FS at ff_hot against 0.8, R45 in doc/design_review.rst). Run: .ci/run on a clean clone of commit @RUN@ with an empty HOME (@TIME@ s on 8 cores).
+The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (388 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture, and its records, three attempts and the analysis, are in doc/out_of_reach/, which the locked limits name. Each drawn block also has a configuration of its own with DRC, LVS and one row on the block alone, and every one of them passes except the output mirror's 1:2 ratio at iout = 0.5 V (1.93% FS at ff_hot against 0.8, R45 in doc/design_review.rst). Run: .ci/run on a clean clone of commit 1c54b2a with an empty HOME (1772 s on 8 cores, against 30 minutes allowed).
 
 The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The whole macro misses the 1 MHz rejection by 0.4 uA/V, because the lines between the bank and the cells are not static for the supply (doc/notes.md, Macro). `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget, from the third cut). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is met.
 

@@ -21,86 +21,87 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit 120d83e, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_core extracted from the layout and every other block as a schematic. signoff labels a row "on the schematic" when not every block is drawn, so its own table marks every row that way although the core was extracted. The loop bench edits the blocks' schematic text, so its row is from the schematic alone. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
+Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit 1c54b2a, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic. The loop bench opens loops at named devices, which an extraction renumbers, so its row is measured on the blocks' schematics in signoff/schematic.toml and is open here with a 'tool:' reason. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| Transfer error, DC grid, typical corner | ≤ 3 % FS | 1.53 % FS | tt, vload = 1.2 V | +1.47 % FS | met |
-| Transfer error, DC grid, every corner | ≤ 5 % FS | 2.841 % FS | ff_hot, vload = 1.2 V | +2.159 % FS | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.04174 uA | ff_hot, vload = 0.5 V | +0.3583 uA | met |
-| Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA | within ±6 % FS | 12.96 % FS (-12.19) | tt, 3sigma of 100 samples | -6.961 % FS | not met, pending |
-| Supply rejection at DC, Ix = Iy = Iw = 10 uA | ≤ 2 uA/V | 0.04353 uA/V | ss_cold, vload = 0.5 V | +1.956 uA/V | met |
-| Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA | ≤ 5 uA/V | 4.182 uA/V | ss_hot, vload = 0.5 V | +0.818 uA/V | met |
-| Settling to 1% FS after an Iy step 1 to 15 uA and back, Ix = 15 uA, Iw = 10 uA | ≤ 1 us | 0.8659 us | ss_hot, vload = 0.5 V | +0.1341 us | met |
-| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 591.7 uA | tt | +8.302 uA | met |
-| Phase margin of every feedback loop in a squarer cell, across its input range | ≥ 45 deg | 51.88 deg | ss_cold | +6.88 deg | met |
-| Verilog-A model against transistors on Iout at Ix = Iy = 7.5 uA, Iw = 10 uA | ≤ 1 % FS | 0.1445 % FS | tt | +0.8555 % FS | met |
-| Transfer error, every corner (stretch) | ≤ 1 % FS | 2.841 % FS | ff_hot, vload = 1.2 V | -1.841 % FS | not met (stretch) |
-| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 33.25 uA/V | tt, vload = 0.5 V | -28.25 uA/V | not met (stretch) |
-| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA, with the limits of the output at Iw = 10 uA (our own row) | within ±0.4 uA | 0.03647 uA | ff_hot, vload = 0.5 V | +0.3635 uA | met |
-| Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (our own row) | ≤ 5 uA/V | 3.7 uA/V (+3.013) | tt, vload = 0.5 V | +1.3 uA/V | met |
-| Settling to 1% FS after vdd ramps from 0 in 10 us, Ix = Iy = 7.5 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.3057 us | ss_hot, vload = 1.2 V | +9.694 us | met |
-| Output at the end of the power-up transient less the operating point at the same inputs (our own row) | within ±0.225 uA | -2.974e-07 uA | ss_hot, vload = 0.5 V | +0.225 uA | met |
-| Output at the end of the power-up transient, Ix = Iy = 7.5 uA, Iw = 10 uA (5.625 uA ideal) (our own row) | 4.5 to 6.75 uA | 5.489 uA | ss_hot, vload = 1.2 V | +0.989 uA | met |
-| Largest output while vdd ramps from 0 to its corner value (stretch) (our own row) | ≤ 46.1 uA | 337.1 uA | ff_hot, vload = 1.2 V | -291 uA | not met (stretch) |
-| Largest output while Iw is at 0 for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 32.85 uA | ff_cold, vload = 0.5 V | +13.25 uA | met |
-| Largest output after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 37.3 uA | ff_hot, vload = 0.5 V | +8.8 uA | met |
-| Recovery to 1% FS of the level before, after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 4.97 us | ff_hot, vload = 0.5 V | +5.03 us | met |
-| Largest output while Iw is at 5 uA for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 35.18 uA | ff_hot, vload = 0.5 V | +10.92 uA | met |
-| Largest output after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 41.19 uA | ff_cold, vload = 0.5 V | +4.91 uA | met |
-| Recovery to 1% FS of the level before, after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 4.179 us | ff_hot, vload = 0.5 V | +5.821 us | met |
-| Largest output while Ix is at 30 uA for 3 us, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.8 uA | ff_cold, vload = 0.5 V | +2.3 uA | met |
-| Largest output after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.67 uA | ff_cold, vload = 0.5 V | +2.43 uA | met |
-| Recovery to 1% FS of the level before, after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.8151 us | ss_hot, vload = 0.5 V | +9.185 us | met |
-| Largest output while Iy is at 30 uA for 3 us, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.78 uA | ff_cold, vload = 0.5 V | +2.32 uA | met |
-| Largest output after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.69 uA | ff_cold, vload = 0.5 V | +2.41 uA | met |
-| Recovery to 1% FS of the level before, after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.8147 us | ss_hot, vload = 0.5 V | +9.185 us | met |
-| Largest output with ibias missing from power-up on, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 0.4 uA | 0.006615 uA | ff_cold, vload = 1.2 V | +0.3934 uA | met |
-| Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 28.09 uA | ss_cold, vload = 0.5 V | +18.01 uA | met |
-| Recovery to 1% FS of the operating point after ibias arrives, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 7.214 us | ff_hot, vload = 0.5 V | +2.786 us | met |
-| Largest output in the 8 us after ibias is lost in operation, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 26.01 uA | ss_cold, vload = 0.5 V | +20.09 uA | met |
+| Transfer error, DC grid, typical corner | ≤ 3 % FS | 1.808 % FS | tt, vload = 1.2 V | +1.192 % FS | met |
+| Transfer error, DC grid, every corner | ≤ 5 % FS | 3.107 % FS | ff_hot, vload = 1.2 V | +1.893 % FS | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.04156 uA | ff_hot, vload = 0.5 V | +0.3584 uA | met |
+| Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA | within ±6 % FS | 12.13 % FS (-11.49) | tt, 3sigma of 100 samples | -6.128 % FS | not met, pending |
+| Supply rejection at DC, Ix = Iy = Iw = 10 uA | ≤ 2 uA/V | 0.0432 uA/V | ss_cold, vload = 0.5 V | +1.957 uA/V | met |
+| Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA | ≤ 5 uA/V | 4.526 uA/V | ff_hot, vload = 0.5 V | +0.474 uA/V | met |
+| Settling to 1% FS after an Iy step 1 to 15 uA and back, Ix = 15 uA, Iw = 10 uA | ≤ 1 us | 0.8717 us | ss_hot, vload = 0.5 V | +0.1283 us | met |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 591.1 uA | tt | +8.894 uA | met |
+| Phase margin of every feedback loop in a squarer cell, across its input range | ≥ 45 deg | | | | not measured |
+| Verilog-A model against transistors on Iout at Ix = Iy = 7.5 uA, Iw = 10 uA | ≤ 1 % FS | 0.1498 % FS | tt | +0.8502 % FS | met |
+| Transfer error, every corner (stretch) | ≤ 1 % FS | 3.107 % FS | ff_hot, vload = 1.2 V | -2.107 % FS | not met (stretch) |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 36.74 uA/V | tt, vload = 0.5 V | -31.74 uA/V | not met (stretch) |
+| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA, with the limits of the output at Iw = 10 uA (our own row) | within ±0.4 uA | 0.03674 uA | ff_hot, vload = 0.5 V | +0.3633 uA | met |
+| Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (our own row) | ≤ 5 uA/V | 4.133 uA/V (+3.549) | tt, vload = 0.5 V | +0.8674 uA/V | met |
+| Settling to 1% FS after vdd ramps from 0 in 10 us, Ix = Iy = 7.5 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.3046 us | ss_hot, vload = 0.5 V | +9.695 us | met |
+| Output at the end of the power-up transient less the operating point at the same inputs (our own row) | within ±0.225 uA | -4.342e-07 uA | ss_hot, vload = 1.2 V | +0.225 uA | met |
+| Output at the end of the power-up transient, Ix = Iy = 7.5 uA, Iw = 10 uA (5.625 uA ideal) (our own row) | 4.5 to 6.75 uA | 5.458 uA | ss_hot, vload = 1.2 V | +0.958 uA | met |
+| Largest output while vdd ramps from 0 to its corner value (stretch) (our own row) | ≤ 46.1 uA | 387.9 uA | ff_hot, vload = 1.2 V | -341.8 uA | not met (stretch) |
+| Largest output while Iw is at 0 for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 32.88 uA | ff_cold, vload = 0.5 V | +13.22 uA | met |
+| Largest output after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 32.97 uA | ff_hot, vload = 0.5 V | +13.13 uA | met |
+| Recovery to 1% FS of the level before, after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 5.503 us | ff_hot, vload = 0.5 V | +4.497 us | met |
+| Largest output while Iw is at 5 uA for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 35.14 uA | ff_hot, vload = 0.5 V | +10.96 uA | met |
+| Largest output after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 40.95 uA | ff_cold, vload = 0.5 V | +5.15 uA | met |
+| Recovery to 1% FS of the level before, after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 4.829 us | ss_hot, vload = 0.5 V | +5.171 us | met |
+| Largest output while Ix is at 30 uA for 3 us, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.66 uA | ff_cold, vload = 0.5 V | +2.44 uA | met |
+| Largest output after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.45 uA | ff_cold, vload = 0.5 V | +2.65 uA | met |
+| Recovery to 1% FS of the level before, after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.8182 us | ff_hot, vload = 0.5 V | +9.182 us | met |
+| Largest output while Iy is at 30 uA for 3 us, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.71 uA | ff_cold, vload = 0.5 V | +2.39 uA | met |
+| Largest output after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.47 uA | ff_cold, vload = 0.5 V | +2.63 uA | met |
+| Recovery to 1% FS of the level before, after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.8303 us | ff_hot, vload = 0.5 V | +9.17 us | met |
+| Largest output with ibias missing from power-up on, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 0.4 uA | 0.01299 uA | ff_cold, vload = 1.2 V | +0.387 uA | met |
+| Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 27.81 uA | ss_cold, vload = 0.5 V | +18.29 uA | met |
+| Recovery to 1% FS of the operating point after ibias arrives, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 7.679 us | ff_hot, vload = 0.5 V | +2.321 us | met |
+| Largest output in the 8 us after ibias is lost in operation, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 25.9 uA | ss_cold, vload = 0.5 V | +20.2 uA | met |
 
 ## What is not met
 
-- Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA (row mismatch) is not met. Its worst figure is 12.96 % FS (-12.19) at tt, 3sigma of 100 samples, against a limit of within ±6 % FS. Pending: mean and 3 sigma reach -11.68% and +13.28% FS against 6% (100 samples at tt, extracted core), so sigma is about 4% FS; each cell carries 47 to 95 uA of pedestal to the output against 22.5 uA full scale, so the signal lines would need about fourteen times their area, which the supply and settling rows cannot carry; three attempts in doc/notes.md (Second cut) and the analysis in doc/notes.md (Third cut, Mismatch floor); the records that the locked limits list under out_of_reach are doc/out_of_reach/mismatch_attempt_1.md to _3.md and mismatch_analysis.md.
-- Transfer error, every corner (stretch) (row transfer_stretch) is not met. Its worst figure is 2.841 % FS at ff_hot, vload = 1.2 V, against a limit of ≤ 1 % FS. It is a stretch row, so it gates nothing.
-- Supply rejection at 10 MHz (stretch) (row psrr_10mhz) is not met. Its worst figure is 33.25 uA/V at tt, vload = 0.5 V, against a limit of ≤ 5 uA/V. It is a stretch row, so it gates nothing.
-- Largest output while vdd ramps from 0 to its corner value (stretch) (row powerup_ramp_peak) is not met. Its worst figure is 337.1 uA at ff_hot, vload = 1.2 V, against a limit of ≤ 46.1 uA. It is a stretch row, so it gates nothing.
+- Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA (row mismatch) is not met. Its worst figure is 12.13 % FS (-11.49) at tt, 3sigma of 100 samples, against a limit of within ±6 % FS. Pending: mean and 3 sigma reach -12.19% and +12.96% FS against 6% (100 samples at tt, extracted core), so sigma is about 4% FS; each cell carries 47 to 95 uA of pedestal to the output against 22.5 uA full scale, so the signal lines would need about fourteen times their area, which the supply and settling rows cannot carry; three attempts in doc/notes.md (Second cut) and the analysis in doc/notes.md (Third cut, Mismatch floor); the records that the locked limits list under out_of_reach are doc/out_of_reach/mismatch_attempt_1.md to _3.md and mismatch_analysis.md.
+- Phase margin of every feedback loop in a squarer cell, across its input range (row loop_stability) is not measured, because 5 of 5 runs gave no value: at tt, the command of bench loop exited with 1: muldiv.loop: subcircuit muldiv_squarer has no instance in the testbench; see build/signoff/muldiv/spec/loop/tt/command.log. Pending: tool: signoff numbers an extracted block's devices afresh and takes a command bench's figures only from its own netlist, so the loop bench, which opens every loop at named devices of the blocks, can't run once the blocks are drawn; the row stands on the blocks' schematics as loop_stability_schematic in signoff/schematic.toml, as it did before they were drawn.
+- Transfer error, every corner (stretch) (row transfer_stretch) is not met. Its worst figure is 3.107 % FS at ff_hot, vload = 1.2 V, against a limit of ≤ 1 % FS. It is a stretch row, so it gates nothing.
+- Supply rejection at 10 MHz (stretch) (row psrr_10mhz) is not met. Its worst figure is 36.74 uA/V at tt, vload = 0.5 V, against a limit of ≤ 5 uA/V. It is a stretch row, so it gates nothing.
+- Largest output while vdd ramps from 0 to its corner value (stretch) (row powerup_ramp_peak) is not met. Its worst figure is 387.9 uA at ff_hot, vload = 1.2 V, against a limit of ≤ 46.1 uA. It is a stretch row, so it gates nothing.
 
 ## Transfer error
 
 ![Transfer error against Ix at each Iw](transfer_error.png)
 
-The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit 120d83e, with muldiv_core extracted from the layout and every other block as a schematic.
+The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit 1c54b2a, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Step response
 
 ![Step response](step_response.png)
 
-Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit 120d83e, with muldiv_core extracted from the layout and every other block as a schematic.
+Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit 1c54b2a, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Supply rejection
 
 ![Supply rejection against frequency](supply_rejection.png)
 
-The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit 120d83e, with muldiv_core extracted from the layout and every other block as a schematic.
+The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit 1c54b2a, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Mismatch
 
 ![Mismatch histogram](mismatch.png)
 
-The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit 120d83e, with muldiv_core extracted from the layout and every other block as a schematic.
+The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit 1c54b2a, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Node time constants
 
-Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit 120d83e. The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, and rc is the diode that carries the cancellation of the supply's feedthrough into nf. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
+Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit 1c54b2a with changed circuits. The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, and rc is the diode that carries the cancellation of the supply's feedthrough into nf. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
 
 | Node | Set by | C (pF) | gm (uS) | C/gm (ns) | At | C/gm at tt (ns) |
 |---|---|---|---|---|---|---|
-| ix PMOS gate line | follower XFPX | 1.51 | 143.8 | 10.48 | Iy = 15 uA | 8.056 |
-| iy PMOS gate line | follower XFPY | 1.51 | 143.8 | 10.48 | Iy = 15 uA | 8.056 |
-| ix input gate line | follower XFX | 0.731 | 141.9 | 5.15 | Iy = 1 uA | 4.04 |
-| iy input gate line | follower XFY | 0.731 | 141.9 | 5.15 | Iy = 15 uA | 4.04 |
+| ix PMOS gate line | follower XFPX | 1.31 | 143.8 | 9.088 | Iy = 15 uA | 6.994 |
+| iy PMOS gate line | follower XFPY | 1.31 | 143.8 | 9.088 | Iy = 15 uA | 6.994 |
+| ix input gate line | follower XFX | 0.601 | 141.9 | 4.234 | Iy = 1 uA | 3.338 |
+| iy input gate line | follower XFY | 0.601 | 141.9 | 4.234 | Iy = 15 uA | 3.338 |
 | sense line g, cell f | follower XLS | 3.23 | 288 | 11.23 | Iy = 1 uA | 10.06 |
 | sense line g, cell g | follower XLS | 3.25 | 288.1 | 11.27 | Iy = 1 uA | 10.11 |
 | sense line g, cell h | follower XLS | 3.43 | 289.8 | 11.85 | Iy = 1 uA | 10.71 |
@@ -109,17 +110,17 @@ Settling is set by the nodes that run at low current on large gates. The table g
 | node a, cell g | diode MA | 1.22 | 33.44 | 36.37 | Iy = 1 uA | 27.85 |
 | node a, cell h | diode MA | 1.21 | 25.32 | 47.88 | Iy = 1 uA | 37.07 |
 | node a, cell z | diode MA | 1.18 | 24.72 | 47.9 | Iy = 1 uA | 37.16 |
-| node c, cell f | diode MD | 0.87 | 17.24 | 50.44 | Iy = 1 uA | 38.48 |
-| node c, cell g | diode MD | 0.87 | 17.24 | 50.47 | Iy = 1 uA | 38.49 |
-| node c, cell h | diode MD | 0.875 | 17.24 | 50.78 | Iy = 1 uA | 38.66 |
-| node c, cell z | diode MD | 0.876 | 17.24 | 50.79 | Iy = 1 uA | 38.67 |
-| subtractor node n | diode XPN0 | 1.55 | 33.65 | 46.13 | Iy = 15 uA | 31.47 |
+| node c, cell f | diode MD | 0.82 | 17.24 | 47.54 | Iy = 1 uA | 36.26 |
+| node c, cell g | diode MD | 0.82 | 17.24 | 47.57 | Iy = 1 uA | 36.28 |
+| node c, cell h | diode MD | 0.826 | 17.24 | 47.88 | Iy = 1 uA | 36.44 |
+| node c, cell z | diode MD | 0.826 | 17.24 | 47.89 | Iy = 1 uA | 36.45 |
+| subtractor node n | diode XPN0 | 1.45 | 33.65 | 43.16 | Iy = 15 uA | 28.89 |
 | flip diode nf | flip units XNF0 | 8.78 | 149.7 | 58.66 | Iy = 15 uA | 46.13 |
 | cancellation diode rc | diode XNK0 | 0.767 | 21.24 | 36.11 | Iy = 15 uA | 26.1 |
 
 ## Supply current by branch
 
-The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw = 10 uA, vload = 0.5 V), from the drain currents of the devices on vdd in the same schematic runs. The row of the specification holds the total at tt, where the run above measured 591.7 uA with the core extracted.
+The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw = 10 uA, vload = 0.5 V), from the drain currents of the devices on vdd in the same schematic runs. The row of the specification holds the total at tt, where the run above measured 591.1 uA with the core extracted.
 
 | Branch | ss_hot (uA) | tt (uA) |
 |---|---|---|
@@ -130,9 +131,9 @@ The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw
 | Squarer g | 77.3 | 74.4 |
 | Squarer h | 77.3 | 74.4 |
 | Squarer z | 107.7 | 104.5 |
-| Subtractor | 22.7 | 22.6 |
+| Subtractor | 6.3 | 6.4 |
 | Splitter copies in the core | 59.3 | 59.5 |
-| Output mirror | 33.0 | 32.6 |
+| Output mirror | 49.4 | 48.9 |
 | Total, from the supply source | 605.3 | 591.0 |
 
 ## Out-of-range behaviour
@@ -164,18 +165,36 @@ Each row below runs at every corner and both loads, with the inputs fed through 
 
 ## Model
 
-model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit 120d83e.
+model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit 1c54b2a.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Agreement with the transistors, % FS | 0.1445 | 0.111 | 0.0636 | 0.1166 | 0.09665 |
-| Transistors at the mc point, uA | 5.605 | 5.657 | 5.506 | 5.657 | 5.52 |
-| Model at the mc point, uA | 5.59 | 5.641 | 5.514 | 5.64 | 5.513 |
-| Model transfer error, dense surface, % FS | 1.466 | 1.351 | 3.017 | 1.341 | 2.613 |
-| Model error over the line cycle, % FS | 0.4063 | 0.6222 | 0.6149 | 0.5748 | 0.5631 |
-| Model THD of the line-cycle output, % | 0.3266 | 0.1704 | 0.4223 | 0.1526 | 0.4726 |
+| Agreement with the transistors, % FS | 0.1498 | 0.118 | 0.06426 | 0.1233 | 0.09752 |
+| Transistors at the mc point, uA | 5.559 | 5.609 | 5.475 | 5.597 | 5.476 |
+| Model at the mc point, uA | 5.543 | 5.592 | 5.483 | 5.579 | 5.469 |
+| Model transfer error, dense surface, % FS | 1.491 | 0.8294 | 3.256 | 0.8673 | 2.888 |
+| Model error over the line cycle, % FS | 0.3852 | 0.1924 | 0.8282 | 0.2128 | 0.8617 |
+| Model THD of the line-cycle output, % | 0.3799 | 0.2313 | 0.4615 | 0.2093 | 0.5153 |
 
-## Layout
+## Macro
+
+The macro measures 1221.78 x 606.605 um (width x height), as read from the SIZE of its LEF abstract build/layout/muldiv.lef. Each pin is given with the layer and the edge of the outline that its shapes reach, which is where the chip's router connects to it.
+
+| Pin | Direction | Layer | Edge |
+|---|---|---|---|
+| vss | inout | met4 | top |
+| vdd | inout | met4 | top |
+| ibias | input | met4 | top |
+| ix | input | met4 | top |
+| iy | input | met4 | top |
+| iw | input | met4 | top |
+| iout | output | met4 | top |
+
+![Layout of the macro with its pins](muldiv_layout.png)
+
+The whole macro as drawn by `make layout`, with only nwell and the metals shown and the names of the top cell's pin labels drawn outside the outline. `make picture` renders it with layout/render_png.py and writes the commit that it was made at in the lower left corner.
+
+## Layout of the core
 
 ![Layout of the core](muldiv_core_layout.png)
 
