@@ -111,18 +111,16 @@ pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs at once, each into its own log, because the whole takes
-# about 28 minutes on 8 cores. The short ones run at a lower priority, so that
-# muldiv.toml, whose faults start only after all its rows, and the loop of
-# schematic.toml keep the machine. The logs are printed in order at the end.
+# about 25 minutes on 8 cores. The others yield to muldiv.toml, the longest, whose
+# faults start only after all its rows. The logs are printed in order at the end.
 SIGNOFF_LOGS := build/signoff-logs
-LONG_CONFIGS := $(CONFIG) signoff/schematic.toml
 
 signoff: $(VENV)/ready layout
 	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case " $(LONG_CONFIGS) " in *" $$config "*) run="signoff run";; *) run="nice -n 10 signoff run";; esac; \
-	  ( $$run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	  priority=$$([ $$config = $(CONFIG) ] && echo 0 || echo 10); \
+	  ( nice -n $$priority signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
 	done; \
 	start=$$(date +%s); \
 	while [ $$(ls $(SIGNOFF_LOGS)/*.status 2>/dev/null | wc -l) -lt $(words $(CONFIGS)) ]; do \
