@@ -673,3 +673,5 @@ The first macro run gave 5.495 to 6.947 over the five corners. To find the cause
 - The loop bench opens every loop at named devices. signoff numbers the devices of an extracted block afresh and takes a command bench's figures only from its own netlist, so the loop can't run once the blocks are drawn. Its row stands on the blocks' schematics in signoff/schematic.toml, and the locked row is open in signoff/pending with a 'tool:' reason. The budget bench moved there too. The nodes bench, which reads the datasheet's time constants from named devices, runs with --schematic in `make datasheet`.
 - The outmirror_cascode_on_vbn fault was a change of the output mirror's schematic. With the block drawn, the simulation no longer reads that schematic, so the fault now changes the drawn XNOC's gate, and zero_output still catches it.
 - The whole run outgrew its time. With every block extracted, `make test` took 1834 s on a clean clone of 075e128, against 30 minutes allowed. The loop bench (about 8,000 s of runs under load), the crossings' step runs and the grid take most of it. We tried the loop at 10 points a decade. The least margins at tt and ss_cold came out within 0.01 deg of those at 20, but the loop's tests against the closed form (121 points, 0.1 deg) failed, so the loop stays at 20. The configurations now run side by side, the others at a lower priority than muldiv.toml, whose faults start only after all its rows, and the run at 3197848 took 1656 s with 12,148 s of user time.
+- `make layout` passed when a block script stopped on a Tcl error, because Magic then waits at its prompt and exits 0. The driver now prints a last line, and the Makefile fails without it.
+- Once the core's schematic included the squarer and subtractor, the nodes bench could not find the cells' devices, because its walk reads files and not their includes. Its list of upper levels now names the two files.
