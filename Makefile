@@ -17,14 +17,14 @@ GRID_RUNS := build/signoff/muldiv.sim.grid/spec/grid
 
 MODEL := build/muldiv.osdi
 
-.PHONY: typical corners mismatch budget crossings test pytest signoff squarer layout extract model datasheet picture
+.PHONY: loop-loads typical corners mismatch budget crossings test pytest signoff squarer layout extract model datasheet picture
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# The grid takes about three minutes at tt, so the points written so far are
+# The grid takes about a minute at tt, so the points written so far are
 # printed every 15 s
 typical: $(VENV)/ready layout
 	mkdir -p build
@@ -45,6 +45,11 @@ squarer: $(VENV)/ready layout
 corners: $(VENV)/ready layout
 	signoff sim $(CONFIG) grid zero psrr step idd squarer powerup iwrange overrange nobias
 	signoff sim signoff/schematic.toml loop
+
+# the loop at both loads at every corner, for the record behind CI's single load
+# (muldiv/loop.py, LOADS)
+loop-loads: $(VENV)/ready
+	signoff sim signoff/schematic.toml loop_loads -j 5 --out build/loop-loads
 
 # the crossings of signoff/crossings.toml, run once and recorded in doc/notes.md
 crossings: $(VENV)/ready layout

@@ -28,6 +28,9 @@ Vstep vdd vdd0 dc 0 ac 1
 Xdut vdd 0 ix iy iw ibias iout muldiv
 
 .control
+* Under the kit's HSPICE compatibility ngspice solves every point of the DC sweep
+* and the AC run's operating point afresh, with gmin stepping here unless the deck
+* has nodesets. muldiv.seeded gives it those of the point as written, Vstep = 0.
 set wr_singlescale
 set wr_vecnames
 dc Vstep -0.05 0.05 0.025

@@ -43,10 +43,15 @@ BREAKS = (
 )
 NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 
-# Operating points: both loads, Ix = Iy at each level, and Ix and Iy apart
-# so that one cell sits at an end of its range while another idles
+# Operating points: Ix = Iy at each level, and Ix and Iy apart so that one cell
+# sits at an end of its range while another idles. The cascoded output keeps every
+# loop from the load: in the CI run at 1c54b2a the 1.2 V load moved no margin by more
+# than 0.11 deg at any corner, and the least margin by 0.001 deg (doc/notes.md,
+# Seeded operating points). So CI runs the 0.5 V load, and bench loop_loads of
+# signoff/schematic.toml (make loop-loads) runs both for the record.
 SOURCES = ("vload", "iiw", "iix", "iiy")
-LOADS = (0.5, 1.2)
+LOADS = (0.5,)
+BOTH_LOADS = (0.5, 1.2)
 IW_LEVELS = (10e-6, 20e-6)
 INPUT_LEVELS = (0.0, 0.05e-6, 0.15e-6, 0.5e-6, 1.5e-6, 5e-6, 15e-6)
 APART = ((15e-6, 0.0), (0.0, 15e-6), (15e-6, 1e-6), (1e-6, 15e-6))
@@ -70,8 +75,8 @@ OPERATING_POINT = "loop_op.txt"
 # Log lines that mark a failed run, in lower case
 FAILURE_WORDS = ("error", "abort", "fatal")
 
-# A run at tt takes well under a minute, so the limit only catches a
-# simulator that hangs.
+# A run at tt takes about three and a half minutes, so the limit only catches
+# a simulator that hangs.
 SIMULATION_TIMEOUT = 1800
 
 BENCH = """\
@@ -582,7 +587,8 @@ def write_margins(path, rows, sources=SOURCES):
                                  f"{number(found.gain, 4):>8}"]) + "\n")
 
 
-def measure():
+def measure(loads=LOADS):
+    points = operating_points(loads)
     folder, header, netlist = command_files()
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
@@ -617,10 +623,10 @@ def measure():
 
     deck = os.path.join(folder, "loop.sp")
     with open(deck, "w") as file:
-        file.write(deck_text(title, includes, bench, probes, nodesets))
+        file.write(deck_text(title, includes, bench, probes, nodesets, points))
     simulate(folder, deck, "loop.log")
 
-    frequency, gains = read_runs(folder, probes)
+    frequency, gains = read_runs(folder, probes, points)
     rows = [(probe.name, point, margins(frequency, gain)) for (probe, point), gain in gains.items()]
     write_margins(os.path.join(folder, MARGIN_TABLE), rows)
 
@@ -637,8 +643,13 @@ def measure():
     return figures
 
 
-def main():
-    return run(measure, "muldiv.loop")
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["--both-loads"]):
+        print("usage: python3 -m muldiv.loop [--both-loads]", file=sys.stderr)
+        return 2
+    loads = BOTH_LOADS if arguments else LOADS
+    return run(lambda: measure(loads), "muldiv.loop")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import numpy as np
 
 from muldiv.loop import command_files, first_field, logical_lines, setting, simulate
 from muldiv.netlist import element_nodes, open_text, subcircuits, upper_levels
+from muldiv.seeded import run_seeded
 from muldiv.table import column, read_table, run
 
 FULL_SCALE = 22.5e-6
@@ -166,6 +167,16 @@ PARAMETERS = (
     "rflip", "rgh", "im", "rout", "rslope", "rcurve", "isink", "gout",
     "tau",
 )
+
+
+# Points in the middle of the sweeps of the subtractor, squarer and splitter runs,
+# whose operating points seed every point of those runs
+SUBTRACTOR_SEED = ("alter Ifz dc = 80u", "alter Igh dc = 70u", "alter Vload dc = 0.5")
+SPLITTER_SEED = ("alter Iix dc = 7.5u", "alter Iiy dc = 7.5u")
+
+
+def squarer_seed(held):
+    return (f"alter Vheld dc = {held:.6g}", "alter Iiw dc = 15u", "alter Iu dc = 15u")
 
 
 # Decks
@@ -614,7 +625,12 @@ def compile_model(folder):
     return binary
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, seed=None):
+    """seed: alter lines to a point in the middle of the deck's sweeps, whose operating
+    point becomes the nodesets of the whole deck (muldiv/seeded.py)."""
+    if seed is not None:
+        run_seeded(folder, name, text, seed)
+        return
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as file:
         file.write(text)
@@ -640,7 +656,8 @@ def measure():
     run_deck(folder, "model_subtractor",
              deck("model: subtractor and output mirror", opened,
                   CORE_FIXTURE.format(held=f"{COPIES_HELD:.6g}", **core_values),
-                  subtractor_control("subtractor.txt", diode_units(text))))
+                  subtractor_control("subtractor.txt", diode_units(text))),
+             seed=SUBTRACTOR_SEED)
     parameters, residual_subtractor = fit_subtractor(read_table(os.path.join(folder, "subtractor.txt")))
 
     # rounded, so that the squarer's table can be split by them
@@ -648,7 +665,8 @@ def measure():
     parameters["vnf"], parameters["vn"] = held
     run_deck(folder, "model_squarer",
              deck("model: squarer on the Iw bank", blocks, SQUARER.format(**values),
-                  squarer_control("squarer.txt", held)))
+                  squarer_control("squarer.txt", held)),
+             seed=squarer_seed(held[0]))
     squarer = read_table(os.path.join(folder, "squarer.txt"))
     fitted, residual_squarer = fit_squarer(squarer, *held)
     parameters.update(fitted)
@@ -660,7 +678,8 @@ def measure():
                                      va[rows][:SQUARER_STEPS + 1])))
     run_deck(folder, "model_splitter",
              deck("model: splitter and its copies", opened,
-                  CORE_FIXTURE.format(held=f"{held_a:.6g}", **core_values), splitter_control("splitter.txt")))
+                  CORE_FIXTURE.format(held=f"{held_a:.6g}", **core_values), splitter_control("splitter.txt")),
+             seed=SPLITTER_SEED)
     parameters.update(fit_splitter(read_table(os.path.join(folder, "splitter.txt"))))
 
     run_deck(folder, "model_pole",

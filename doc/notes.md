@@ -675,3 +675,24 @@ The first macro run gave 5.495 to 6.947 over the five corners. To find the cause
 - The whole run outgrew its time. With every block extracted, `make test` took 1834 s on a clean clone of 075e128, against 30 minutes allowed. The loop bench (about 8,000 s of runs under load), the crossings' step runs and the grid take most of it. We tried the loop at 10 points a decade. The least margins at tt and ss_cold came out within 0.01 deg of those at 20, but the loop's tests against the closed form (121 points, 0.1 deg) failed, so the loop stays at 20. The configurations now run side by side, the others at a lower priority than muldiv.toml, whose faults start only after all its rows, and the run at 3197848 took 1656 s with 12,148 s of user time.
 - `make layout` passed when a block script stopped on a Tcl error, because Magic then waits at its prompt and exits 0. The driver now prints a last line, and the Makefile fails without it.
 - Once the core's schematic included the squarer and subtractor, the nodes bench could not find the cells' devices, because its walk reads files and not their includes. Its list of upper levels now names the two files.
+
+## Run time
+
+### Seeded operating points
+
+The kit runs ngspice in HSPICE compatibility (ngbehavior=hsa in signoff's start-up file). There ngspice solves every point of a DC sweep afresh, as an op, and from its default guess each operating point of muldiv falls back to dynamic gmin stepping, about 740 Newton iterations. The grid therefore took 353 s at tt (one run of `signoff sim signoff/muldiv.toml grid --corner tt --at vload=0.5`), all but a few seconds of it in gmin stepping, and no ngspice option that leaves the solution alone helped: itl2 up to 1000, gminsteps, noopiter, KLU (25% faster, but it fails with "out of memory" once a deck has nodesets) and steps of 1 fA between points all still stepped gmin at each point. Without hsa a sweep continues from the previous point in a few iterations, but the kit's models are meant to be read with it.
+
+A nodeset only sets the first guess. From the nodesets of one solved point an op near it takes about ten iterations. The first point of the grid (Ix = Iy = 1 uA, Iw = 10 uA) was a poor seed: with Iw = 10 uA every point with Ix or Iy of 9 uA or more still stepped gmin, although no node moved by more than 0.44 V between the grid's corners. The middle point (7, 7 and 15 uA) seeds all 192 points. muldiv/seeded.py now runs a plain bench deck in two passes, an op at the source values that the deck writes and then the whole deck with that point's nodesets, and the grid and psrr benches run through it. The model bench seeds its squarer, subtractor and splitter runs the same way, each from a point in the middle of its sweeps.
+
+| Run at tt on the working copy after 66f2663 | Before | Seeded |
+|---|---|---|
+| `signoff sim ... grid --at vload=0.5`, user time with the extraction | 353 s | 63 s |
+| the grid's own decks, wall time | about 335 s | 4 s seed, 39 s sweep |
+| `signoff sim ... model`, user time with the extraction | 165 s | 33 s |
+| model_squarer / model_subtractor / model_splitter decks, wall time | 107 / 28 / 7 s | 8 / 3 / 2 s with their seeds |
+
+The solutions agree within ngspice's tolerances, not to the last digit. The grid's Iout moved by at most 1.9 nA (0.009% FS) and the transfer error stayed 1.724 to 1.725% FS at tt. psrr at 1 and 10 MHz kept every digit, psrr_dc moved from 0.0250 to 0.0260 uA/V. The squarer fixture's output moved by up to 0.1% of its range, which the model's fit turns into a model agreement of 0.177 against 0.150% FS at tt.
+
+### The loop at one load
+
+The loop bench spent two thirds of its time on the operating point that ngspice solves before each of its 2,992 AC runs a corner, so seeding could not shorten it. Its margins do not depend on the load: in the CI run at 1c54b2a, which ran both loads, the 1.2 V load moved no margin of any probe by more than 0.11 deg (bias vcn at ff_hot) and the least margin by 0.001 deg, at every corner, because the output is cascoded. CI now runs the loop at 0.5 V only. The least margin at tt stays 57.1 deg and the run takes 215 s against 467 s. Bench loop_loads in signoff/schematic.toml (`make loop-loads`) runs both loads at every corner for the record; no row uses it, so CI does not run it.
