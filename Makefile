@@ -116,8 +116,8 @@ pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs at once, each into its own log, because the whole takes
-# about 25 minutes on 8 cores. The others yield to muldiv.toml, the longest, whose
-# faults start only after all its rows. The logs are printed in order at the end.
+# about 14 minutes on 8 cores. The others yield to muldiv.toml, whose faults start
+# only after all its rows. The logs are printed in order at the end.
 SIGNOFF_LOGS := build/signoff-logs
 
 signoff: $(VENV)/ready layout

@@ -696,3 +696,7 @@ The solutions agree within ngspice's tolerances, not to the last digit. The grid
 ### The loop at one load
 
 The loop bench spent two thirds of its time on the operating point that ngspice solves before each of its 2,992 AC runs a corner, so seeding could not shorten it. Its margins do not depend on the load: in the CI run at 1c54b2a, which ran both loads, the 1.2 V load moved no margin of any probe by more than 0.11 deg (bias vcn at ff_hot) and the least margin by 0.001 deg, at every corner, because the output is cascoded. CI now runs the loop at 0.5 V only. The least margin at tt stays 57.1 deg and the run takes 215 s against 467 s. Bench loop_loads in signoff/schematic.toml (`make loop-loads`) runs both loads at every corner for the record; no row uses it, so CI does not run it.
+
+### The whole run
+
+.ci/run on a clean clone of b110aef with an empty HOME passed in 811 s on 8 cores with 5,559 s of user time, against 1772 s and about 12,100 s at 1c54b2a. The longest parts are now the loop on the schematics (756 s), the macro's DRC (660 s) and the crossings (635 s). Every figure of the five configurations with rows came out as at 1c54b2a except psrr_dc (0.0425 against 0.0432 uA/V) and model_agreement (0.1766 against 0.1498% FS), the two that the seeded runs move within ngspice's tolerances.
