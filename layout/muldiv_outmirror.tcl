@@ -1,7 +1,8 @@
 # muldiv_outmirror layout: the n diode and the two output units in one common-centroid group.
 
-set unit_w 25
-set unit_l 6.25
+set unit_w 50
+set unit_l 3.125
+set cascode_w 25
 set cascode_l 1
 set sink_w 25
 set sink_l 12
@@ -17,7 +18,7 @@ lappend sink [dummy $sink_w $sink_l vss] [unit XNOC $sink_cascode_w $sink_cascod
 
 # diode halves at the centre, the output units around them, then the cascodes
 set mirror [centroid {{XPO1 po gn vdd} {XPO2 po gn vdd} {XPN0 pn0 gn vdd}} $unit_w $unit_l vdd]
-lappend mirror [unit XPNC0 $unit_w $cascode_l gn vcp pn0] \
+lappend mirror [unit XPNC0 $cascode_w $cascode_l gn vcp pn0] \
     [unit XPOC $sink_cascode_w $cascode_l iout vcp po]
 
 # Supply coupling into gn or iout reaches the output at full weight, so gn runs
