@@ -255,7 +255,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R45
      - The n diode and the output units run in triode at iout = 0.5 V, about 0.3 V across against a saturation voltage of 0.57 V at ff_hot, so XPOC's 1.6 V more of drain voltage moves the 1:2 ratio by 1.93% FS
      - Medium
-     - Not fixed. The units need saturation at every corner (a lower cascode gate for this mirror, or a W/L with a lower saturation voltage) or a longer XPOC. The row stays in signoff/pending
+     - The diode and the units went to W/L = 16 (50/3.125 um, the same gate area), which puts them in saturation at every corner. The ratio's worst error is 0.478% FS at ff_hot (extracted, `make signoff` at 2d9e107, the circuit of 1a46dad). Longer cascodes (6.8% FS) and W/L = 8 (1.29% FS) were tried first, on the schematic. The cost is in R48
      - outmirror_ratio row (CI)
    * - R46
      - The b and s lines between the bank and the cells are not static for the supply. Each carries about 250 fF to vdd, mostly in the core's channels and columns, and the four cells do not answer it alike, so the whole macro misses the 1 MHz rejection (5.40 uA/V at ff_hot) although the blocks alone meet it
@@ -267,3 +267,8 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Medium
      - Not fixed. Wider rail columns, or straps from the rings into the core, come with the next layout of the core. No run covers it, because the extraction has no resistance
      - none yet
+   * - R48
+     - With the output mirror at W/L = 16 (R45), its units have twice the transconductance, and at 10 MHz gn no longer follows vdd, so the supply reaches the output at twice the weight: psrr_10mhz rose from 36.7 to 65.3 uA/V (ss_hot) and psrr_1mhz_macro from 5.40 to 5.57 uA/V (ff_hot)
+     - Medium
+     - Not fixed. psrr_10mhz is a stretch row, already missed, and psrr_1mhz_macro stays in signoff/pending with its figure. Capacitance from gn to vdd, which makes gn follow the supply, is the next step
+     - psrr_10mhz and psrr_1mhz_macro rows (CI)

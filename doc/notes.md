@@ -631,6 +631,34 @@ The limit is the budget's 0.8% FS for the systematic mirror ratio at every corne
 
 No device or size changed in the move, so the whole circuit had this error before, and the grid and model rows include it. The fix is in the circuit, not the layout. The units need saturation at every corner (a lower cascode gate for this mirror, or a W/L that brings the saturation voltage under the 0.3 V left to them), or a longer XPOC, whose source then follows iout less. The row stays in signoff/pending until then.
 
+### Saturation for the mirror
+
+Three changes were tried on the schematic with `signoff sim signoff/muldiv_outmirror.toml outmirror --schematic` at the five corners and both loads (worst value, % FS):
+
+| Attempt | Worst ratio error |
+|---|---|
+| as drawn, W/L = 4 (25/6.25) | 1.820 (ff_hot, 0.5 V) |
+| cascodes XPNC0 and XPOC at L = 2, twice as wide | 6.800 (ss_hot, 0.5 V) |
+| units at W/L = 8 (35/4.375), same area | 1.289 (ff_hot, 0.5 V) |
+| units at W/L = 16 (50/3.125), same area | 0.461 (ff_hot, 0.5 V) |
+
+The longer cascodes need more gate voltage, which leaves the units even less. At W/L = 16 the diode's source-gate voltage falls from 1.47 to 1.08 V at ff_hot, so the units' saturation voltage comes under the 0.30 V across them and the ratio no longer follows their drains. The units keep their 156 um² of gate, so n's settling stays as it was. The drawn group keeps its order with halves 25 um wide. `make signoff` on a clone at 2d9e107 (the circuit and layout of 1a46dad) gave, extracted:
+
+| Corner | vload 0.5 V | vload 1.2 V |
+|---|---|---|
+| tt | 0.146 | 0.087 |
+| ss_cold | 0.081 | 0.031 |
+| ss_hot | 0.249 | 0.134 |
+| ff_cold | 0.125 | 0.080 |
+| ff_hot | 0.478 | 0.353 |
+
+so outmirror_ratio is met. The whole circuit pays for it elsewhere, in the same run against the CI run at b110aef:
+
+- The transfer error at ff_hot rose from 3.107 to 3.541% FS (limit 5) and at tt from 1.808 to 1.860 (limit 3). The mirror's +1.4% FS at ff_hot had hidden part of a −3.5% FS error of the rest of the chain there, which is now in full view.
+- psrr_1mhz rose from 4.526 to 4.664 uA/V (ff_hot) and the macro's row from 5.404 to 5.568. psrr_10mhz, a stretch row, rose from 36.7 to 65.3 uA/V (ss_hot), because the units' transconductance doubled and at 10 MHz gn no longer follows vdd (R48).
+- The mismatch row's 3 sigma rose from 12.13 to 12.95% FS, because the mirror's current now follows its threshold mismatch twice as much.
+- Settling went from 0.872 to 0.849 us, and the zero-input output moved by less than 0.01 uA.
+
 ## Macro
 
 The whole block is now one drawn macro, muldiv, 1221.8 um by 606.6 um. The core sits at the left. Its ports leave at its top right edge, so the output mirror stands next to it, where n is shortest. The Iw bank follows, mirrored so that its port columns face the core, and the bias and the splitter stand on top of the bank, right of its ports. One channel of metal3 tracks above the blocks carries every net between them, in the order that layout/muldiv.tcl lists. The metal4 ports of the blocks rise to their tracks. vdd and vss run as two metal rings (metal4 at the sides and the bottom, metal5 at the top, where the pins cross on metal4), with a p+ tap ring under the vss ring and an n-well tap ring under the vdd ring, and the channel's vdd and vss tracks strap every block to them. The seven pins are labelled on metal4 at the top edge. Magic writes the LEF abstract beside the GDS.
