@@ -29,37 +29,37 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 
 ## Results
 
-These figures come from one run of `signoff run signoff/muldiv.toml` over the five corners and both loads, with every drawn block (the core, the splitter, the Iw bank, the bias and the output mirror) extracted and the top level as its schematic, so signoff prints every row on the configured netlists, none on a schematic. The wires between the blocks are judged on the whole extracted macro in signoff/muldiv_macro.toml. The loop bench opens loops at named devices, which an extraction renumbers, so its row runs on the blocks' schematics in signoff/schematic.toml, and the locked row stays open with a 'tool:' reason. The model row compares the Verilog-A model, fitted from block runs at each corner, with the whole circuit on the extracted blocks. doc/datasheet.md, made by `make datasheet` from the same run, gives every row with its margin, the main curves, the node time constants (on the schematic), the supply current by branch, the out-of-range behaviour with the reasons for its limits, the model's own records, and the macro's size and pins.
+These figures come from one run of `signoff run signoff/muldiv.toml` over the five corners and both loads, with every drawn block (the core, the splitter, the Iw bank, the bias and the output mirror) extracted and the top level as its schematic, so signoff prints every row on the configured netlists, none on a schematic. The wires between the blocks are judged on the whole extracted macro in signoff/muldiv_macro.toml. The loop bench opens loops at named devices, which an extraction renumbers, so its row runs on the blocks' schematics in signoff/schematic.toml, and the locked row stays open with a 'tool:' reason. The model row compares the Verilog-A model, fitted from block runs at each corner, with the whole circuit on the extracted blocks. The grid, psrr and model benches start every operating point from one solved point as nodesets (muldiv/seeded.py), and the loop runs at the 0.5 V load, which moves no margin (doc/notes.md, Run time). doc/datasheet.md, made by `make datasheet` from the same run, gives every row with its margin, the main curves, the node time constants (on the schematic), the supply current by branch, the out-of-range behaviour with the reasons for its limits, the model's own records, and the macro's size and pins.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Transfer error, typical | ≤ 3% FS | 1.808% FS | tt, vload = 1.2 V | met |
-| Transfer error, every corner | ≤ 5% FS | 3.107% FS | ff_hot, vload = 1.2 V | met |
+| Transfer error, typical | ≤ 3% FS | 1.860% FS | tt, vload = 1.2 V | met |
+| Transfer error, every corner | ≤ 5% FS | 3.541% FS | ff_hot, vload = 1.2 V | met |
 | Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.042 uA | ff_hot | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | 0.037 uA | ff_hot | met |
-| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | +12.13% FS (−11.49) | tt, 100 samples | open, out of reach |
-| Supply rejection at DC | ≤ 2 uA/V | 0.043 uA/V | ss_cold | met |
-| Supply rejection at 1 MHz | ≤ 5 uA/V | 4.53 uA/V | ff_hot | met |
-| Supply rejection at 1 MHz, whole macro extracted (our own row) | ≤ 5 uA/V | 5.40 uA/V | ff_hot | open |
-| Supply rejection at 1 MHz, mean + 3 sigma of 8 mismatch samples (our own row) | ≤ 5 uA/V | 4.13 uA/V | tt | met |
-| Settling of the Iy step to 1% FS | ≤ 1 us | 0.872 us | ss_hot | met |
-| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 591.1 uA | tt | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | 0.045 uA | ff_hot | met |
+| Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | +12.95% FS (−12.07) | tt, 100 samples | open, out of reach |
+| Supply rejection at DC | ≤ 2 uA/V | 0.051 uA/V | ss_hot | met |
+| Supply rejection at 1 MHz | ≤ 5 uA/V | 4.66 uA/V | ff_hot | met |
+| Supply rejection at 1 MHz, whole macro extracted (our own row) | ≤ 5 uA/V | 5.57 uA/V | ff_hot | open |
+| Supply rejection at 1 MHz, mean + 3 sigma of 8 mismatch samples (our own row) | ≤ 5 uA/V | 4.29 uA/V | tt | met |
+| Settling of the Iy step to 1% FS | ≤ 1 us | 0.849 us | ss_hot | met |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 590.9 uA | tt | met |
 | Phase margin of every loop | ≥ 45 deg | 55.6 deg on the schematics | ss_cold | open ('tool:'), met in signoff/schematic.toml |
-| Model against transistors | ≤ 1% FS | 0.150% FS | tt | met |
-| Power-up, settling after vdd ramps in 10 us (our own row) | ≤ 10 us | 0.30 us | ss_hot | met |
-| Peak after Iw returns from 0 (our own row) | ≤ 46.1 uA | 33.0 uA | ff_hot | met |
-| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 27.8 uA | ss_cold | met |
-| Recovery after ibias arrives (our own row) | ≤ 10 us | 7.68 us | ff_hot | met |
-| Transfer error, every corner (stretch) | ≤ 1% FS | 3.107% FS | ff_hot, vload = 1.2 V | not met |
-| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 36.7 uA/V | tt | not met |
+| Model against transistors | ≤ 1% FS | 0.167% FS | ss_cold | met |
+| Power-up, settling after vdd ramps in 10 us (our own row) | ≤ 10 us | 0.29 us | ss_hot | met |
+| Peak after Iw returns from 0 (our own row) | ≤ 46.1 uA | 40.5 uA | ff_hot | met |
+| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 30.2 uA | ff_cold | met |
+| Recovery after ibias arrives (our own row) | ≤ 10 us | 7.62 us | ff_hot | met |
+| Transfer error, every corner (stretch) | ≤ 1% FS | 3.541% FS | ff_hot, vload = 1.2 V | not met |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 65.3 uA/V | ss_hot | not met |
 
-The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (388 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture, and its records, three attempts and the analysis, are in doc/out_of_reach/, which the locked limits name. Each drawn block also has a configuration of its own with DRC, LVS and one row on the block alone, and every one of them passes except the output mirror's 1:2 ratio at iout = 0.5 V (1.93% FS at ff_hot against 0.8, R45 in doc/design_review.rst). Run: .ci/run on a clean clone of commit 1c54b2a with an empty HOME (1772 s on 8 cores, against 30 minutes allowed).
+The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (388 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture, and its records, three attempts and the analysis, are in doc/out_of_reach/, which the locked limits name. Each drawn block also has a configuration of its own with DRC, LVS and one row on the block alone, and every one of them passes, the output mirror's 1:2 ratio since its units went to W/L = 16 (0.478% FS at ff_hot against 0.8, R45 in doc/design_review.rst). That change cost 0.4% FS of transfer error at ff_hot and doubled the 10 MHz supply gain (R48). Run: .ci/run on a clean clone of commit 17db6c4 with an empty HOME (750 s on 8 cores, against 30 minutes allowed).
 
-The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The whole macro misses the 1 MHz rejection by 0.4 uA/V, because the lines between the bank and the cells are not static for the supply (doc/notes.md, Macro). `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget, from the third cut). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is met.
+The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The whole macro misses the 1 MHz rejection by 0.57 uA/V, because the lines between the bank and the cells are not static for the supply (doc/notes.md, Macro). `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget, from the third cut). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is met.
 
 ## Layout
 
-The block is one macro, muldiv, 1221.8 um by 606.6 um, drawn by layout/muldiv.tcl from the kit's generated devices. It places the core and the four blocks around it, each drawn by its own script under layout/ with the row procedures of layout/rows.tcl, joins them on one channel of tracks listed by hand, and surrounds them with vdd and vss rings over an n-well tap ring and a p+ tap ring. The seven pins are on metal4 at the top edge. `make layout` writes build/layout/muldiv.gds, from which every configuration signs off its own cell, and the LEF abstract build/layout/muldiv.lef, which signoff's lef check holds. The pictures below are made by `make picture` (the macro at commit 00e7085, the core at commit 3197848).
+The block is one macro, muldiv, 1221.8 um by 606.6 um, drawn by layout/muldiv.tcl from the kit's generated devices. It places the core and the four blocks around it, each drawn by its own script under layout/ with the row procedures of layout/rows.tcl, joins them on one channel of tracks listed by hand, and surrounds them with vdd and vss rings over an n-well tap ring and a p+ tap ring. The seven pins are on metal4 at the top edge. `make layout` writes build/layout/muldiv.gds, from which every configuration signs off its own cell, and the LEF abstract build/layout/muldiv.lef, which signoff's lef check holds. The pictures below are made by `make picture` (the macro at commit 1a46dad, the core at commit 3197848).
 
 ![Layout of the macro with its pin names](doc/muldiv_layout.png)
 
@@ -71,9 +71,10 @@ On a fresh machine the first `make typical` or `make test` creates a Python envi
 
 | Command | What it does |
 |---|---|
-| `make typical` | the DC grid of Ix and Iy from 1 to 15 uA at Iw = 10, 15 and 20 uA at tt, and the worst error in % FS (about three minutes, with the points done printed every 15 s) |
-| `make test` | pytest on the measurement code, then the layout and `signoff run` on every configuration in signoff/, side by side, with the configurations done printed every 30 s (about 28 minutes on 8 cores) |
+| `make typical` | the DC grid of Ix and Iy from 1 to 15 uA at Iw = 10, 15 and 20 uA at tt, and the worst error in % FS (about a minute, with the points done printed every 15 s) |
+| `make test` | pytest on the measurement code, then the layout and `signoff run` on every configuration in signoff/, side by side, with the configurations done printed every 30 s (about 14 minutes on 8 cores) |
 | `make corners` | grid, zero, psrr, step, idd, the squarer bench and the four out-of-range benches at every corner, then the loop bench on the blocks' schematics |
+| `make loop-loads` | the loop bench at both loads at every corner, for the record behind CI's single load (muldiv/loop.py) |
 | `make mismatch` | the fixed-seed mismatch run of 100 samples |
 | `make budget` | each device's share of mismatch at the mc point, summed into the groups of the mismatch budget, beside the 100-sample mc row, then the systematic lines from the model's block fits at tt and ff_hot, beside the grid error there (about 7 minutes on 8 cores) |
 | `make crossings` | grid, zero and step at the crossings of signoff/crossings.toml |

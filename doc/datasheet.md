@@ -21,80 +21,80 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit 1c54b2a, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic. The loop bench opens loops at named devices, which an extraction renumbers, so its row is measured on the blocks' schematics in signoff/schematic.toml and is open here with a 'tool:' reason. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
+Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit 17db6c4, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic. The loop bench opens loops at named devices, which an extraction renumbers, so its row is measured on the blocks' schematics in signoff/schematic.toml and is open here with a 'tool:' reason. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| Transfer error, DC grid, typical corner | ≤ 3 % FS | 1.808 % FS | tt, vload = 1.2 V | +1.192 % FS | met |
-| Transfer error, DC grid, every corner | ≤ 5 % FS | 3.107 % FS | ff_hot, vload = 1.2 V | +1.893 % FS | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.04156 uA | ff_hot, vload = 0.5 V | +0.3584 uA | met |
-| Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA | within ±6 % FS | 12.13 % FS (-11.49) | tt, 3sigma of 100 samples | -6.128 % FS | not met, pending |
-| Supply rejection at DC, Ix = Iy = Iw = 10 uA | ≤ 2 uA/V | 0.0432 uA/V | ss_cold, vload = 0.5 V | +1.957 uA/V | met |
-| Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA | ≤ 5 uA/V | 4.526 uA/V | ff_hot, vload = 0.5 V | +0.474 uA/V | met |
-| Settling to 1% FS after an Iy step 1 to 15 uA and back, Ix = 15 uA, Iw = 10 uA | ≤ 1 us | 0.8717 us | ss_hot, vload = 0.5 V | +0.1283 us | met |
-| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 591.1 uA | tt | +8.894 uA | met |
+| Transfer error, DC grid, typical corner | ≤ 3 % FS | 1.86 % FS | tt, vload = 1.2 V | +1.14 % FS | met |
+| Transfer error, DC grid, every corner | ≤ 5 % FS | 3.541 % FS | ff_hot, vload = 1.2 V | +1.459 % FS | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.04232 uA | ff_hot, vload = 0.5 V | +0.3577 uA | met |
+| Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA | within ±6 % FS | 12.95 % FS (-12.07) | tt, 3sigma of 100 samples | -6.951 % FS | not met, pending |
+| Supply rejection at DC, Ix = Iy = Iw = 10 uA | ≤ 2 uA/V | 0.05123 uA/V | ss_hot, vload = 0.5 V | +1.949 uA/V | met |
+| Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA | ≤ 5 uA/V | 4.664 uA/V | ff_hot, vload = 0.5 V | +0.336 uA/V | met |
+| Settling to 1% FS after an Iy step 1 to 15 uA and back, Ix = 15 uA, Iw = 10 uA | ≤ 1 us | 0.8491 us | ss_hot, vload = 0.5 V | +0.1509 us | met |
+| Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 590.9 uA | tt | +9.054 uA | met |
 | Phase margin of every feedback loop in a squarer cell, across its input range | ≥ 45 deg | | | | not measured |
-| Verilog-A model against transistors on Iout at Ix = Iy = 7.5 uA, Iw = 10 uA | ≤ 1 % FS | 0.1498 % FS | tt | +0.8502 % FS | met |
-| Transfer error, every corner (stretch) | ≤ 1 % FS | 3.107 % FS | ff_hot, vload = 1.2 V | -2.107 % FS | not met (stretch) |
-| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 36.74 uA/V | tt, vload = 0.5 V | -31.74 uA/V | not met (stretch) |
-| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA, with the limits of the output at Iw = 10 uA (our own row) | within ±0.4 uA | 0.03674 uA | ff_hot, vload = 0.5 V | +0.3633 uA | met |
-| Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (our own row) | ≤ 5 uA/V | 4.133 uA/V (+3.549) | tt, vload = 0.5 V | +0.8674 uA/V | met |
-| Settling to 1% FS after vdd ramps from 0 in 10 us, Ix = Iy = 7.5 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.3046 us | ss_hot, vload = 0.5 V | +9.695 us | met |
-| Output at the end of the power-up transient less the operating point at the same inputs (our own row) | within ±0.225 uA | -4.342e-07 uA | ss_hot, vload = 1.2 V | +0.225 uA | met |
-| Output at the end of the power-up transient, Ix = Iy = 7.5 uA, Iw = 10 uA (5.625 uA ideal) (our own row) | 4.5 to 6.75 uA | 5.458 uA | ss_hot, vload = 1.2 V | +0.958 uA | met |
-| Largest output while vdd ramps from 0 to its corner value (stretch) (our own row) | ≤ 46.1 uA | 387.9 uA | ff_hot, vload = 1.2 V | -341.8 uA | not met (stretch) |
-| Largest output while Iw is at 0 for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 32.88 uA | ff_cold, vload = 0.5 V | +13.22 uA | met |
-| Largest output after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 32.97 uA | ff_hot, vload = 0.5 V | +13.13 uA | met |
-| Recovery to 1% FS of the level before, after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 5.503 us | ff_hot, vload = 0.5 V | +4.497 us | met |
-| Largest output while Iw is at 5 uA for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 35.14 uA | ff_hot, vload = 0.5 V | +10.96 uA | met |
-| Largest output after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 40.95 uA | ff_cold, vload = 0.5 V | +5.15 uA | met |
-| Recovery to 1% FS of the level before, after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 4.829 us | ss_hot, vload = 0.5 V | +5.171 us | met |
-| Largest output while Ix is at 30 uA for 3 us, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.66 uA | ff_cold, vload = 0.5 V | +2.44 uA | met |
-| Largest output after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.45 uA | ff_cold, vload = 0.5 V | +2.65 uA | met |
-| Recovery to 1% FS of the level before, after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.8182 us | ff_hot, vload = 0.5 V | +9.182 us | met |
-| Largest output while Iy is at 30 uA for 3 us, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.71 uA | ff_cold, vload = 0.5 V | +2.39 uA | met |
-| Largest output after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.47 uA | ff_cold, vload = 0.5 V | +2.63 uA | met |
-| Recovery to 1% FS of the level before, after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.8303 us | ff_hot, vload = 0.5 V | +9.17 us | met |
-| Largest output with ibias missing from power-up on, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 0.4 uA | 0.01299 uA | ff_cold, vload = 1.2 V | +0.387 uA | met |
-| Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 27.81 uA | ss_cold, vload = 0.5 V | +18.29 uA | met |
-| Recovery to 1% FS of the operating point after ibias arrives, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 7.679 us | ff_hot, vload = 0.5 V | +2.321 us | met |
-| Largest output in the 8 us after ibias is lost in operation, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 25.9 uA | ss_cold, vload = 0.5 V | +20.2 uA | met |
+| Verilog-A model against transistors on Iout at Ix = Iy = 7.5 uA, Iw = 10 uA | ≤ 1 % FS | 0.1671 % FS | ss_cold | +0.8329 % FS | met |
+| Transfer error, every corner (stretch) | ≤ 1 % FS | 3.541 % FS | ff_hot, vload = 1.2 V | -2.541 % FS | not met (stretch) |
+| Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 65.3 uA/V | ss_hot, vload = 1.2 V | -60.3 uA/V | not met (stretch) |
+| Output at Ix = 0, Iy = 15 uA, Iw = 20 uA, with the limits of the output at Iw = 10 uA (our own row) | within ±0.4 uA | 0.04511 uA | ff_hot, vload = 0.5 V | +0.3549 uA | met |
+| Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (our own row) | ≤ 5 uA/V | 4.285 uA/V (+3.633) | tt, vload = 0.5 V | +0.7146 uA/V | met |
+| Settling to 1% FS after vdd ramps from 0 in 10 us, Ix = Iy = 7.5 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.2916 us | ss_hot, vload = 0.5 V | +9.708 us | met |
+| Output at the end of the power-up transient less the operating point at the same inputs (our own row) | within ±0.225 uA | -4.024e-07 uA | ss_hot, vload = 0.5 V | +0.225 uA | met |
+| Output at the end of the power-up transient, Ix = Iy = 7.5 uA, Iw = 10 uA (5.625 uA ideal) (our own row) | 4.5 to 6.75 uA | 5.436 uA | ff_hot, vload = 1.2 V | +0.936 uA | met |
+| Largest output while vdd ramps from 0 to its corner value (stretch) (our own row) | ≤ 46.1 uA | 388.1 uA | ff_hot, vload = 1.2 V | -342 uA | not met (stretch) |
+| Largest output while Iw is at 0 for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 34.59 uA | ff_hot, vload = 0.5 V | +11.51 uA | met |
+| Largest output after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 40.48 uA | ff_hot, vload = 0.5 V | +5.62 uA | met |
+| Recovery to 1% FS of the level before, after Iw steps back from 0 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 5.441 us | ff_hot, vload = 0.5 V | +4.559 us | met |
+| Largest output while Iw is at 5 uA for 4 us, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 34.9 uA | ff_hot, vload = 0.5 V | +11.2 uA | met |
+| Largest output after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 46.1 uA | 41.31 uA | ff_hot, vload = 0.5 V | +4.79 uA | met |
+| Recovery to 1% FS of the level before, after Iw steps back from 5 to 10 uA, Ix = Iy = 15 uA (our own row) | ≤ 10 us | 4.77 us | ss_hot, vload = 0.5 V | +5.23 us | met |
+| Largest output while Ix is at 30 uA for 3 us, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.42 uA | ff_cold, vload = 0.5 V | +2.68 uA | met |
+| Largest output after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.12 uA | ss_cold, vload = 0.5 V | +2.98 uA | met |
+| Recovery to 1% FS of the level before, after Ix steps back from 30 to 15 uA, Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.7739 us | ff_hot, vload = 0.5 V | +9.226 us | met |
+| Largest output while Iy is at 30 uA for 3 us, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.47 uA | ff_cold, vload = 0.5 V | +2.63 uA | met |
+| Largest output after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.15 uA | ss_cold, vload = 0.5 V | +2.95 uA | met |
+| Recovery to 1% FS of the level before, after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.7841 us | ff_hot, vload = 0.5 V | +9.216 us | met |
+| Largest output with ibias missing from power-up on, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 0.4 uA | 0.01302 uA | ff_cold, vload = 1.2 V | +0.387 uA | met |
+| Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 30.23 uA | ff_cold, vload = 0.5 V | +15.87 uA | met |
+| Recovery to 1% FS of the operating point after ibias arrives, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 7.615 us | ff_hot, vload = 0.5 V | +2.385 us | met |
+| Largest output in the 8 us after ibias is lost in operation, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 26.5 uA | ss_hot, vload = 0.5 V | +19.6 uA | met |
 
 ## What is not met
 
-- Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA (row mismatch) is not met. Its worst figure is 12.13 % FS (-11.49) at tt, 3sigma of 100 samples, against a limit of within ±6 % FS. Pending: mean and 3 sigma reach -12.19% and +12.96% FS against 6% (100 samples at tt, extracted core), so sigma is about 4% FS; each cell carries 47 to 95 uA of pedestal to the output against 22.5 uA full scale, so the signal lines would need about fourteen times their area, which the supply and settling rows cannot carry; three attempts in doc/notes.md (Second cut) and the analysis in doc/notes.md (Third cut, Mismatch floor); the records that the locked limits list under out_of_reach are doc/out_of_reach/mismatch_attempt_1.md to _3.md and mismatch_analysis.md.
+- Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA (row mismatch) is not met. Its worst figure is 12.95 % FS (-12.07) at tt, 3sigma of 100 samples, against a limit of within ±6 % FS. Pending: mean and 3 sigma reach -12.07% and +12.95% FS against 6% (100 samples at tt, extracted blocks), so sigma is about 4% FS; each cell carries 47 to 95 uA of pedestal to the output against 22.5 uA full scale, so the signal lines would need about fourteen times their area, which the supply and settling rows cannot carry; three attempts in doc/notes.md (Second cut) and the analysis in doc/notes.md (Third cut, Mismatch floor); the records that the locked limits list under out_of_reach are doc/out_of_reach/mismatch_attempt_1.md to _3.md and mismatch_analysis.md.
 - Phase margin of every feedback loop in a squarer cell, across its input range (row loop_stability) is not measured, because 5 of 5 runs gave no value: at tt, the command of bench loop exited with 1: muldiv.loop: subcircuit muldiv_squarer has no instance in the testbench; see build/signoff/muldiv/spec/loop/tt/command.log. Pending: tool: signoff numbers an extracted block's devices afresh and takes a command bench's figures only from its own netlist, so the loop bench, which opens every loop at named devices of the blocks, can't run once the blocks are drawn; the row stands on the blocks' schematics as loop_stability_schematic in signoff/schematic.toml, as it did before they were drawn.
-- Transfer error, every corner (stretch) (row transfer_stretch) is not met. Its worst figure is 3.107 % FS at ff_hot, vload = 1.2 V, against a limit of ≤ 1 % FS. It is a stretch row, so it gates nothing.
-- Supply rejection at 10 MHz (stretch) (row psrr_10mhz) is not met. Its worst figure is 36.74 uA/V at tt, vload = 0.5 V, against a limit of ≤ 5 uA/V. It is a stretch row, so it gates nothing.
-- Largest output while vdd ramps from 0 to its corner value (stretch) (row powerup_ramp_peak) is not met. Its worst figure is 387.9 uA at ff_hot, vload = 1.2 V, against a limit of ≤ 46.1 uA. It is a stretch row, so it gates nothing.
+- Transfer error, every corner (stretch) (row transfer_stretch) is not met. Its worst figure is 3.541 % FS at ff_hot, vload = 1.2 V, against a limit of ≤ 1 % FS. It is a stretch row, so it gates nothing.
+- Supply rejection at 10 MHz (stretch) (row psrr_10mhz) is not met. Its worst figure is 65.3 uA/V at ss_hot, vload = 1.2 V, against a limit of ≤ 5 uA/V. It is a stretch row, so it gates nothing.
+- Largest output while vdd ramps from 0 to its corner value (stretch) (row powerup_ramp_peak) is not met. Its worst figure is 388.1 uA at ff_hot, vload = 1.2 V, against a limit of ≤ 46.1 uA. It is a stretch row, so it gates nothing.
 
 ## Transfer error
 
 ![Transfer error against Ix at each Iw](transfer_error.png)
 
-The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit 1c54b2a, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
+The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit 17db6c4, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Step response
 
 ![Step response](step_response.png)
 
-Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit 1c54b2a, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
+Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit 17db6c4, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Supply rejection
 
 ![Supply rejection against frequency](supply_rejection.png)
 
-The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit 1c54b2a, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
+The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit 17db6c4, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Mismatch
 
 ![Mismatch histogram](mismatch.png)
 
-The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit 1c54b2a, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
+The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit 17db6c4, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Node time constants
 
-Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit 1c54b2a with changed circuits. The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, and rc is the diode that carries the cancellation of the supply's feedthrough into nf. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
+Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit 17db6c4. The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, and rc is the diode that carries the cancellation of the supply's feedthrough into nf. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
 
 | Node | Set by | C (pF) | gm (uS) | C/gm (ns) | At | C/gm at tt (ns) |
 |---|---|---|---|---|---|---|
@@ -114,13 +114,13 @@ Settling is set by the nodes that run at low current on large gates. The table g
 | node c, cell g | diode MD | 0.82 | 17.24 | 47.57 | Iy = 1 uA | 36.28 |
 | node c, cell h | diode MD | 0.826 | 17.24 | 47.88 | Iy = 1 uA | 36.44 |
 | node c, cell z | diode MD | 0.826 | 17.24 | 47.89 | Iy = 1 uA | 36.45 |
-| subtractor node n | diode XPN0 | 1.45 | 33.65 | 43.16 | Iy = 15 uA | 28.89 |
+| subtractor node n | diode XPN0 | 1.13 | 61.23 | 18.45 | Iy = 1 uA | 14.6 |
 | flip diode nf | flip units XNF0 | 8.78 | 149.7 | 58.66 | Iy = 15 uA | 46.13 |
 | cancellation diode rc | diode XNK0 | 0.767 | 21.24 | 36.11 | Iy = 15 uA | 26.1 |
 
 ## Supply current by branch
 
-The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw = 10 uA, vload = 0.5 V), from the drain currents of the devices on vdd in the same schematic runs. The row of the specification holds the total at tt, where the run above measured 591.1 uA with the core extracted.
+The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw = 10 uA, vload = 0.5 V), from the drain currents of the devices on vdd in the same schematic runs. The row of the specification holds the total at tt, where the run above measured 590.9 uA with the core extracted.
 
 | Branch | ss_hot (uA) | tt (uA) |
 |---|---|---|
@@ -133,8 +133,8 @@ The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw
 | Squarer z | 107.7 | 104.5 |
 | Subtractor | 6.3 | 6.4 |
 | Splitter copies in the core | 59.3 | 59.5 |
-| Output mirror | 49.4 | 48.9 |
-| Total, from the supply source | 605.3 | 591.0 |
+| Output mirror | 49.3 | 48.7 |
+| Total, from the supply source | 605.1 | 590.8 |
 
 ## Out-of-range behaviour
 
@@ -165,16 +165,16 @@ Each row below runs at every corner and both loads, with the inputs fed through 
 
 ## Model
 
-model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit 1c54b2a.
+model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit 17db6c4.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Agreement with the transistors, % FS | 0.1498 | 0.118 | 0.06426 | 0.1233 | 0.09752 |
-| Transistors at the mc point, uA | 5.559 | 5.609 | 5.475 | 5.597 | 5.476 |
-| Model at the mc point, uA | 5.543 | 5.592 | 5.483 | 5.579 | 5.469 |
-| Model transfer error, dense surface, % FS | 1.491 | 0.8294 | 3.256 | 0.8673 | 2.888 |
-| Model error over the line cycle, % FS | 0.3852 | 0.1924 | 0.8282 | 0.2128 | 0.8617 |
-| Model THD of the line-cycle output, % | 0.3799 | 0.2313 | 0.4615 | 0.2093 | 0.5153 |
+| Agreement with the transistors, % FS | 0.1286 | 0.1671 | 0.127 | 0.1409 | 0.1264 |
+| Transistors at the mc point, uA | 5.557 | 5.611 | 5.462 | 5.599 | 5.444 |
+| Model at the mc point, uA | 5.528 | 5.573 | 5.436 | 5.567 | 5.42 |
+| Model transfer error, dense surface, % FS | 1.618 | 0.6637 | 3.862 | 0.7323 | 3.525 |
+| Model error over the line cycle, % FS | 0.5147 | 0.2854 | 1.188 | 0.5307 | 1.501 |
+| Model THD of the line-cycle output, % | 0.3164 | 0.3268 | 0.4904 | 0.3789 | 0.4049 |
 
 ## Macro
 

@@ -657,7 +657,10 @@ so outmirror_ratio is met. The whole circuit pays for it elsewhere, in the same 
 - The transfer error at ff_hot rose from 3.107 to 3.541% FS (limit 5) and at tt from 1.808 to 1.860 (limit 3). The mirror's +1.4% FS at ff_hot had hidden part of a −3.5% FS error of the rest of the chain there, which is now in full view.
 - psrr_1mhz rose from 4.526 to 4.664 uA/V (ff_hot) and the macro's row from 5.404 to 5.568. psrr_10mhz, a stretch row, rose from 36.7 to 65.3 uA/V (ss_hot), because the units' transconductance doubled and at 10 MHz gn no longer follows vdd (R48).
 - The mismatch row's 3 sigma rose from 12.13 to 12.95% FS, because the mirror's current now follows its threshold mismatch twice as much.
+- The largest output after Iw steps back from 0 rose from 33.0 to 40.5 uA (ff_hot, limit 46.1 uA).
 - Settling went from 0.872 to 0.849 us, and the zero-input output moved by less than 0.01 uA.
+
+.ci/run on a clean clone of 17db6c4 with an empty HOME passed in 750 s (5,320 s of user time) and gave every figure of that run again.
 
 ## Macro
 
