@@ -46,8 +46,8 @@ NON_LEAF = ("circuits/muldiv_core.spice", "circuits/muldiv.spice")
 # Operating points: Ix = Iy at each level, and Ix and Iy apart so that one cell
 # sits at an end of its range while another idles. The cascoded output keeps every
 # loop from the load: in the CI run at 1c54b2a the 1.2 V load moved no margin by more
-# than 0.11 deg at any corner, and the least margin by 0.001 deg (doc/notes.md,
-# Seeded operating points). So CI runs the 0.5 V load, and bench loop_loads of
+# than 0.11 deg at any corner, and the least margin by 0.001 deg (doc/notes.md, Run
+# time, The loop at one load). So CI runs the 0.5 V load, and bench loop_loads of
 # signoff/schematic.toml (make loop-loads) runs both for the record.
 SOURCES = ("vload", "iiw", "iix", "iiy")
 LOADS = (0.5,)

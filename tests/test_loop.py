@@ -304,3 +304,14 @@ def test_hierarchy_of_the_ip(repo):
 
 def test_main_fails_without_settings(run, failed, tmp_path):
     failed(run("loop", tmp_path))
+
+
+def test_ci_runs_one_load_and_the_record_both():
+    assert {point[0] for point in loop.operating_points()} == {0.5}
+    both = loop.operating_points(loop.BOTH_LOADS)
+    assert {point[0] for point in both} == {0.5, 1.2}
+    assert len(both) == 2 * len(loop.operating_points())
+
+
+def test_an_unknown_argument_is_refused():
+    assert loop.main(["--all-loads"]) == 2

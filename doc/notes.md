@@ -662,6 +662,17 @@ so outmirror_ratio is met. The whole circuit pays for it elsewhere, in the same 
 
 .ci/run on a clean clone of 17db6c4 with an empty HOME passed in 750 s (5,320 s of user time) and gave every figure of that run again.
 
+To see whether gn's lag behind vdd is all of R48, an ideal capacitor from n to vdd was added to the top schematic (a trial, not the product, which would use the kit's devices) and psrr run with the blocks extracted (`signoff sim signoff/muldiv.toml psrr --corner ff_hot,ss_hot,tt --at vload=0.5 --samples 0` on a clone at 351c1b6), in uA/V:
+
+| n to vdd | ff_hot 1 MHz | ss_hot 1 MHz | tt 1 MHz | ff_hot 10 MHz | ss_hot 10 MHz | tt 10 MHz |
+|---|---|---|---|---|---|---|
+| none (the CI run at 17db6c4) | 4.664 | 4.461 | 3.995 | 62.73 | 65.2 | 58.82 |
+| 0.5 pF | 4.623 | 4.415 | 3.962 | 52.62 | 54.77 | 50.58 |
+| 1 pF | 4.576 | 4.364 | 3.925 | 44.89 | 46.73 | 43.75 |
+| 2 pF | 4.468 | 4.247 | 3.841 | 34.42 | 35.8 | 33.94 |
+
+2 pF takes the 10 MHz figure back to where it was before the change, but gains only 0.2 uA/V at 1 MHz, which would leave the whole macro near 5.4 uA/V. It is not drawn: the macro's row needs more than it gives, and it would add to n's settling.
+
 ## Macro
 
 The whole block is now one drawn macro, muldiv, 1221.8 um by 606.6 um. The core sits at the left. Its ports leave at its top right edge, so the output mirror stands next to it, where n is shortest. The Iw bank follows, mirrored so that its port columns face the core, and the bias and the splitter stand on top of the bank, right of its ports. One channel of metal3 tracks above the blocks carries every net between them, in the order that layout/muldiv.tcl lists. The metal4 ports of the blocks rise to their tracks. vdd and vss run as two metal rings (metal4 at the sides and the bottom, metal5 at the top, where the pins cross on metal4), with a p+ tap ring under the vss ring and an n-well tap ring under the vdd ring, and the channel's vdd and vss tracks strap every block to them. The seven pins are labelled on metal4 at the top edge. Magic writes the LEF abstract beside the GDS.
