@@ -260,7 +260,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R46
      - The b and s lines between the bank and the cells are not static for the supply. Each carries about 250 fF to vdd, mostly in the core's channels and columns, and the four cells do not answer it alike, so the whole macro misses the 1 MHz rejection (5.40 uA/V at ff_hot) although the blocks alone meet it
      - High
-     - The bank is mirrored beside the output mirror, which took the lines from about 1,000 to 200 um and the figure from 6.95 to 5.47 uA/V. Shields, XCK and a tighter floorplan moved the worst corner by 0.1 uA/V or less. Balancing the lines inside the core is the next attempt, and the row stays in signoff/pending
+     - The bank is mirrored beside the output mirror, which took the lines from about 1,000 to 200 um and the figure from 6.95 to 5.47 uA/V. Shields, XCK and a tighter floorplan moved the worst corner by 0.1 uA/V or less, and two other orders of the core's right-edge columns made it 0.3 to 0.4 uA/V worse. Balancing the lines inside the cells' channels is the next attempt, and the row stays in signoff/pending
      - psrr_1mhz_macro row (CI)
    * - R47
      - The core's vdd and vss leave through single metal4 columns 0.6 um wide and about 500 um long, so the rows see supply drops that the capacitance-only extraction does not show

@@ -704,8 +704,11 @@ The macro's own row (psrr_1mhz_macro in signoff/muldiv_macro.toml) runs the psrr
 | 3. XCK 17 um | 6.493 | 5.990 | 5.200 |
 | 4. bias and splitter on the bank, shorter hx, hy, vcp and gr | 5.430 | 5.271 | 4.331 |
 | 5. no shields between the b and s lines (00e7085) | 5.404 | 5.181 | 4.361 |
+| the output mirror at W/L = 16 (the CI run at 17db6c4) | 5.568 | 5.275 | 4.126 |
+| 6. core's right-edge columns: b and s lines among vss-side lines, away from vdd, gr, hx, hy and vcp (working copy of c7e1fb9) | 5.949 | 5.600 | 4.497 |
+| 6. the same columns with the b and s lines moved to the core's outer edge | 5.855 | 5.551 | 4.396 |
 
-The first macro run gave 5.495 to 6.947 over the five corners. To find the cause we removed groups of extracted capacitors from the ff_hot deck of attempt 4 and reran it. Without the b and s lines' capacitance (1.8 and 2.3 pF) the figure fell from 5.99 to 3.94 and 3.56, and without their 2.0 pF to vdd alone to 4.65. Without the c lines it rose to 6.70. Removing one line at a time moves it both ways, because the f and z cells feed nf and the g and h cells feed n. The b and s lines are not static for the supply, then. Each carries about 250 fF to vdd, mostly inside the core, where the lines climb the metal4 columns at its right edge, and the four cells do not answer it alike. Balancing those lines inside the core, or a shorter way from the cells to the bank, is the next attempt. Until then the row stays in signoff/pending with its figure.
+The first macro run gave 5.495 to 6.947 over the five corners. To find the cause we removed groups of extracted capacitors from the ff_hot deck of attempt 4 and reran it. Without the b and s lines' capacitance (1.8 and 2.3 pF) the figure fell from 5.99 to 3.94 and 3.56, and without their 2.0 pF to vdd alone to 4.65. Without the c lines it rose to 6.70. Removing one line at a time moves it both ways, because the f and z cells feed nf and the g and h cells feed n. The b and s lines are not static for the supply, then. Each carries about 250 fF to vdd, mostly inside the core, where the lines climb the metal4 columns at its right edge, and the four cells do not answer it alike. The sixth attempt moved the b and s columns at the core's right edge away from vdd and the vdd-side lines, in two orders, and both made the figure worse by 0.3 to 0.4 uA/V, so the columns keep the order of 00e7085. Balancing the lines inside the cells' channels, or a shorter way from the cells to the bank, is the next attempt. Until then the row stays in signoff/pending with its figure.
 
 ### Failures on the way
 
