@@ -7,8 +7,9 @@ import sys
 
 import numpy as np
 
-from muldiv.loop import OPERATING_POINT, command_files, placed_lines, read_nodesets, setting, simulate
+from muldiv.loop import command_files, placed_lines, setting
 from muldiv.netlist import upper_levels
+from muldiv.seeded import run_seeded
 from muldiv.systematic import pin_figures, well_figures
 from muldiv.table import run
 
@@ -34,7 +35,8 @@ GROUPS = (
 )
 TOTAL_TARGET = 1.3
 
-SENSITIVITY_LOG = "budget.log"
+# the sensitivity deck, which muldiv.seeded runs as budget.sp into budget.log
+SENSITIVITY_DECK = "budget"
 # the results go to their own file, because ngspice's notes on stderr can land
 # inside a printed line of the log
 SENSITIVITY_TABLE = "budget_values.txt"
@@ -182,19 +184,7 @@ def measure():
     lines = ["budget: Vth sensitivity of Iout at the mc point", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in upper]
     lines += [bench]
-    path = os.path.join(folder, OPERATING_POINT)
-    if os.path.exists(path):
-        os.remove(path)
-    deck = os.path.join(folder, "budget_op.sp")
-    with open(deck, "w") as file:
-        file.write("\n".join(lines + [".control", "set num_threads=1", "set wr_vecnames", "op",
-                                      f"wrdata {OPERATING_POINT} all", ".endc", ".end"]) + "\n")
-    simulate(folder, deck, "budget_op.log")
-
-    deck = os.path.join(folder, "budget.sp")
-    with open(deck, "w") as file:
-        file.write("\n".join(lines + read_nodesets(path) + control_lines(found)) + "\n")
-    simulate(folder, deck, SENSITIVITY_LOG)
+    run_seeded(folder, SENSITIVITY_DECK, "\n".join(lines + control_lines(found)) + "\n")
 
     sigma = device_sigma_pct(found, read_results(os.path.join(folder, SENSITIVITY_TABLE), len(found)))
     with open(os.path.join(folder, "budget_devices.txt"), "w") as file:
