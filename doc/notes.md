@@ -745,3 +745,9 @@ The loop bench spent two thirds of its time on the operating point that ngspice 
 ### The whole run
 
 .ci/run on a clean clone of b110aef with an empty HOME passed in 811 s on 8 cores with 5,559 s of user time, against 1772 s and about 12,100 s at 1c54b2a. The longest parts are now the loop on the schematics (756 s), the macro's DRC (660 s) and the crossings (635 s). Every figure of the five configurations with rows came out as at 1c54b2a except psrr_dc (0.0425 against 0.0432 uA/V) and model_agreement (0.1766 against 0.1498% FS), the two that the seeded runs move within ngspice's tolerances.
+
+### Failures on the way
+
+- The landing at 66f2663 failed CI: at tt the loop bench of signoff/schematic.toml was still running when signoff's 30-minute time-out for a bench ran out, while it shared the machine with the other configurations. The run was bound by CPU, and the seeded runs and the single load above are the fix.
+- The first seeded grid stopped at once: the simulate function fails a run whose log holds the word "error", and the grid deck's title, "DC transfer error", is echoed into the log. The title is now "Iout over the DC grid".
+- The first seed of the grid, its corner point, left 144 of 192 points stepping gmin. The middle point seeds them all (Seeded operating points, above).
