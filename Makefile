@@ -83,18 +83,21 @@ $(MODEL): model/muldiv.va
 model: $(VENV)/ready layout $(MODEL)
 	signoff sim $(CONFIG) model -j 5 --out build/model
 
-# doc/datasheet.md and its plots from the last signoff run, which make signoff
-# makes. signoff sim empties the folder given with --out, so the nodes bench
-# gets its own.
+# doc/datasheet.md and its plots from the last signoff runs of the blocks and of
+# the whole macro, which make signoff makes. signoff sim empties the folder given
+# with --out, so the nodes bench gets its own.
 RUN := build/signoff/muldiv
+MACRO_RUN := build/signoff/muldiv_macro
 NODES_OUT := build/datasheet/nodes
 datasheet: $(VENV)/ready layout
-	@test -f $(RUN)/report.json -a -f $(RUN)/spec/values.csv || \
-	  { echo "no signoff run in $(RUN): run make signoff first"; exit 1; }
+	@for run in $(RUN) $(MACRO_RUN); do \
+	  test -f $$run/report.json -a -f $$run/spec/values.csv || \
+	  { echo "no signoff run in $$run: run make signoff first"; exit 1; }; \
+	done
 	signoff sim $(CONFIG) nodes --corner ss_hot --schematic -j 2 --out $(NODES_OUT)/ss_hot
 	signoff sim $(CONFIG) nodes --corner tt --schematic -j 2 --out $(NODES_OUT)/tt
 	$(PYTHON) -m muldiv.datasheet --config $(CONFIG) --run $(RUN) --nodes $(NODES_OUT) --doc doc \
-	  --lef build/layout/muldiv.lef
+	  --lef build/layout/muldiv.lef --macro-config signoff/muldiv_macro.toml --macro-run $(MACRO_RUN)
 
 layout:
 	mkdir -p build/layout

@@ -18,6 +18,8 @@ from muldiv import lef, plots
 CONFIG = "signoff/muldiv.toml"
 PENDING = "signoff/pending"
 RUN = "build/signoff/muldiv"
+MACRO_CONFIG = "signoff/muldiv_macro.toml"
+MACRO_RUN = "build/signoff/muldiv_macro"
 NODES = "build/datasheet/nodes"
 DOC = "doc"
 LEF = "build/layout/muldiv.lef"
@@ -38,6 +40,27 @@ UNITS = {"%FS": "% FS"}
 # Benches whose rows hold the behaviour outside the operating ranges. Each
 # such row gives the reason for its limit in the configuration.
 OUT_OF_RANGE = ("powerup", "iwrange", "overrange", "nobias")
+
+# Rows of CONFIG that MACRO_CONFIG judges again on the whole macro extracted, the
+# wires between the blocks among it, under a name of its own
+MACRO_ROWS = {"zero_output": "zero_output_macro", "psrr_1mhz": "psrr_1mhz_macro"}
+
+# Rows of CONFIG whose bench was run once on the whole macro extracted, outside the
+# configurations, with the worst figure of that run and, where it misses, its
+# pending key
+MACRO_RECORDS = {
+    "psrr_1mhz_mismatch": {"value": 5.016, "where": "tt vload=0.5", "pending": "psrr_1mhz_mismatch_macro"},
+    "nobias_output": {"value": 0.01493, "where": "ff_hot vload=1.2"},
+    "nobias_arrival_peak": {"value": 56.1, "where": "ff_cold vload=0.5", "pending": "nobias_arrival_peak_macro"},
+    "nobias_recovery": {"value": 7.639, "where": "ff_hot vload=0.5"},
+    "nobias_lost_peak": {"value": 26.48, "where": "ss_hot vload=0.5"},
+}
+MACRO_RECORDS_RUN = ("`signoff sim` of their benches at commit 0ab2bbb, on the cell and library of "
+                     "signoff/muldiv_macro.toml with the rows' own corners, loads and samples")
+
+# Items that signoff adds to the spec check of a configuration without the locked
+# limits, which are not rows; one that fails stops the datasheet
+SIGNOFF_ITEMS = ("corners",)
 
 # Figures of the model bench, printed at every corner
 MODEL_FIGURES = (
@@ -257,7 +280,8 @@ def row_results(config, values, pending, report):
             if item is None or item["status"] == "pass":
                 raise ValueError(f"values.csv has no value of row {row['name']}, which {config['path']} lists")
             results.append({"row": row, "where": "", "value": None, "unit": row.get("unit", ""), "margin": None,
-                            "status": "not measured", "reason": reason, "text": item["text"], "values": []})
+                            "status": "not measured", "reason": reason, "text": item["text"], "values": [],
+                            "macro": False, "other": None})
             continue
 
         units = {unit for _, _, unit, _ in found}
@@ -268,22 +292,66 @@ def row_results(config, values, pending, report):
         worst = margin(row, value)
         if item is not None and (item["status"] == "pass") != (worst >= 0):
             raise ValueError(f"row {row['name']}: the report says {item['status']} for a worst margin of {worst:.4g}")
-        if worst >= 0:
-            status = "met"
-        elif row.get("stretch"):
-            status = "not met (stretch)"
-        elif reason:
-            status = "not met, pending"
-        else:
-            status = "not met"
         results.append({"row": row, "where": where, "value": value, "unit": unit, "margin": worst,
-                        "status": status, "reason": reason, "text": item["text"] if item else "",
-                        "values": [item[1] for item in found]})
+                        "status": status_of(row, worst, reason), "reason": reason,
+                        "text": item["text"] if item else "", "values": [item[1] for item in found],
+                        "macro": False, "other": None})
 
     listed = {row["name"] for row in config["rows"]}
-    unknown = sorted((set(values) | set(items)) - listed)
+    own = {name for name, item in items.items() if name in SIGNOFF_ITEMS and item["status"] == "pass"}
+    unknown = sorted((set(values) | set(items) - own) - listed)
     if unknown:
         raise ValueError(f"the run has rows {', '.join(unknown)}, which {config['path']} does not list")
+    return results
+
+
+def status_of(row, worst, reason):
+    if worst >= 0:
+        return "met"
+    if row.get("stretch"):
+        return "not met (stretch)"
+    if reason:
+        return "not met, pending"
+    return "not met"
+
+
+def on_whole_macro(results, macro_results, pending, rows=None, records=None):
+    """Each row that the whole macro runs too, judged on the worse of the two figures."""
+    rows = MACRO_ROWS if rows is None else rows
+    records = MACRO_RECORDS if records is None else records
+    macro = {result["row"]["name"]: result for result in macro_results}
+    names = {result["row"]["name"] for result in results}
+    unknown = sorted((set(rows) | set(records)) - names)
+    if unknown:
+        raise ValueError(f"rows {', '.join(unknown)} are set beside the whole macro, but the configuration has none")
+    for result in results:
+        name = result["row"]["name"]
+        if name in rows:
+            if rows[name] not in macro:
+                raise ValueError(f"the whole macro's run has no row {rows[name]}, which stands for {name}")
+            found = macro[rows[name]]
+            if found["value"] is None:
+                raise ValueError(f"the whole macro's row {rows[name]} has no value")
+            if found["unit"] != result["unit"]:
+                raise ValueError(f"row {rows[name]} is in {found['unit']}, row {name} in {result['unit']}")
+            value, where, reason = found["value"], found["where"], found["reason"]
+        elif name in records:
+            record = records[name]
+            value, where = record["value"], record["where"]
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"the whole macro's record of row {name} has no figure")
+            reason = dict(pending).get(record["pending"]) if "pending" in record else None
+        else:
+            continue
+        if result["value"] is None:
+            raise ValueError(f"row {name} has no value on the blocks to set beside the whole macro's")
+        worst = margin(result["row"], value)
+        if worst < result["margin"]:
+            result["other"] = (result["value"], False)
+            result.update(value=value, where=where, margin=worst, reason=reason, values=[value], macro=True,
+                          status=status_of(result["row"], worst, reason))
+        else:
+            result["other"] = (value, True)
     return results
 
 
@@ -364,6 +432,22 @@ def provenance(report, config):
     return f"`signoff run {config['path']}` at commit {commit[:7]}"
 
 
+def series(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def whole_macro_words(config, report, rows=None, records=None):
+    """The runs on the whole macro, named for the results."""
+    rows = MACRO_ROWS if rows is None else rows
+    records = MACRO_RECORDS if records is None else records
+    text = (f"{provenance(report, config)} judges rows {series(rows)} again on the whole macro, extracted "
+            f"with those wires, as {series(rows.values())}.")
+    if records:
+        text += f" Rows {series(records)} were run on the whole macro once, by {MACRO_RECORDS_RUN}."
+    return text
+
+
 def nodes_words(config):
     """The nodes bench's runs, which make datasheet makes from the working tree."""
     head = git("rev-parse", "--short", "HEAD")
@@ -390,11 +474,10 @@ def netlist_words(run):
             "and the top level as its schematic")
 
 
-def where_text(where):
+def where_text(where, macro=False):
     corner, settings = parse_where(where)
-    if not settings:
-        return where
-    return corner + setting_words(settings)
+    text = corner + setting_words(settings) if settings else where
+    return text + ", whole macro" if macro else text
 
 
 def worst_text(result):
@@ -403,6 +486,9 @@ def worst_text(result):
     others = [value for value in result["values"] if value != result["value"]]
     if result["row"].get("statistic") and others:
         text += " (" + ", ".join(f"{value:+.4g}" for value in others) + ")"
+    if result["other"] is not None:
+        value, macro = result["other"]
+        text += f" ({figure(value)} {'on the whole macro' if macro else 'on the blocks without the wires between them'})"
     return text
 
 
@@ -414,7 +500,7 @@ def results_table(results):
             lines.append(f"| {row_label(row)} | {limit_text(row)} | | | | {result['status']} |")
             continue
         lines.append(f"| {row_label(row)} | {limit_text(row)} | {worst_text(result)} | "
-                     f"{where_text(result['where'])} | {result['margin']:+.4g} {unit} | {result['status']} |")
+                     f"{where_text(result['where'], result['macro'])} | {result['margin']:+.4g} {unit} | {result['status']} |")
     return lines
 
 
@@ -432,7 +518,7 @@ def unmet_lines(results):
             lines.append(sentence)
             continue
         sentence = (f"- {row.get('about', row['name'])} (row {row['name']}) is not met. Its worst figure is "
-                    f"{worst_text(result)} at {where_text(result['where'])}, against a limit of {limit_text(row)}.")
+                    f"{worst_text(result)} at {where_text(result['where'], result['macro'])}, against a limit of {limit_text(row)}.")
         if row.get("stretch"):
             sentence += " It is a stretch row, so it gates nothing."
         if result["reason"]:
@@ -638,14 +724,22 @@ PORTS = """\
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | 0 V |
-| ix, iy | current into the pin, pin below 1.5 V | 0 to 15 uA |
+| ix, iy | current into the pin, pin at two gate-source drops above vss, highest at cold, slow corners | 0 to 15 uA |
 | iw | current into the pin, pin below 1.5 V | 10 to 20 uA |
 | ibias | current into the pin | 10 uA |
 | iout | current sourced from the pin | 0 to 45 uA into 0.5 to 1.2 V |
+
+Every row of the results below was measured with ix, iy, iw and ibias each driven through 100 MOhm and 1 pF \
+to vss. The input loops of ix and iy (the follower XFX around XNX0, and XFY around XNY0) take their phase \
+margin from the capacitance at the pin, so a source with much less or much more capacitance than 1 pF needs \
+its own check of those loops. At 15 uA the ix and iy pins sit at 1.36 V at ff_hot, 1.48 V at ss_hot, \
+1.66 V at tt, 1.76 V at ff_cold and 1.88 V at ss_cold, from the budget bench on the schematics \
+(`signoff sim signoff/schematic.toml budget` at commit 0ab2bbb).
 """
 
 
-def document(config, report, results, made, nodes, branches, run_words, netlist, run_root, macro):
+def document(config, report, results, made, nodes, branches, run_words, netlist, run_root, macro,
+             macro_words):
     lines = [
         "<!-- Generated by make datasheet (muldiv/datasheet.py) from the last signoff run. -->",
         "",
@@ -662,7 +756,9 @@ def document(config, report, results, made, nodes, branches, run_words, netlist,
         f"Every figure in this table comes from {run_words}, whose verdict was {report['verdict']}. "
         "The run does not record its commit, so the commit named is the newest one whose circuits and benches "
         "match the hashes that the run recorded. "
-        f"That run simulated {netlist}. "
+        f"That run simulated {netlist}, so it has no wires between the blocks. {macro_words} "
+        "Where a row was also run on the whole macro, it is judged on the worse of the two worst figures, "
+        "and the other follows in brackets. "
         "The loop bench opens loops at named devices, which an extraction renumbers, so its row is measured "
         "on the blocks' schematics in signoff/schematic.toml and is open here with a 'tool:' reason. "
         "The worst figure is the one with the least margin over every corner, load and sample of the row, "
@@ -731,6 +827,9 @@ def document(config, report, results, made, nodes, branches, run_words, netlist,
         "",
         "Each row below runs at every corner and both loads, with the inputs fed through the same source "
         "impedance as in the other testbenches and clamped one diode above vdd, as an upstream source would be. "
+        "These rows were measured on the blocks, with no wires between them, and only the four of the nobias "
+        "bench were also run on the whole macro, where the peak after ibias arrives late exceeds its bound "
+        "(row nobias_arrival_peak in the results). "
         "The limits are our own, and their reasons are given once, here.",
         "",
         *out_of_range_lines(config),
@@ -769,12 +868,18 @@ def document(config, report, results, made, nodes, branches, run_words, netlist,
     return "\n".join(lines)
 
 
-def generate(config_path, run, nodes_root, pending_path, doc, lef_path=LEF):
+def generate(config_path, run, nodes_root, pending_path, doc, lef_path=LEF, macro_config_path=MACRO_CONFIG,
+             macro_run=MACRO_RUN):
     config = load_config(config_path)
     report = read_report(os.path.join(run, "report.json"))
     values = read_values(os.path.join(run, "spec", "values.csv"))
     pending = read_pending(pending_path)
     results = row_results(config, values, pending, report)
+
+    macro_config = load_config(macro_config_path)
+    macro_report = read_report(os.path.join(macro_run, "report.json"))
+    macro_results = row_results(macro_config, read_values(os.path.join(macro_run, "spec", "values.csv")),
+                                pending, macro_report)
 
     nodes, branches = {}, {}
     for corner in NODE_CORNERS:
@@ -786,8 +891,10 @@ def generate(config_path, run, nodes_root, pending_path, doc, lef_path=LEF):
     macro = macro_lines(lef_path)
 
     made = make_plots(config, values, results, run, doc)
+    on_whole_macro(results, macro_results, pending)
     text = document(config, report, results, made, nodes, branches, provenance(report, config),
-                    netlist_words(run), run, macro)
+                    netlist_words(run), run, macro,
+                    whole_macro_words(macro_config, macro_report))
     with open(os.path.join(doc, "datasheet.md"), "w") as file:
         file.write(text)
     return results
@@ -801,9 +908,12 @@ def main(arguments=None):
     parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--doc", default=DOC)
     parser.add_argument("--lef", default=LEF)
+    parser.add_argument("--macro-config", default=MACRO_CONFIG)
+    parser.add_argument("--macro-run", default=MACRO_RUN)
     options = parser.parse_args(arguments)
     try:
-        results = generate(options.config, options.run, options.nodes, options.pending, options.doc, options.lef)
+        results = generate(options.config, options.run, options.nodes, options.pending, options.doc, options.lef,
+                           options.macro_config, options.macro_run)
     except (OSError, ValueError, KeyError) as error:
         print(f"muldiv.datasheet: {error}", file=sys.stderr)
         return 1

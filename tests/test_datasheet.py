@@ -37,6 +37,28 @@ def results(config, folder, report):
                                                 report)}
 
 
+# The small run's rows that the whole macro runs too
+MACRO_ROWS = {"psrr_1mhz": "psrr_1mhz_macro", "settling": "settling_macro"}
+MACRO_RECORDS = {"powerup_settling": {"value": 12.0, "where": "ss_hot", "pending": "powerup_settling_macro"},
+                 "supply_current": {"value": 580.0, "where": "tt"}}
+
+
+@pytest.fixture
+def small_macro(monkeypatch):
+    monkeypatch.setattr(datasheet, "MACRO_ROWS", MACRO_ROWS)
+    monkeypatch.setattr(datasheet, "MACRO_RECORDS", MACRO_RECORDS)
+    monkeypatch.setattr(datasheet, "MACRO_RECORDS_RUN", "a test run")
+
+
+@pytest.fixture
+def macro_results(monkeypatch, repo, folder):
+    monkeypatch.chdir(repo)
+    config = datasheet.load_config(str(folder / "muldiv_macro.toml"))
+    values = datasheet.read_values(str(folder / "macro_values.csv"))
+    report = json.loads((folder / "macro_report.json").read_text())
+    return datasheet.row_results(config, values, datasheet.read_pending(str(folder / "pending")), report)
+
+
 # Configuration and values
 
 def test_rows_of_the_specification_come_first(config):
@@ -128,6 +150,65 @@ def test_pending_patterns(folder):
     assert datasheet.pending_reason(entries, "muldiv", "model_agreement") == "the model is not built yet"
     assert datasheet.pending_reason(entries, "muldiv", "settling") is None
     assert datasheet.pending_reason(entries, "crossings", "psrr_1mhz") is None
+
+
+# The whole macro
+
+def test_the_worse_of_blocks_and_whole_macro_stands(results, macro_results, folder, small_macro):
+    pending = datasheet.read_pending(str(folder / "pending"))
+    datasheet.on_whole_macro(list(results.values()), macro_results, pending)
+
+    # the whole macro is worse: its figure, place and pending reason, the blocks' in brackets
+    psrr = results["psrr_1mhz"]
+    assert (psrr["value"], psrr["where"], psrr["macro"]) == (8.25, "ss_hot vload=0.5", True)
+    assert psrr["margin"] == pytest.approx(-3.25)
+    assert psrr["reason"] == "8.25 uA/V against 5 at ss_hot on the whole macro"
+    assert datasheet.worst_text(psrr) == "8.25 uA/V (7.5 on the blocks without the wires between them)"
+    assert datasheet.where_text(psrr["where"], psrr["macro"]) == "ss_hot, vload = 0.5 V, whole macro"
+
+    # the blocks are worse: their figure stands, with the whole macro's in brackets
+    settling = results["settling"]
+    assert (settling["value"], settling["macro"], settling["status"]) == (0.875, False, "met")
+    assert datasheet.worst_text(settling) == "0.875 us (0.625 on the whole macro)"
+
+    # a record that misses turns a met row into a pending one, and one that passes changes nothing
+    powerup = results["powerup_settling"]
+    assert (powerup["value"], powerup["status"]) == (12.0, "not met, pending")
+    assert powerup["reason"] == "12 us against 10 at ss_hot on the whole macro"
+    assert results["supply_current"]["status"] == "met"
+    assert results["supply_current"]["value"] == 589.5
+
+    lines = datasheet.unmet_lines(list(results.values()))
+    assert any("8.25 uA/V (7.5 on the blocks without the wires between them) at ss_hot, vload = 0.5 V, whole macro"
+               in line for line in lines)
+    assert any("(row powerup_settling) is not met" in line for line in lines)
+
+
+def test_a_row_missing_on_either_side_fails(results, macro_results, small_macro, monkeypatch):
+    monkeypatch.setattr(datasheet, "MACRO_ROWS", {"psrr_1mhz": "psrr_10mhz_macro"})
+    with pytest.raises(ValueError, match="no row psrr_10mhz_macro"):
+        datasheet.on_whole_macro(list(results.values()), macro_results, [])
+    monkeypatch.setattr(datasheet, "MACRO_ROWS", {"zero_output": "psrr_1mhz_macro"})
+    with pytest.raises(ValueError, match="rows zero_output are set beside"):
+        datasheet.on_whole_macro(list(results.values()), macro_results, [])
+
+
+def test_a_failed_item_of_signoff_stops_the_whole_macro(monkeypatch, repo, folder):
+    monkeypatch.chdir(repo)
+    config = datasheet.load_config(str(folder / "muldiv_macro.toml"))
+    values = datasheet.read_values(str(folder / "macro_values.csv"))
+    report = json.loads((folder / "macro_report.json").read_text())
+    assert len(datasheet.row_results(config, values, [], report)) == 2
+    report["checks"]["spec"]["items"][-1]["status"] = "fail"
+    with pytest.raises(ValueError, match="rows corners"):
+        datasheet.row_results(config, values, [], report)
+
+
+def test_a_record_without_its_figure_fails(results, macro_results, small_macro, monkeypatch):
+    monkeypatch.setattr(datasheet, "MACRO_RECORDS",
+                        {"powerup_settling": {"value": None, "where": "ss_hot", "pending": "powerup_settling_macro"}})
+    with pytest.raises(ValueError, match="record of row powerup_settling has no figure"):
+        datasheet.on_whole_macro(list(results.values()), macro_results, [])
 
 
 # Text
@@ -238,6 +319,11 @@ def write_run(root, folder):
         shutil.copy(folder / "nodes.csv", place / "nodes.csv")
         shutil.copy(folder / "branches.csv", place / "branches.csv")
 
+    macro = root / "macro_run"
+    (macro / "spec").mkdir(parents=True)
+    shutil.copy(folder / "macro_values.csv", macro / "spec" / "values.csv")
+    shutil.copy(folder / "macro_report.json", macro / "report.json")
+
     doc = root / "doc"
     doc.mkdir()
     Image.new("RGB", (4, 4)).save(doc / datasheet.LAYOUT_PNG)
@@ -245,10 +331,15 @@ def write_run(root, folder):
     return run, root / "nodes", doc
 
 
-def test_whole_datasheet(config, folder, tmp_path):
+def generate(folder, run, nodes_root, doc, lef_name="macro.lef"):
+    return datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
+                              str(folder / lef_name), str(folder / "muldiv_macro.toml"),
+                              str(run.parent / "macro_run"))
+
+
+def test_whole_datasheet(config, folder, tmp_path, small_macro):
     run, nodes_root, doc = write_run(tmp_path, folder)
-    results = datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
-                                 str(folder / "macro.lef"))
+    results = generate(folder, run, nodes_root, doc)
     assert len(results) == len(config["rows"])
 
     text = (doc / "datasheet.md").read_text()
@@ -264,27 +355,41 @@ def test_whole_datasheet(config, folder, tmp_path):
     assert "| iout | output | met3 | right |" in text
     assert f"]({datasheet.MACRO_PNG})" in text
 
+    # rows of the whole macro, and the source that every row was measured with
+    assert ("judges rows psrr_1mhz and settling again on the whole macro, extracted with those wires, "
+            "as psrr_1mhz_macro and settling_macro.") in text
+    assert "Rows powerup_settling and supply_current were run on the whole macro once, by a test run." in text
+    assert ("| Supply rejection at 1 MHz | ≤ 5 uA/V | 8.25 uA/V (7.5 on the blocks without the wires between "
+            "them) | ss_hot, vload = 0.5 V, whole macro | -3.25 uA/V | not met, pending |") in text
+    assert "through 100 MOhm and 1 pF to vss" in text
+    assert "pin below 1.5 V" not in text.split("| iw |")[0]
 
-def test_missing_mismatch_sample_fails(config, folder, tmp_path):
+
+def test_missing_mismatch_sample_fails(config, folder, tmp_path, small_macro):
     run, nodes_root, doc = write_run(tmp_path, folder)
     (run / "spec" / "mc" / "tt_sample_2" / "run.log").write_text("No. of Data Rows : 1\n")
     with pytest.raises(ValueError, match="0 values of err_pct"):
-        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
-                           str(folder / "macro.lef"))
+        generate(folder, run, nodes_root, doc)
 
 
-def test_truncated_grid_fails(config, folder, cases, tmp_path):
+def test_truncated_grid_fails(config, folder, cases, tmp_path, small_macro):
     run, nodes_root, doc = write_run(tmp_path, folder)
     shutil.copy(cases / "grid_truncated.txt", run / "spec" / "grid" / "ss_hot_vload_0.5" / "grid.txt")
     with pytest.raises(ValueError, match="cut off"):
-        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
-                           str(folder / "macro.lef"))
+        generate(folder, run, nodes_root, doc)
 
 
 def test_missing_run_fails(config, folder, tmp_path):
     with pytest.raises(datasheet.Missing, match="make signoff"):
-        datasheet.generate(CONFIG, str(tmp_path / "run"), str(tmp_path), str(folder / "pending"), str(tmp_path),
-                           str(folder / "macro.lef"))
+        generate(folder, tmp_path / "run", tmp_path, tmp_path)
+
+
+def test_missing_macro_run_fails(config, folder, tmp_path, small_macro):
+    run, nodes_root, doc = write_run(tmp_path, folder)
+    shutil.rmtree(tmp_path / "macro_run")
+    with pytest.raises(datasheet.Missing, match="macro_run/report.json, so run make signoff first"):
+        generate(folder, run, nodes_root, doc)
+    assert not (doc / "datasheet.md").exists()
 
 
 def test_command_fails_on_a_missing_run(repo, tmp_path):
@@ -294,18 +399,18 @@ def test_command_fails_on_a_missing_run(repo, tmp_path):
     assert "make signoff" in result.stderr
 
 
-def test_broken_lef_stops_the_datasheet(config, folder, tmp_path):
+def test_broken_lef_stops_the_datasheet(config, folder, tmp_path, small_macro):
     run, nodes_root, doc = write_run(tmp_path, folder)
     with pytest.raises(lef.LefError, match="pin iout of MACRO muldiv has no rectangle on the outline"):
-        datasheet.generate(CONFIG, str(run), str(nodes_root), str(folder / "pending"), str(doc),
-                           str(folder / "macro_pin_inside.lef"))
+        generate(folder, run, nodes_root, doc, "macro_pin_inside.lef")
     assert not (doc / "datasheet.md").exists()
 
 
-def test_command_reads_the_lef_it_is_given(config, folder, tmp_path, capsys):
+def test_command_reads_the_lef_it_is_given(config, folder, tmp_path, capsys, small_macro):
     run, nodes_root, doc = write_run(tmp_path, folder)
     arguments = ["--config", CONFIG, "--run", str(run), "--nodes", str(nodes_root), "--pending",
-                 str(folder / "pending"), "--doc", str(doc)]
+                 str(folder / "pending"), "--doc", str(doc), "--macro-config", str(folder / "muldiv_macro.toml"),
+                 "--macro-run", str(tmp_path / "macro_run")]
     assert datasheet.main(arguments + ["--lef", str(folder / "macro.lef")]) == 0
     assert f"abstract {folder / 'macro.lef'}." in (doc / "datasheet.md").read_text()
 

@@ -183,10 +183,7 @@ def squarer_text():
 DATASHEET = HERE / "datasheet"
 MC_SAMPLES = (1.0, -2.0, 0.5, 3.0)
 
-DATASHEET_LIMITS = """\
-kind = "models"
-kit = "sky130"
-
+TWO_CORNERS = """\
 [[corner]]
 name = "tt"
 process = "tt"
@@ -198,7 +195,9 @@ name = "ss_hot"
 process = "ss"
 vdd = 3.0
 temp = 125
+"""
 
+DATASHEET_LIMITS = 'kind = "models"\nkit = "sky130"\n\n' + TWO_CORNERS + """
 [[spec]]
 name = "transfer_typical"
 figure = "grid.err_pct"
@@ -290,8 +289,47 @@ reason = "ten times the settling row"
 DATASHEET_PENDING = """\
 muldiv:spec:psrr_1mhz   7.5 uA/V against 5 at ss_hot
 muldiv:spec:model_*     the model is not built yet
+muldiv_macro:spec:psrr_1mhz_macro   8.25 uA/V against 5 at ss_hot on the whole macro
+powerup_settling_macro  12 us against 10 at ss_hot on the whole macro
 datasheet               not built yet
 """
+
+# The whole macro's run: worse than the blocks on psrr_1mhz, better on settling
+MACRO_CONFIG = 'kind = "analog"\nkit = "sky130"\n\n' + TWO_CORNERS + """
+[[spec]]
+name = "psrr_1mhz_macro"
+figure = "psrr.ac1m_ua_per_v"
+max = 5.0
+unit = "uA/V"
+about = "Supply rejection at 1 MHz, whole macro"
+at = {vload = [0.5]}
+
+[[spec]]
+name = "settling_macro"
+figure = "step.settle_us"
+max = 1.0
+unit = "us"
+about = "Settling to 1% FS, whole macro"
+at = {vload = [0.5]}
+"""
+
+MACRO_VALUES = """\
+row,where,value,unit,netlist
+psrr_1mhz_macro,tt vload=0.5,4.75,uA/V,muldiv
+psrr_1mhz_macro,ss_hot vload=0.5,8.25,uA/V,muldiv
+settling_macro,tt vload=0.5,0.5,us,muldiv
+settling_macro,ss_hot vload=0.5,0.625,us,muldiv
+"""
+
+
+def macro_report():
+    items = [
+        {"name": "psrr_1mhz_macro", "status": "fail", "text": "8.25 uA/V (at most 5) at ss_hot vload=0.5"},
+        {"name": "settling_macro", "status": "pass", "text": "0.625 us (at most 1) at ss_hot vload=0.5"},
+        # signoff's own item of a configuration without the locked limits
+        {"name": "corners", "status": "pass", "text": "tt, ss_hot"},
+    ]
+    return report_text(items)
 
 
 def mc_spread(samples=MC_SAMPLES):
@@ -341,6 +379,10 @@ def datasheet_report():
         {"name": "zero_output_iw20", "status": "pass", "text": "-0.25 uA at ss_hot"},
         {"name": "powerup_settling", "status": "pass", "text": "1.5 us (at most 10) at ss_hot"},
     ]
+    return report_text(items)
+
+
+def report_text(items):
     report = {"verdict": "OPEN", "inputs": {"tests/cases/datasheet/none.sp": "0" * 64},
               "checks": {"spec": {"status": "open", "items": items}}}
     return json.dumps(report, indent=1) + "\n"
@@ -430,6 +472,9 @@ def datasheet_files():
         "values_truncated.csv": truncated(values, 6),
         "values_garbled.csv": values.replace("0.875,us", "0.875us,us"),
         "report.json": datasheet_report(),
+        "muldiv_macro.toml": MACRO_CONFIG,
+        "macro_values.csv": MACRO_VALUES,
+        "macro_report.json": macro_report(),
         "nodes.csv": nodes_text(),
         "nodes_truncated.csv": truncated(nodes_text(), 3),
         "branches.csv": branches_text(),

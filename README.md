@@ -20,16 +20,18 @@ The circuit is a quadratic-translinear divider. Three NMOS squarer cells make (x
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | 0 V |
-| ix, iy | current into the pin | 0 to 15 uA |
+| ix, iy | current into the pin, pin at two gate-source drops above vss, highest at cold, slow corners | 0 to 15 uA |
 | iw | current into the pin | 10 to 20 uA |
 | ibias | current into the pin | 10 uA |
 | iout | current sourced from the pin | 0 to 45 uA into 0.5 to 1.2 V |
+
+Every row below was measured with ix, iy, iw and ibias each driven through 100 MOhm and 1 pF to vss. The input loops of ix and iy take their phase margin from the capacitance at the pin, so a source with much less or much more capacitance than 1 pF needs its own check of those loops. At 15 uA the ix and iy pins sit at 1.66 V at tt and 1.88 V at ss_cold, the highest of the five corners (the budget bench on the schematics, `signoff sim signoff/schematic.toml budget` at commit 0ab2bbb).
 
 The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.spice. Each block is one file under circuits/, and doc/notes.md explains the sizes and the failures met on the way.
 
 ## Results
 
-These figures come from one run of `signoff run signoff/muldiv.toml` over the five corners and both loads, with every drawn block (the core, the splitter, the Iw bank, the bias and the output mirror) extracted and the top level as its schematic, so signoff prints every row on the configured netlists, none on a schematic. The wires between the blocks are judged on the whole extracted macro in signoff/muldiv_macro.toml. The loop bench opens loops at named devices, which an extraction renumbers, so its row runs on the blocks' schematics in signoff/schematic.toml, and the locked row stays open with a 'tool:' reason. The model row compares the Verilog-A model, fitted from block runs at each corner, with the whole circuit on the extracted blocks. The grid, psrr and model benches start every operating point from one solved point as nodesets (muldiv/seeded.py), and the loop runs at the 0.5 V load, which moves no margin (doc/notes.md, Run time). doc/datasheet.md, made by `make datasheet` from the same run, gives every row with its margin, the main curves, the node time constants (on the schematic), the supply current by branch, the out-of-range behaviour with the reasons for its limits, the model's own records, and the macro's size and pins.
+These figures come from one run of `signoff run signoff/muldiv.toml` over the five corners and both loads, with every drawn block (the core, the splitter, the Iw bank, the bias and the output mirror) extracted and the top level as its schematic, so signoff prints every row on the configured netlists, none on a schematic, and that run has no wires between the blocks. The whole extracted macro, with those wires, is judged in signoff/muldiv_macro.toml on the zero-input output and the 1 MHz rejection, and the benches of the rejection under mismatch and of the four ibias rows were run on it once (doc/datasheet.md names the run). Where a row was run both ways, the table gives the worse figure, and it says "whole macro" where that one is the macro's. The loop bench opens loops at named devices, which an extraction renumbers, so its row runs on the blocks' schematics in signoff/schematic.toml, and the locked row stays open with a 'tool:' reason. The model row compares the Verilog-A model, fitted from block runs at each corner, with the whole circuit on the extracted blocks. The grid, psrr and model benches start every operating point from one solved point as nodesets (muldiv/seeded.py), and the loop runs at the 0.5 V load, which moves no margin (doc/notes.md, Run time). doc/datasheet.md, made by `make datasheet` from the same run, gives every row with its margin, the main curves, the node time constants (on the schematic), the supply current by branch, the out-of-range behaviour with the reasons for its limits, the model's own records, and the macro's size and pins.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -39,23 +41,22 @@ These figures come from one run of `signoff run signoff/muldiv.toml` over the fi
 | Output at Ix = 0, Iy = 15 uA, Iw = 20 uA (our own row) | within ±0.4 uA | 0.045 uA | ff_hot | met |
 | Mismatch, mean ± 3 sigma at mid-scale | within ±6% FS | +12.95% FS (−12.07) | tt, 100 samples | open, out of reach |
 | Supply rejection at DC | ≤ 2 uA/V | 0.051 uA/V | ss_hot | met |
-| Supply rejection at 1 MHz | ≤ 5 uA/V | 4.66 uA/V | ff_hot | met |
-| Supply rejection at 1 MHz, whole macro extracted (our own row) | ≤ 5 uA/V | 5.57 uA/V | ff_hot | open |
-| Supply rejection at 1 MHz, mean + 3 sigma of 8 mismatch samples (our own row) | ≤ 5 uA/V | 4.29 uA/V | tt | met |
+| Supply rejection at 1 MHz | ≤ 5 uA/V | 5.57 uA/V, whole macro (4.66 on the blocks) | ff_hot | open |
+| Supply rejection at 1 MHz, mean + 3 sigma of 8 mismatch samples (our own row) | ≤ 5 uA/V | 5.02 uA/V, whole macro (4.29 on the blocks) | tt | open |
 | Settling of the Iy step to 1% FS | ≤ 1 us | 0.849 us | ss_hot | met |
 | Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 590.9 uA | tt | met |
 | Phase margin of every loop | ≥ 45 deg | 55.6 deg on the schematics | ss_cold | open ('tool:'), met in signoff/schematic.toml |
 | Model against transistors | ≤ 1% FS | 0.167% FS | ss_cold | met |
 | Power-up, settling after vdd ramps in 10 us (our own row) | ≤ 10 us | 0.29 us | ss_hot | met |
 | Peak after Iw returns from 0 (our own row) | ≤ 46.1 uA | 40.5 uA | ff_hot | met |
-| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 30.2 uA | ff_cold | met |
-| Recovery after ibias arrives (our own row) | ≤ 10 us | 7.62 us | ff_hot | met |
+| Peak when ibias arrives late (our own row) | ≤ 46.1 uA | 56.1 uA, whole macro (30.2 on the blocks) | ff_cold | open |
+| Recovery after ibias arrives (our own row) | ≤ 10 us | 7.64 us, whole macro | ff_hot | met |
 | Transfer error, every corner (stretch) | ≤ 1% FS | 3.541% FS | ff_hot, vload = 1.2 V | not met |
 | Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 65.3 uA/V | ss_hot | not met |
 
-The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. Their stretch row on the peak during the rail ramp is not met (388 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture, and its records, three attempts and the analysis, are in doc/out_of_reach/, which the locked limits name. Each drawn block also has a configuration of its own with DRC, LVS and one row on the block alone, and every one of them passes, the output mirror's 1:2 ratio since its units went to W/L = 16 (0.478% FS at ff_hot against 0.8, R45 in doc/design_review.rst). That change cost 0.4% FS of transfer error at ff_hot and doubled the 10 MHz supply gain (R48). Run: .ci/run on a clean clone of commit 17db6c4 with an empty HOME (750 s on 8 cores, against 30 minutes allowed).
+The other 16 out-of-range rows of our own (Iw at 0 and 5 uA, Ix or Iy at 30 uA, ibias missing or lost, and the power-up offset and final value) are met and listed in the datasheet. They were measured on the blocks, with no wires between them, and only the two ibias rows among them were also run on the whole macro. Their stretch row on the peak during the rail ramp is not met (388 uA at vload = 1.2 V, where the load forward-biases the output's drain junction into the unpowered well). The mismatch row is out of reach for this architecture, and its records, three attempts and the analysis, are in doc/out_of_reach/, which the locked limits name. Each drawn block also has a configuration of its own with DRC, LVS and one row on the block alone, and every one of them passes, the output mirror's 1:2 ratio since its units went to W/L = 16 (0.478% FS at ff_hot against 0.8, R45 in doc/design_review.rst). That change cost 0.4% FS of transfer error at ff_hot and doubled the 10 MHz supply gain (R48). Run: `make test` at commit 0ab2bbb (about 12.5 minutes on 8 cores, against 30 minutes allowed).
 
-The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The whole macro misses the 1 MHz rejection by 0.57 uA/V, because the lines between the bank and the cells are not static for the supply (doc/notes.md, Macro). `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget, from the third cut). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is met.
+The open rows, with their reasons and the attempts made so far, are in signoff/pending and doc/notes.md. The whole macro misses the 1 MHz rejection by 0.57 uA/V, because the lines between the bank and the cells are not static for the supply (doc/notes.md, Macro), and its rejection under mismatch is 0.02 uA/V over, from the same rise of the nominal (3.995 to 4.773 uA/V at tt). Its peak when ibias arrives late is a spike of about 30 ns, 3.9 us after ibias arrives at ff_cold, whose cause is not found yet. `make budget` splits the systematic error into its lines at tt and ff_hot, beside the grid error there (doc/notes.md, Error budget, from the third cut). The crossings of signoff/crossings.toml are recorded in doc/notes.md, and their settling row is met.
 
 ## Layout
 

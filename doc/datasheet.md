@@ -14,23 +14,25 @@ The top subcircuit is `muldiv vdd vss ix iy iw ibias iout` in circuits/muldiv.sp
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | 0 V |
-| ix, iy | current into the pin, pin below 1.5 V | 0 to 15 uA |
+| ix, iy | current into the pin, pin at two gate-source drops above vss, highest at cold, slow corners | 0 to 15 uA |
 | iw | current into the pin, pin below 1.5 V | 10 to 20 uA |
 | ibias | current into the pin | 10 uA |
 | iout | current sourced from the pin | 0 to 45 uA into 0.5 to 1.2 V |
 
+Every row of the results below was measured with ix, iy, iw and ibias each driven through 100 MOhm and 1 pF to vss. The input loops of ix and iy (the follower XFX around XNX0, and XFY around XNY0) take their phase margin from the capacitance at the pin, so a source with much less or much more capacitance than 1 pF needs its own check of those loops. At 15 uA the ix and iy pins sit at 1.36 V at ff_hot, 1.48 V at ss_hot, 1.66 V at tt, 1.76 V at ff_cold and 1.88 V at ss_cold, from the budget bench on the schematics (`signoff sim signoff/schematic.toml budget` at commit 0ab2bbb).
+
 ## Results
 
-Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit 17db6c4, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic. The loop bench opens loops at named devices, which an extraction renumbers, so its row is measured on the blocks' schematics in signoff/schematic.toml and is open here with a 'tool:' reason. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
+Every figure in this table comes from `signoff run signoff/muldiv.toml` at commit 0ab2bbb, whose verdict was OPEN. The run does not record its commit, so the commit named is the newest one whose circuits and benches match the hashes that the run recorded. That run simulated muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic, so it has no wires between the blocks. `signoff run signoff/muldiv_macro.toml` at commit 0ab2bbb judges rows zero_output and psrr_1mhz again on the whole macro, extracted with those wires, as zero_output_macro and psrr_1mhz_macro. Rows psrr_1mhz_mismatch, nobias_output, nobias_arrival_peak, nobias_recovery and nobias_lost_peak were run on the whole macro once, by `signoff sim` of their benches at commit 0ab2bbb, on the cell and library of signoff/muldiv_macro.toml with the rows' own corners, loads and samples. Where a row was also run on the whole macro, it is judged on the worse of the two worst figures, and the other follows in brackets. The loop bench opens loops at named devices, which an extraction renumbers, so its row is measured on the blocks' schematics in signoff/schematic.toml and is open here with a 'tool:' reason. The worst figure is the one with the least margin over every corner, load and sample of the row, and a negative margin means the row is not met.
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
 | Transfer error, DC grid, typical corner | ≤ 3 % FS | 1.86 % FS | tt, vload = 1.2 V | +1.14 % FS | met |
 | Transfer error, DC grid, every corner | ≤ 5 % FS | 3.541 % FS | ff_hot, vload = 1.2 V | +1.459 % FS | met |
-| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.04232 uA | ff_hot, vload = 0.5 V | +0.3577 uA | met |
+| Output at Ix = 0, Iy = 15 uA, Iw = 10 uA | within ±0.4 uA | 0.04232 uA (0.04232 on the whole macro) | ff_hot, vload = 0.5 V | +0.3577 uA | met |
 | Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA | within ±6 % FS | 12.95 % FS (-12.07) | tt, 3sigma of 100 samples | -6.951 % FS | not met, pending |
 | Supply rejection at DC, Ix = Iy = Iw = 10 uA | ≤ 2 uA/V | 0.05123 uA/V | ss_hot, vload = 0.5 V | +1.949 uA/V | met |
-| Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA | ≤ 5 uA/V | 4.664 uA/V | ff_hot, vload = 0.5 V | +0.336 uA/V | met |
+| Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA | ≤ 5 uA/V | 5.568 uA/V (4.664 on the blocks without the wires between them) | ff_hot, vload = 0.5 V, whole macro | -0.568 uA/V | not met, pending |
 | Settling to 1% FS after an Iy step 1 to 15 uA and back, Ix = 15 uA, Iw = 10 uA | ≤ 1 us | 0.8491 us | ss_hot, vload = 0.5 V | +0.1509 us | met |
 | Supply current at Ix = Iy = 15 uA, Iw = 10 uA | ≤ 600 uA | 590.9 uA | tt | +9.054 uA | met |
 | Phase margin of every feedback loop in a squarer cell, across its input range | ≥ 45 deg | | | | not measured |
@@ -38,7 +40,7 @@ Every figure in this table comes from `signoff run signoff/muldiv.toml` at commi
 | Transfer error, every corner (stretch) | ≤ 1 % FS | 3.541 % FS | ff_hot, vload = 1.2 V | -2.541 % FS | not met (stretch) |
 | Supply rejection at 10 MHz (stretch) | ≤ 5 uA/V | 65.3 uA/V | ss_hot, vload = 1.2 V | -60.3 uA/V | not met (stretch) |
 | Output at Ix = 0, Iy = 15 uA, Iw = 20 uA, with the limits of the output at Iw = 10 uA (our own row) | within ±0.4 uA | 0.04511 uA | ff_hot, vload = 0.5 V | +0.3549 uA | met |
-| Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (our own row) | ≤ 5 uA/V | 4.285 uA/V (+3.633) | tt, vload = 0.5 V | +0.7146 uA/V | met |
+| Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (our own row) | ≤ 5 uA/V | 5.016 uA/V (4.285 on the blocks without the wires between them) | tt, vload = 0.5 V, whole macro | -0.016 uA/V | not met, pending |
 | Settling to 1% FS after vdd ramps from 0 in 10 us, Ix = Iy = 7.5 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.2916 us | ss_hot, vload = 0.5 V | +9.708 us | met |
 | Output at the end of the power-up transient less the operating point at the same inputs (our own row) | within ±0.225 uA | -4.024e-07 uA | ss_hot, vload = 0.5 V | +0.225 uA | met |
 | Output at the end of the power-up transient, Ix = Iy = 7.5 uA, Iw = 10 uA (5.625 uA ideal) (our own row) | 4.5 to 6.75 uA | 5.436 uA | ff_hot, vload = 1.2 V | +0.936 uA | met |
@@ -55,46 +57,49 @@ Every figure in this table comes from `signoff run signoff/muldiv.toml` at commi
 | Largest output while Iy is at 30 uA for 3 us, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.47 uA | ff_cold, vload = 0.5 V | +2.63 uA | met |
 | Largest output after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 43.15 uA | ss_cold, vload = 0.5 V | +2.95 uA | met |
 | Recovery to 1% FS of the level before, after Iy steps back from 30 to 15 uA, Ix = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 0.7841 us | ff_hot, vload = 0.5 V | +9.216 us | met |
-| Largest output with ibias missing from power-up on, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 0.4 uA | 0.01302 uA | ff_cold, vload = 1.2 V | +0.387 uA | met |
-| Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 30.23 uA | ff_cold, vload = 0.5 V | +15.87 uA | met |
-| Recovery to 1% FS of the operating point after ibias arrives, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 7.615 us | ff_hot, vload = 0.5 V | +2.385 us | met |
-| Largest output in the 8 us after ibias is lost in operation, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 26.5 uA | ss_hot, vload = 0.5 V | +19.6 uA | met |
+| Largest output with ibias missing from power-up on, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 0.4 uA | 0.01493 uA (0.01302 on the blocks without the wires between them) | ff_hot, vload = 1.2 V, whole macro | +0.3851 uA | met |
+| Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 56.1 uA (30.23 on the blocks without the wires between them) | ff_cold, vload = 0.5 V, whole macro | -10 uA | not met, pending |
+| Recovery to 1% FS of the operating point after ibias arrives, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 10 us | 7.639 us (7.615 on the blocks without the wires between them) | ff_hot, vload = 0.5 V, whole macro | +2.361 us | met |
+| Largest output in the 8 us after ibias is lost in operation, Ix = Iy = 15 uA, Iw = 10 uA (our own row) | ≤ 46.1 uA | 26.5 uA (26.48 on the whole macro) | ss_hot, vload = 0.5 V | +19.6 uA | met |
 
 ## What is not met
 
 - Mismatch, mean and 3 sigma of the transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA (row mismatch) is not met. Its worst figure is 12.95 % FS (-12.07) at tt, 3sigma of 100 samples, against a limit of within ±6 % FS. Pending: mean and 3 sigma reach -12.07% and +12.95% FS against 6% (100 samples at tt, extracted blocks), so sigma is about 4% FS; each cell carries 47 to 95 uA of pedestal to the output against 22.5 uA full scale, so the signal lines would need about fourteen times their area, which the supply and settling rows cannot carry; three attempts in doc/notes.md (Second cut) and the analysis in doc/notes.md (Third cut, Mismatch floor); the records that the locked limits list under out_of_reach are doc/out_of_reach/mismatch_attempt_1.md to _3.md and mismatch_analysis.md.
+- Supply rejection at 1 MHz, Ix = Iy = Iw = 10 uA (row psrr_1mhz) is not met. Its worst figure is 5.568 uA/V (4.664 on the blocks without the wires between them) at ff_hot, vload = 0.5 V, whole macro, against a limit of ≤ 5 uA/V. Pending: 5.57 uA/V at ff_hot and 5.28 at ss_hot against 5 (whole macro extracted; 4.66 with the blocks extracted and no wires between them); the output mirror at W/L = 16 added 0.16 uA/V (R48), and the b and s lines from the bank carry about 250 fF each to vdd, mostly in the core, and the four cells do not answer it alike, so their supply currents no longer cancel in f + z - g - h; six attempts in doc/notes.md (Macro, Supply rejection of the whole macro).
 - Phase margin of every feedback loop in a squarer cell, across its input range (row loop_stability) is not measured, because 5 of 5 runs gave no value: at tt, the command of bench loop exited with 1: muldiv.loop: subcircuit muldiv_squarer has no instance in the testbench; see build/signoff/muldiv/spec/loop/tt/command.log. Pending: tool: signoff numbers an extracted block's devices afresh and takes a command bench's figures only from its own netlist, so the loop bench, which opens every loop at named devices of the blocks, can't run once the blocks are drawn; the row stands on the blocks' schematics as loop_stability_schematic in signoff/schematic.toml, as it did before they were drawn.
 - Transfer error, every corner (stretch) (row transfer_stretch) is not met. Its worst figure is 3.541 % FS at ff_hot, vload = 1.2 V, against a limit of ≤ 1 % FS. It is a stretch row, so it gates nothing.
 - Supply rejection at 10 MHz (stretch) (row psrr_10mhz) is not met. Its worst figure is 65.3 uA/V at ss_hot, vload = 1.2 V, against a limit of ≤ 5 uA/V. It is a stretch row, so it gates nothing.
+- Supply rejection at 1 MHz at Ix = Iy = Iw = 10 uA, mean plus 3 sigma over 8 mismatch samples (row psrr_1mhz_mismatch) is not met. Its worst figure is 5.016 uA/V (4.285 on the blocks without the wires between them) at tt, vload = 0.5 V, whole macro, against a limit of ≤ 5 uA/V. Pending: 5.016 uA/V, mean plus 3 sigma of 8 samples at tt, against 5 on the whole macro extracted, where the nominal at tt rises from the blocks' 3.995 to 4.773 uA/V as in psrr_1mhz_macro; no configuration runs mismatch samples on the whole macro, so the figure is from one run of the row's psrr bench on the cell of signoff/muldiv_macro.toml at commit 0ab2bbb.
 - Largest output while vdd ramps from 0 to its corner value (stretch) (row powerup_ramp_peak) is not met. Its worst figure is 388.1 uA at ff_hot, vload = 1.2 V, against a limit of ≤ 46.1 uA. It is a stretch row, so it gates nothing.
+- Largest output after ibias arrives 4 us after vdd is up, Ix = Iy = 15 uA, Iw = 10 uA (row nobias_arrival_peak) is not met. Its worst figure is 56.1 uA (30.23 on the blocks without the wires between them) at ff_cold, vload = 0.5 V, whole macro, against a limit of ≤ 46.1 uA. Pending: 56.1 uA at ff_cold, vload = 0.5 V, against 46.1 on the whole macro extracted, a spike of about 30 ns some 3.9 us after ibias arrives, where the blocks without the wires between them give 30.23 uA; its cause is not found yet; no configuration runs the out-of-range benches on the whole macro, so the figure is from one run of benches/nobias.sp on the cell of signoff/muldiv_macro.toml at commit 0ab2bbb, at every corner and both loads, whose other three rows are met.
 
 ## Transfer error
 
 ![Transfer error against Ix at each Iw](transfer_error.png)
 
-The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit 17db6c4, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
+The error Iout − Ix·Iy/Iw of the grid bench, in % FS, at tt, vload = 1.2 V (top) and at the worst corner of the transfer row, ff_hot, vload = 1.2 V (bottom). From `signoff run signoff/muldiv.toml` at commit 0ab2bbb, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Step response
 
 ![Step response](step_response.png)
 
-Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit 17db6c4, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
+Iout after the Iy step from 1 to 15 uA and back (Ix = 15 uA, Iw = 10 uA) at tt, vload = 0.5 V and at the slowest corner, ss_hot, vload = 0.5 V. The dotted lines are the 1% FS band around each final value. From `signoff run signoff/muldiv.toml` at commit 0ab2bbb, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Supply rejection
 
 ![Supply rejection against frequency](supply_rejection.png)
 
-The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit 17db6c4, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
+The magnitude of ΔIout/ΔVdd at Ix = Iy = Iw = 10 uA at every corner, solid at vload = 0.5 V and dashed at 1.2 V. The triangles mark the limits at 1 and 10 MHz. From `signoff run signoff/muldiv.toml` at commit 0ab2bbb, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Mismatch
 
 ![Mismatch histogram](mismatch.png)
 
-The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit 17db6c4, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
+The transfer error at Ix = Iy = 7.5 uA, Iw = 10 uA over the 100 samples at tt of the mc bench, with fixed seeds. From `signoff run signoff/muldiv.toml` at commit 0ab2bbb, with muldiv_bias, muldiv_core, muldiv_iwbank, muldiv_outmirror, muldiv_splitter extracted from the layout, the blocks drawn inside them with them, and the top level as its schematic.
 
 ## Node time constants
 
-Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit 17db6c4. The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, and rc is the diode that carries the cancellation of the supply's feedthrough into nf. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
+Settling is set by the nodes that run at low current on large gates. The table gives each node's capacitance, the gm of the device that drives it and their ratio at ss_hot, at whichever end of the step bench's Iy (Ix = 15 uA, Iw = 10 uA) it is slower. The capacitance is every device's terminal capacitance on the net, from the operating point, plus the drawn and estimated wire capacitors. These are schematic figures, from `signoff sim signoff/muldiv.toml nodes` at ss_hot and tt, run by make datasheet at commit 0ab2bbb. The flip's units are two devices in series with one gate, so nf takes the stack's transconductance, and rc is the diode that carries the cancellation of the supply's feedthrough into nf. Each node's time constant is taken with every other node held still, so a loop around it is not counted.
 
 | Node | Set by | C (pF) | gm (uS) | C/gm (ns) | At | C/gm at tt (ns) |
 |---|---|---|---|---|---|---|
@@ -138,7 +143,7 @@ The current that each block draws from vdd at the idd point (Ix = Iy = 15 uA, Iw
 
 ## Out-of-range behaviour
 
-Each row below runs at every corner and both loads, with the inputs fed through the same source impedance as in the other testbenches and clamped one diode above vdd, as an upstream source would be. The limits are our own, and their reasons are given once, here.
+Each row below runs at every corner and both loads, with the inputs fed through the same source impedance as in the other testbenches and clamped one diode above vdd, as an upstream source would be. These rows were measured on the blocks, with no wires between them, and only the four of the nobias bench were also run on the whole macro, where the peak after ibias arrives late exceeds its bound (row nobias_arrival_peak in the results). The limits are our own, and their reasons are given once, here.
 
 | Row | Condition | Limit | Reason |
 |---|---|---|---|
@@ -165,7 +170,7 @@ Each row below runs at every corner and both loads, with the inputs fed through 
 
 ## Model
 
-model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit 17db6c4.
+model/muldiv.va is the block's behavioural view (ports as the top, `make model` builds it with OpenVAF into build/muldiv.osdi). Its parameters are fitted by the model bench at each corner from block runs alone: the squarer swept over u at Iw = 10, 15 and 20 uA, the splitter with its copies, and the subtractor with the output mirror. The whole circuit and the model then run at Ix = Iy = 7.5 uA, Iw = 10 uA, and the model alone runs the records that the transistors do not: the transfer error over a 0.5 uA grid of Ix and Iy at 11 levels of Iw, and two periods of a 50 Hz line rectified into Ix (15 uA peak, Iy = Iw = 10 uA). Every figure but the first two rows comes from the model. From `signoff run signoff/muldiv.toml` at commit 0ab2bbb.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
