@@ -315,10 +315,9 @@ def status_of(row, worst, reason):
     return "not met"
 
 
-def on_whole_macro(results, macro_results, pending, rows=None, records=None):
+def on_whole_macro(results, macro_results, pending):
     """Each row that the whole macro runs too, judged on the worse of the two figures."""
-    rows = MACRO_ROWS if rows is None else rows
-    records = MACRO_RECORDS if records is None else records
+    rows, records = MACRO_ROWS, MACRO_RECORDS
     macro = {result["row"]["name"]: result for result in macro_results}
     names = {result["row"]["name"] for result in results}
     unknown = sorted((set(rows) | set(records)) - names)
@@ -437,10 +436,9 @@ def series(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def whole_macro_words(config, report, rows=None, records=None):
+def whole_macro_words(config, report):
     """The runs on the whole macro, named for the results."""
-    rows = MACRO_ROWS if rows is None else rows
-    records = MACRO_RECORDS if records is None else records
+    rows, records = MACRO_ROWS, MACRO_RECORDS
     text = (f"{provenance(report, config)} judges rows {series(rows)} again on the whole macro, extracted "
             f"with those wires, as {series(rows.values())}.")
     if records:

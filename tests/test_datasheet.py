@@ -51,11 +51,17 @@ def small_macro(monkeypatch):
 
 
 @pytest.fixture
-def macro_results(monkeypatch, repo, folder):
+def macro_run(monkeypatch, repo, folder):
+    """The whole macro's configuration, values and report."""
     monkeypatch.chdir(repo)
-    config = datasheet.load_config(str(folder / "muldiv_macro.toml"))
-    values = datasheet.read_values(str(folder / "macro_values.csv"))
-    report = json.loads((folder / "macro_report.json").read_text())
+    return (datasheet.load_config(str(folder / "muldiv_macro.toml")),
+            datasheet.read_values(str(folder / "macro_values.csv")),
+            json.loads((folder / "macro_report.json").read_text()))
+
+
+@pytest.fixture
+def macro_results(macro_run, folder):
+    config, values, report = macro_run
     return datasheet.row_results(config, values, datasheet.read_pending(str(folder / "pending")), report)
 
 
@@ -193,11 +199,8 @@ def test_a_row_missing_on_either_side_fails(results, macro_results, small_macro,
         datasheet.on_whole_macro(list(results.values()), macro_results, [])
 
 
-def test_a_failed_item_of_signoff_stops_the_whole_macro(monkeypatch, repo, folder):
-    monkeypatch.chdir(repo)
-    config = datasheet.load_config(str(folder / "muldiv_macro.toml"))
-    values = datasheet.read_values(str(folder / "macro_values.csv"))
-    report = json.loads((folder / "macro_report.json").read_text())
+def test_a_failed_item_of_signoff_stops_the_whole_macro(macro_run):
+    config, values, report = macro_run
     assert len(datasheet.row_results(config, values, [], report)) == 2
     report["checks"]["spec"]["items"][-1]["status"] = "fail"
     with pytest.raises(ValueError, match="rows corners"):
